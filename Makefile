@@ -1,0 +1,33 @@
+# dibulk lane: build and test entry points.
+#   make netlists   xschem leaves -> build/xschem/*.spice (never edited by hand)
+#   make test       the Tcl tests of the project's own measurements
+#   make convert    the lane's main job: the staircase at typical (signoff sim, schematic)
+#   make check      netlists, Tcl tests, then signoff run on every configuration in signoff/
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: netlists test convert check clean
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(CURDIR)/build/xschem $< > build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem did not netlist $<"; cat build/xschem/$*.log; rm -f $@; exit 1; }
+
+test:
+	tclsh tests/all.tcl
+
+convert: netlists
+	signoff sim signoff/dibulk.toml convert --corner tt
+
+check: netlists test
+	@for c in $(CONFIGS); do signoff run $$c || exit 1; done
+
+clean:
+	rm -rf build spec
