@@ -3,7 +3,9 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
-configure -testdir $here -file *.test -singleproc 1 -verbose e
+set tmp [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] dibulk-tests-[pid]]
+file mkdir $tmp
+configure -testdir $here -tmpdir $tmp -file *.test -singleproc 1 -verbose e
 set total 0; set passed 0; set failed 0
 proc ::tcltest::cleanupTestsHook {} {
     variable numTests
@@ -19,5 +21,6 @@ foreach f $files {
         incr failed
     }
 }
+file delete -force $tmp
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0 || $passed == 0}]

@@ -1,0 +1,170 @@
+# codecheck.tcl: turns the lane's waveforms into codes and judges them.
+# Product code of the dibulk benches (convert, sine, wakeup). Every reader fails loudly: a missing file, a
+# missing column, a field that is not a number, or too few samples raise an error, never a zero.
+#
+# Conventions (the architecture, Conventions): d[5:0] is offset binary, d5 the MSB;
+# ideal code = 32 + floor((vinp - vinn) / LSB), clipped to 0..63. The clock's falling edge samples; the code of
+# a sample is in the output register from the next rising edge until the one after.
+namespace eval codecheck {}
+
+# Reads a table written by ngspice's wrdata with wr_singlescale and wr_vecnames set: a header line of column
+# names, then rows of numbers. Returns a dict: column name -> list of values.
+proc codecheck::read_table {path} {
+    if {![file readable $path]} { error "codecheck: no data file $path" }
+    set f [open $path]; set text [read $f]; close $f
+    set lines [split [string trim $text] \n]
+    if {[llength $lines] < 3} { error "codecheck: $path has fewer than two rows of data" }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set n [llength $names]
+    foreach name $names { dict set cols $name {} }
+    set lineno 1
+    foreach line [lrange $lines 1 end] {
+        incr lineno
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $n} { error "codecheck: $path line $lineno has [llength $fields] fields, not $n" }
+        foreach name $names v $fields {
+            if {![string is double -strict $v]} { error "codecheck: $path line $lineno: '$v' is not a number" }
+            dict lappend cols $name $v
+        }
+    }
+    return $cols
+}
+
+# The column of a table, by name (ngspice may write v(x) as v(x) or x).
+proc codecheck::column {cols name} {
+    foreach key [list $name "v($name)" [string tolower $name] "v([string tolower $name])"] {
+        if {[dict exists $cols $key]} { return [dict get $cols $key] }
+    }
+    error "codecheck: no column $name (columns: [dict keys $cols])"
+}
+
+# Times at which v crosses thr, going in direction dir (rise or fall), linearly interpolated.
+proc codecheck::crossings {t v thr dir} {
+    if {$dir ni {rise fall}} { error "codecheck: direction must be rise or fall, not $dir" }
+    set res {}
+    set t0 [lindex $t 0]; set v0 [lindex $v 0]
+    foreach t1 [lrange $t 1 end] v1 [lrange $v 1 end] {
+        if {($dir eq "rise" && $v0 < $thr && $v1 >= $thr) || ($dir eq "fall" && $v0 > $thr && $v1 <= $thr)} {
+            lappend res [expr {$t0 + ($thr - $v0) * ($t1 - $t0) / double($v1 - $v0)}]
+        }
+        set t0 $t1; set v0 $v1
+    }
+    return $res
+}
+
+# Value of v at time x, linearly interpolated; an error outside the record.
+proc codecheck::value_at {t v x} {
+    set n [llength $t]
+    if {$x < [lindex $t 0] || $x > [lindex $t end]} { error "codecheck: time $x lies outside the record" }
+    set lo 0; set hi [expr {$n - 1}]
+    while {$hi - $lo > 1} {
+        set mid [expr {($lo + $hi) / 2}]
+        if {[lindex $t $mid] <= $x} { set lo $mid } else { set hi $mid }
+    }
+    set ta [lindex $t $lo]; set tb [lindex $t $hi]
+    set va [lindex $v $lo]; set vb [lindex $v $hi]
+    if {$tb == $ta} { return $vb }
+    return [expr {$va + ($vb - $va) * ($x - $ta) / ($tb - $ta)}]
+}
+
+# The ideal code of a differential input vdiff (V) for an LSB (V).
+proc codecheck::ideal_code {vdiff lsb} {
+    if {$lsb <= 0} { error "codecheck: LSB must be positive" }
+    set c [expr {32 + int(floor($vdiff / double($lsb)))}]
+    return [expr {$c < 0 ? 0 : ($c > 63 ? 63 : $c)}]
+}
+
+# The code on d5..d0 at time x, each bit judged against thr.
+proc codecheck::code_at {cols x thr} {
+    set t [codecheck::column $cols time]
+    set code 0
+    foreach b {5 4 3 2 1 0} {
+        set v [codecheck::value_at $t [codecheck::column $cols d$b] $x]
+        set code [expr {($code << 1) | ($v > $thr ? 1 : 0)}]
+    }
+    return $code
+}
+
+# The conversions in a lane record: a list of {sample_time vdiff code ready_time}, one for each falling clock
+# edge whose
+# code can be read (at the middle of the next track phase, or 1 ns after the next rising edge when no later
+# falling edge is recorded). vdiff = v(vinp) - v(vinn) at the sampling instant; ready_time is the rising edge
+# at which the output register takes the code.
+proc codecheck::conversions {cols} {
+    set t [codecheck::column $cols time]
+    set clk [codecheck::column $cols clk]
+    set vmax [tcl::mathfunc::max {*}$clk]; set vmin [tcl::mathfunc::min {*}$clk]
+    if {$vmax - $vmin < 0.5} { error "codecheck: the clock does not toggle" }
+    set thr [expr {($vmax + $vmin) / 2.0}]
+    set falls [codecheck::crossings $t $clk $thr fall]
+    set rises [codecheck::crossings $t $clk $thr rise]
+    set vp [codecheck::column $cols vinp]; set vn [codecheck::column $cols vinn]
+    set res {}
+    foreach tf $falls {
+        set tr {}
+        foreach r $rises { if {$r > $tf} { set tr $r; break } }
+        if {$tr eq ""} { break }
+        set tn {}
+        foreach f $falls { if {$f > $tr} { set tn $f; break } }
+        set tread [expr {$tn eq "" ? $tr + 1e-9 : ($tr + $tn) / 2.0}]
+        if {$tread > [lindex $t end]} { break }
+        set vd [expr {[codecheck::value_at $t $vp $tf] - [codecheck::value_at $t $vn $tf]}]
+        lappend res [list $tf $vd [codecheck::code_at $cols $tread $thr] $tr]
+    }
+    return $res
+}
+
+# Judges a staircase: the last n conversions. Returns a dict with missing_codes (codes 0..63 that never
+# appear) and max_error_lsb (the largest |code - ideal code|).
+proc codecheck::staircase {convs n lsb} {
+    if {[llength $convs] < $n} { error "codecheck: [llength $convs] conversions recorded, $n needed" }
+    set seen {}
+    set worst 0
+    foreach c [lrange $convs end-[expr {$n - 1}] end] {
+        lassign $c ts vd code
+        dict set seen $code 1
+        set err [expr {abs($code - [codecheck::ideal_code $vd $lsb])}]
+        if {$err > $worst} { set worst $err }
+    }
+    set missing 0
+    for {set k 0} {$k < 64} {incr k} { if {![dict exists $seen $k]} { incr missing } }
+    return [dict create missing_codes $missing max_error_lsb $worst]
+}
+
+# Wake-up time (the architecture, Benches, wakeup): from the fall of pd, the later of
+#  - the moment the first code is ready after which every code stays within 1 LSB of the settled code (the
+#    last one recorded), and
+#  - the last moment any well in wells lies more than half a step from its settled (last) voltage, where the
+#    step is |v(tap_a) - v(tap_b)| at the end of the record.
+# Returns a dict: t_first_ns, t_codes_ns, t_wells_ns, settled_code.
+proc codecheck::wakeup {cols wells tap_a tap_b} {
+    set t [codecheck::column $cols time]
+    set pd [codecheck::column $cols pd]
+    set vmax [tcl::mathfunc::max {*}$pd]; set vmin [tcl::mathfunc::min {*}$pd]
+    if {$vmax - $vmin < 0.5} { error "codecheck: pd does not fall" }
+    set tpd [lindex [codecheck::crossings $t $pd [expr {($vmax + $vmin) / 2.0}] fall] 0]
+    set convs {}
+    foreach c [codecheck::conversions $cols] { if {[lindex $c 0] > $tpd} { lappend convs $c } }
+    if {[llength $convs] < 10} { error "codecheck: [llength $convs] conversions after pd falls, 10 needed" }
+    set settled [lindex $convs end 2]
+    # the first conversion from which on every code is within 1 LSB of the settled one
+    set first [llength $convs]
+    for {set i [expr {[llength $convs] - 1}]} {$i >= 0} {incr i -1} {
+        if {abs([lindex $convs $i 2] - $settled) > 1} { break }
+        set first $i
+    }
+    set t_codes [lindex $convs $first 3]
+    set half [expr {abs([lindex [codecheck::column $cols $tap_a] end] - [lindex [codecheck::column $cols $tap_b] end]) / 2.0}]
+    if {$half <= 0} { error "codecheck: the string's step is zero" }
+    set t_wells $tpd
+    foreach w $wells {
+        set v [codecheck::column $cols $w]
+        set final [lindex $v end]
+        foreach ti $t vi $v {
+            if {$ti > $tpd && abs($vi - $final) > $half && $ti > $t_wells} { set t_wells $ti }
+        }
+    }
+    set tf [expr {max($t_codes, $t_wells)}]
+    return [dict create t_first_ns [expr {($tf - $tpd) * 1e9}] t_codes_ns [expr {($t_codes - $tpd) * 1e9}] \
+                t_wells_ns [expr {($t_wells - $tpd) * 1e9}] settled_code $settled]
+}

@@ -1,0 +1,42 @@
+* sleep: the whole lane in power-down with the clock running (transistors); the avdd current averaged over
+* 200 ns after 200 ns of settling, from a transient (an operating point alone can hide a metastable latch).
+* Inputs at mid-scale, references on, trim codes at +15 on every comparator (the string is off in
+* power-down, so the code does not matter; full scale puts every selector's tree in a defined state).
+.param tper=10n
+Vavdd avdd 0 {vdd}
+Vrefp refp_s 0 0.9
+Rrefp refp_s vrefp 10
+Vrefn refn_s 0 0.3
+Rrefn refn_s vrefn 10
+Vvcm vcm_s 0 0.6
+Rvcm vcm_s vcm 10
+Vinp sp 0 0.6
+Vinn sn 0 0.6
+Rinp sp vinp 50
+Rinn sn vinn 50
+Vclk clk_s 0 PULSE({vdd} 0 {0.3*tper} 50p 50p {0.7*tper-50p} {tper})
+Rclk clk_s clk 50
+Vpd pd_s 0 {vdd}
+Rpd pd_s pd 50
+Vcal cal 0 0
+Vlo lo 0 0
+Vhi hi 0 {vdd}
+.include spice/dibulk_lane.spice
+Xl avdd 0 vinp vinn vrefp vrefn vcm clk pd cal
++ lo hi hi hi hi lo hi hi hi hi lo hi hi hi hi lo hi hi hi hi lo hi hi hi hi lo hi hi hi hi
++ d5 d4 d3 d2 d1 d0 dibulk_lane
+Cd5 d5 0 5f
+Cd4 d4 0 5f
+Cd3 d3 0 5f
+Cd2 d2 0 5f
+Cd1 d1 0 5f
+Cd0 d0 0 5f
+.save i(vavdd)
+.tran 50p 400n 0 100p
+.control
+run
+meas tran iavg avg i(vavdd) from=200n to=400n
+let i_avdd_ua = -iavg*1e6
+echo "i_avdd_ua = $&i_avdd_ua"
+.endc
+.end

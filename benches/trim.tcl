@@ -1,0 +1,3 @@
+foreach k [lsort [array names env SIGNOFF*]] { puts "$k=$env($k)" }
+puts [pwd]
+exit 1

@@ -1,0 +1,52 @@
+* wakeup: the whole lane wakes from power-down with the clock running (transistors). pd falls at tpd; a DC
+* input in the middle of code 40; every comparator at trim code +15 (full scale, one sign), so all six wells
+* that carry a code charge through the string's deepest tap at once (the heaviest load), and all thresholds
+* move together. The post script (benches/wakeup_post.tcl) prints t_first_ns: the later of the first code
+* after which every code stays within 1 LSB of the settled code, and the moment every well is within half a
+* step of its settled voltage, both from the fall of pd.
+.param tper=10n
+.param tpd=30.3n
+.param lsb=18.75m
+.csparam tpd_c={tpd}
+Vavdd avdd 0 {vdd}
+Vrefp refp_s 0 0.9
+Rrefp refp_s vrefp 10
+Vrefn refn_s 0 0.3
+Rrefn refn_s vrefn 10
+Vvcm vcm_s 0 0.6
+Rvcm vcm_s vcm 10
+Vinp sp 0 {0.6+8.5*lsb/2}
+Vinn sn 0 {0.6-8.5*lsb/2}
+Rinp sp vinp 50
+Rinn sn vinn 50
+Vclk clk_s 0 PULSE({vdd} 0 {0.3*tper} 50p 50p {0.7*tper-50p} {tper})
+Rclk clk_s clk 50
+* power-down released between two samples, during a conversion phase
+Vpd pd_s 0 PWL(0 {vdd} {tpd} {vdd} {tpd+50p} 0)
+Rpd pd_s pd 50
+Vcal cal 0 0
+Vlo lo 0 0
+Vhi hi 0 {vdd}
+.include spice/dibulk_lane.spice
+Xl avdd 0 vinp vinn vrefp vrefn vcm clk pd cal
++ lo hi hi hi hi lo hi hi hi hi lo hi hi hi hi lo hi hi hi hi lo hi hi hi hi lo hi hi hi hi
++ d5 d4 d3 d2 d1 d0 dibulk_lane
+Cd5 d5 0 5f
+Cd4 d4 0 5f
+Cd3 d3 0 5f
+Cd2 d2 0 5f
+Cd1 d1 0 5f
+Cd0 d0 0 5f
+.save v(clk) v(pd) v(vinp) v(vinn) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
++ v(xl.wl5) v(xl.wl4) v(xl.wl3) v(xl.wl2) v(xl.wl1) v(xl.wl0)
++ v(xl.wr5) v(xl.wr4) v(xl.wr3) v(xl.wr2) v(xl.wr1) v(xl.wr0) v(TAP14) v(TAP15)
+.tran 50p {tpd+400n} 0 50p
+.control
+run
+set wr_singlescale
+set wr_vecnames
+let tap14 = v(TAP14)
+let tap15 = v(TAP15)
+wrdata wakeup.txt v(clk) v(pd) v(vinp) v(vinn) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xl.wl5) v(xl.wl4) v(xl.wl3) v(xl.wl2) v(xl.wl1) v(xl.wl0) v(xl.wr5) v(xl.wr4) v(xl.wr3) v(xl.wr2) v(xl.wr1) v(xl.wr0) tap14 tap15
+.endc
+.end
