@@ -26,8 +26,22 @@ test:
 convert: netlists
 	signoff sim signoff/dibulk.toml convert --corner tt
 
-check: netlists test
-	@for c in $(CONFIGS); do signoff run $$c || exit 1; done
+# make check: netlists, the Tcl tests, signoff run on every configuration; ends with 'N passed, N failed'
+# (each Tcl test counts once, each signoff configuration once: passed when its verdict is PASS or OPEN).
+check:
+	@mkdir -p build; passed=0; failed=0; \
+	if $(MAKE) netlists; then passed=$$((passed+1)); else failed=$$((failed+1)); fi; \
+	tclsh tests/all.tcl | tee build/tcltests.log; \
+	line=$$(tail -n 1 build/tcltests.log); \
+	if [[ "$$line" =~ ^([0-9]+)\ passed,\ ([0-9]+)\ failed$$ ]]; then \
+	  passed=$$((passed+$${BASH_REMATCH[1]})); failed=$$((failed+$${BASH_REMATCH[2]})); \
+	else echo "make check: the Tcl tests printed no summary"; failed=$$((failed+1)); fi; \
+	for c in $(CONFIGS); do \
+	  signoff run $$c 2>&1 | tee build/signoff-$$(basename $$c .toml).log; \
+	  if [ $${PIPESTATUS[0]} -eq 0 ]; then passed=$$((passed+1)); else failed=$$((failed+1)); fi; \
+	done; \
+	echo "$$passed passed, $$failed failed"; \
+	[ $$failed -eq 0 ]
 
 clean:
 	rm -rf build spec

@@ -6,6 +6,8 @@
 .param tper={1u/fs_mhz}
 .param t0={1.3*tper}
 .param lsb=18.75m
+.include spice/dibulk_comparator_bank.spice
+.include spice/dibulk_trim_dac.spice
 .include spice/dibulk_lane.spice
 .include benches/stair.inc
 Vavdd avdd 0 {vdd}

@@ -8,6 +8,8 @@
 .param fin={63/128*fs_mhz*1meg}
 * -1 dBFS of 1.2 Vpp differential: 0.6 * 10^(-1/20) = 0.53476 V peak differential, half on each side
 .param apk=0.53476
+.include spice/dibulk_comparator_bank.spice
+.include spice/dibulk_trim_dac.spice
 .include spice/dibulk_lane.spice
 Vavdd avdd 0 {vdd}
 Vrefp refp_s 0 0.9

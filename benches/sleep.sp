@@ -21,6 +21,8 @@ Rpd pd_s pd 50
 Vcal cal 0 0
 Vlo lo 0 0
 Vhi hi 0 {vdd}
+.include spice/dibulk_comparator_bank.spice
+.include spice/dibulk_trim_dac.spice
 .include spice/dibulk_lane.spice
 Xl avdd 0 vinp vinn vrefp vrefn vcm clk pd cal
 + lo hi hi hi hi lo hi hi hi hi lo hi hi hi hi lo hi hi hi hi lo hi hi hi hi lo hi hi hi hi

@@ -1,3 +1,141 @@
-foreach k [lsort [array names env SIGNOFF*]] { puts "$k=$env($k)" }
-puts [pwd]
-exit 1
+# trim: the bulk trim of one comparator of the bank, one corner and mismatch sample per run (a command bench).
+#
+# Circuit: the comparator bank (spice/dibulk_comparator_bank.spice; its schematic until it is drawn), its
+# comparator 0 trimmed by the trim string and one selector; the other five hold in reset with their wells on
+# avdd. Each input is driven from a source through 50 ohm into 300 fF that stands for the top plates'
+# capacitance; clk runs at 100 MHz (high 3 ns = reset, low 7 ns = decide) through 50 ohm with 50 ps edges,
+# and clr clears the SR latch early in each reset phase. The trim bits and en_str are static, each through
+# 50 ohm.
+#
+# Measurement (benches/lib/trimsearch.tcl): theta at codes 0, +15 and -15 by bisection on the differential
+# input; the search of the calibration engine with the inputs at vcm (five offset-binary steps, one decision
+# each after a 12-cycle settle, then the sixth step at v* + 1); the residual |theta| at the result.
+# Each decision is one transient from the operating point at its code and input, so the wells start settled;
+# well settling after a code change is the wake-up bench's, not this one's.
+# Prints: range_mv, residual_mv, trim_code, theta0_mv, theta_p15_mv, theta_m15_mv, decisions.
+# One ngspice process in pipe mode serves the whole sample, so the models are read once and the mismatch
+# draw of the sample holds for every decision. Any ngspice error, a missing or garbled answer or an undecided
+# latch ends the run with exit status 1.
+set here [file dirname [file normalize [info script]]]
+source [file join $here lib trimsearch.tcl]
+
+proc fail {msg} { puts stderr "trim: $msg"; exit 1 }
+foreach v {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
+    if {![info exists env($v)]} { fail "environment variable $v is not set (run through signoff)" }
+}
+set root [file dirname $here]
+set vdd $env(SIGNOFF_VDD)
+set dir $env(SIGNOFF_DIR)
+set trimmed 0          ;# the comparator of the bank under trim (xc0)
+set period 10e-9       ;# 100 MHz
+set t_first 3e-9       ;# the first falling clk edge: reset for 3 ns from the operating point
+set t_read 6.5e-9      ;# q is read 6.5 ns after a falling edge, before the next clr
+set tstep 0.1e-9       ;# largest time step
+
+set taps [join [lmap k {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {set x tap$k}]]
+set wl {}; set wr {}; set clkc {}; set outp {}; set outn {}; set q {}; set qb {}
+foreach k {5 4 3 2 1 0} {
+    if {$k == $trimmed} {
+        lappend wl wl$k; lappend wr wr$k; lappend clkc clk
+    } else {
+        lappend wl avdd; lappend wr avdd; lappend clkc clkhold
+    }
+    lappend outp outp$k; lappend outn outn$k; lappend q q$k; lappend qb qb$k
+}
+set deck [open [file join $dir trim.sp] w]
+puts $deck "* trim: comparator $trimmed of the bank with the trim string and its selector
+.include \"$env(SIGNOFF_HEADER)\"
+.include \"$env(SIGNOFF_NETLIST)\"
+.include \"$root/spice/dibulk_comparator_bank.spice\"
+Vdd avdd 0 {vdd}
+* inputs: source, 50 ohm, 300 fF of top plates a side
+Vip sp 0 0.6
+Vin sn 0 0.6
+Rip sp inp 50
+Rin sn inn 50
+Cip inp 0 300f
+Cin inn 0 300f
+* clock of the trimmed comparator (high = reset) and clr of the SR latches; the other five held in reset
+Vck ck 0 PULSE({vdd} 0 $t_first 50p 50p [expr {0.7 * $period - 50e-12}] $period)
+Rck ck clk 50
+Vcl cl 0 PULSE(0 {vdd} [expr {$t_first - 2.8e-9}] 50p 50p 2.2n $period)
+Rcl cl clr 50
+Vhd hd 0 {vdd}
+Rhd hd clkhold 50
+* string enable and trim bits, static, through 50 ohm
+Ven en 0 {vdd}
+Ren en en_str 50
+Vs vs 0 0
+Rs vs s 50
+Vm3 vm3 0 0
+Rm3 vm3 m3 50
+Vm2 vm2 0 0
+Rm2 vm2 m2 50
+Vm1 vm1 0 0
+Rm1 vm1 m1 50
+Vm0 vm0 0 0
+Rm0 vm0 m0 50
+Xstr avdd 0 en_str $taps dibulk_trim_string
+Xsel avdd 0 $taps s m3 m2 m1 m0 wl$trimmed wr$trimmed dibulk_trim_select
+Xb avdd 0 inp inn $wl $wr $clkc clr $outp $outn $q $qb dibulk_comparator_bank
+* next-stage loads of the trimmed comparator: the sequencer's valid gate and the DAC driver, about 5 fF each
+Cop outp$trimmed 0 5f
+Con outn$trimmed 0 5f
+Cq q$trimmed 0 5f
+Cqb qb$trimmed 0 5f
+.save v(q$trimmed)
+.end"
+close $deck
+
+cd $dir
+set log [open [file join $dir ngspice.log] w]
+if {[catch {open "|ngspice -p trim.sp 2>@1" r+} ng]} { fail "cannot start ngspice: $ng" }
+fconfigure $ng -buffering line
+set n 0
+set code_now {}
+proc send {cmd} { global ng log; puts $log "> $cmd"; puts $ng $cmd }
+proc ask {} {
+    global ng log n
+    incr n
+    flush $ng
+    return [::trimsearch::read_answer $ng TRIMQ$n $log]
+}
+# One decision: code, differential input, cycles before it.
+proc ngdecide {code vdiff settle} {
+    global vdd period t_first t_read tstep code_now trimmed
+    if {$code ne $code_now} {
+        lassign [::trimsearch::bits $code] s m
+        send "alter vs dc = [expr {$s * $vdd}]"
+        foreach b {3 2 1 0} { send "alter vm$b dc = [expr {(($m >> $b) & 1) * $vdd}]" }
+        set code_now $code
+    }
+    send "alter vip dc = [expr {0.6 + $vdiff / 2.0}]"
+    send "alter vin dc = [expr {0.6 - $vdiff / 2.0}]"
+    set tq [expr {$t_first + $settle * $period + $t_read}]
+    send "tran $tstep [expr {$tq + 0.1e-9}]"
+    send "meas tran qv find v(q$trimmed) at=$tq"
+    send "echo TRIMQ[expr {$::n + 1}] \$&qv"
+    send "destroy all"
+    return [::trimsearch::level [ask] $vdd]
+}
+set t0 [clock milliseconds]
+if {[catch {
+    send "echo TRIMQ1 1"
+    ask
+    set r [::trimsearch::measure ::ngdecide]
+} err]} {
+    catch {close $ng}
+    fail $err
+}
+send "quit"
+flush $ng
+catch {close $ng}
+close $log
+puts "range_mv = [format %.3f [dict get $r range_mv]]"
+puts "residual_mv = [format %.3f [dict get $r residual_mv]]"
+puts "trim_code = [dict get $r code]"
+puts "theta0_mv = [format %.3f [dict get $r theta0_mv]]"
+puts "theta_p15_mv = [format %.3f [dict get $r thetap_mv]]"
+puts "theta_m15_mv = [format %.3f [dict get $r thetan_mv]]"
+puts "decisions = [expr {$n - 1}]"
+puts "wall_s = [expr {([clock milliseconds] - $t0) / 1000.0}]"

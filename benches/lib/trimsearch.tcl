@@ -1,0 +1,136 @@
+# trimsearch: the offset search of the calibration engine and the threshold bisection of the trim bench.
+#
+# The search follows the architecture (Blocks, item 8) and the design review (DR1, DR9): five steps over the
+# five-bit offset-binary code c (trim code v = c - 16), each testing one bit from the top and keeping it when
+# the comparator says q = 1 at zero input (its threshold is still below zero), then a sixth step at v* + 1
+# that keeps whichever of v*, v* + 1 has its threshold nearer zero; codes outside -15..+15 are not candidates,
+# so a search that ends at c = 0 (v = -16) gives -15 (DR9). In the bench each step is one decision (the
+# circuit is noiseless, so one decision stands for the vote of 64) and "nearer zero" compares the bisected
+# thresholds of the two candidates.
+#
+# A comparator is a command prefix DECIDE, called as {*}$DECIDE CODE VDIFF SETTLE: it applies trim code CODE
+# (-15..+15) and the differential input VDIFF (volts), lets SETTLE clock cycles pass and returns the decision
+# that follows them, 0 or 1. Anything else is an error, never a guess.
+namespace eval ::trimsearch {
+    variable settle_cycles 12   ;# cycles before the decision of a search step (the engine waits for the wells)
+    variable point_cycles 1     ;# cycles before a decision of the bisection (the code does not change there)
+    variable window 0.100       ;# bisection window: theta within +-100 mV (offset plus the full range)
+    variable steps 12           ;# bisection steps: 200 mV / 4096 = 49 uV resolution
+}
+
+# One decision, checked: exactly 0 or 1.
+proc ::trimsearch::decide {decide code vdiff settle} {
+    set q [{*}$decide $code $vdiff $settle]
+    if {$q ne "0" && $q ne "1"} { error "comparator answered '$q' at code $code, vdiff $vdiff (expected 0 or 1)" }
+    return $q
+}
+
+# Sign and magnitude of a trim code (the port convention: s = 1 for v < 0, m = |v|).
+proc ::trimsearch::bits {v} {
+    if {![string is integer -strict $v] || $v < -15 || $v > 15} { error "trim code '$v' is not an integer in -15..+15" }
+    return [list [expr {$v < 0}] [expr {abs($v)}]]
+}
+
+# Threshold theta at trim code CODE by bisection on the differential input: invariant q(lo) = 0, q(hi) = 1.
+# A result against either end of the window means the threshold is outside it (or the polarity is swapped):
+# an error.
+proc ::trimsearch::theta {decide code} {
+    variable window; variable steps; variable point_cycles
+    set lo [expr {-$window}]; set hi $window
+    for {set i 0} {$i < $steps} {incr i} {
+        set mid [expr {($lo + $hi) / 2.0}]
+        if {[decide $decide $code $mid $point_cycles]} { set hi $mid } else { set lo $mid }
+    }
+    set res [expr {2.0 * $window / (1 << $steps)}]
+    if {$lo <= -$window + $res / 2 || $hi >= $window - $res / 2} {
+        error "theta at code $code is outside +-[expr {$window * 1e3}] mV (bisection ended at [expr {($lo + $hi) * 500.0}] mV)"
+    }
+    return [expr {($lo + $hi) / 2.0}]
+}
+
+# The five offset-binary steps: returns v* = c - 16 in -16..+15.
+proc ::trimsearch::five_steps {decide} {
+    variable settle_cycles
+    set c 0
+    for {set b 4} {$b >= 0} {incr b -1} {
+        set test [expr {$c | (1 << $b)}]
+        set v [expr {$test - 16}]
+        if {$v < -15} { error "internal: tested code $v outside the port range" }
+        if {[decide $decide $v 0.0 $settle_cycles]} { set c $test }
+    }
+    return [expr {$c - 16}]
+}
+
+# The whole search. THETA is a command prefix that returns the threshold (volts) at a code; the sixth step
+# keeps the candidate of v*, v* + 1 (those within -15..+15) whose |theta| is smaller. Returns a dict:
+# vstar (after five steps), code (the result), theta (volts at the result).
+proc ::trimsearch::search {decide theta} {
+    set vstar [five_steps $decide]
+    set best {}; set bestabs {}; set bestth {}
+    foreach v [list $vstar [expr {$vstar + 1}]] {
+        if {$v < -15 || $v > 15} continue
+        set th [{*}$theta $v]
+        if {![string is double -strict $th]} { error "theta at code $v is '$th', not a number" }
+        if {$best eq "" || abs($th) < $bestabs} { set best $v; set bestabs [expr {abs($th)}]; set bestth $th }
+    }
+    bits $best  ;# checks the range once more
+    return [dict create vstar $vstar code $best theta $bestth]
+}
+
+# Trim range: the smaller of the two corrections that the extreme codes reach, in mV.
+proc ::trimsearch::range_mv {th0 thp thn} {
+    foreach x [list $th0 $thp $thn] {
+        if {![string is double -strict $x]} { error "range: threshold '$x' is not a number" }
+    }
+    return [expr {1e3 * min(abs($thp - $th0), abs($thn - $th0))}]
+}
+
+# The whole measurement of one sample: theta at 0, +15, -15, the search, the residual. Thresholds are
+# bisected once per code and reused. Returns a dict with range_mv, residual_mv, code, vstar, theta0_mv,
+# thetap_mv, thetan_mv.
+proc ::trimsearch::measure {decide} {
+    set thetacmd [list ::trimsearch::cached_theta $decide]
+    variable cachevar
+    set cachevar [dict create]
+    set th0 [{*}$thetacmd 0]; set thp [{*}$thetacmd 15]; set thn [{*}$thetacmd -15]
+    set r [search $decide $thetacmd]
+    return [dict create range_mv [range_mv $th0 $thp $thn] residual_mv [expr {1e3 * abs([dict get $r theta])}] \
+        code [dict get $r code] vstar [dict get $r vstar] \
+        theta0_mv [expr {1e3 * $th0}] thetap_mv [expr {1e3 * $thp}] thetan_mv [expr {1e3 * $thn}]]
+}
+proc ::trimsearch::cached_theta {decide code} {
+    variable cachevar
+    if {![dict exists $cachevar $code]} { dict set cachevar $code [theta $decide $code] }
+    return [dict get $cachevar $code]
+}
+
+# ---- ngspice in pipe mode ----
+# Reads lines from CHAN until the line "TAG VALUE"; returns VALUE. Every line read is appended to LOGCHAN
+# (if not empty). An ngspice error line, an end of file or a marker without a number is an error.
+proc ::trimsearch::read_answer {chan tag {logchan {}}} {
+    set errre {^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|Timestep too small|no such command|Undefined parameter|failed!|doAnalyses:}
+    while {1} {
+        if {[gets $chan line] < 0} {
+            if {[eof $chan]} { error "ngspice ended before answering $tag" }
+            continue
+        }
+        if {$logchan ne ""} { puts $logchan $line }
+        if {[regexp $errre $line]} { error "ngspice: $line" }
+        if {[regexp "^${tag}\\s+(\\S+)\\s*\$" $line -> val]} {
+            if {![string is double -strict $val]} { error "ngspice answered '$val' for $tag, not a number" }
+            return $val
+        }
+        if {[string match "${tag}*" $line]} { error "garbled answer for $tag: '$line'" }
+    }
+}
+
+# A logic level read from a node voltage: 1 above 70% of VDD, 0 below 30%; between them the decision is not
+# made (metastable or not latched): an error.
+proc ::trimsearch::level {v vdd} {
+    if {![string is double -strict $v] || ![string is double -strict $vdd] || $vdd <= 0} {
+        error "level: '$v' against supply '$vdd'"
+    }
+    if {$v > 0.7 * $vdd} { return 1 }
+    if {$v < 0.3 * $vdd} { return 0 }
+    error "undecided level [format %.3f $v] V against supply $vdd V"
+}

@@ -1,0 +1,134 @@
+# Tests of benches/lib/trimsearch.tcl against a fake comparator whose threshold is known:
+# theta(v) = theta0 + v * step, q = 1 when vdiff > theta(v).
+package require tcltest 2.5
+namespace import -force ::tcltest::*
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. benches lib trimsearch.tcl]
+
+# The fake comparator. A positive code raises theta (the port convention).
+proc fake {theta0 step code vdiff settle} {
+    if {$code < -15 || $code > 15} { error "fake: code $code outside the port range" }
+    expr {$vdiff > $theta0 + $code * $step ? 1 : 0}
+}
+proc fakethetafn {theta0 step code} { expr {$theta0 + $code * $step} }
+proc meas {theta0 step} { ::trimsearch::measure [list fake $theta0 $step] }
+
+test trimsearch-bisect-1 {bisection finds a known threshold to the window's resolution} -body {
+    set th [::trimsearch::theta [list fake 0.01337 0.0025] 0]
+    expr {abs($th - 0.01337) < 5e-5}
+} -result 1
+
+test trimsearch-bisect-2 {negative threshold, sign kept} -body {
+    set th [::trimsearch::theta [list fake -0.02211 0.0025] 0]
+    expr {abs($th + 0.02211) < 5e-5}
+} -result 1
+
+test trimsearch-bisect-3 {threshold outside the window is an error, not a clipped value} -body {
+    ::trimsearch::theta [list fake 0.125 0.0025] 0
+} -returnCodes error -match glob -result {*outside*}
+
+test trimsearch-bisect-4 {a comparator of swapped polarity drives the bisection to an end: error} -body {
+    proc swapped {code vdiff settle} { expr {$vdiff > 0.004 ? 0 : 1} }
+    ::trimsearch::theta swapped 0
+} -returnCodes error -match glob -result {*outside*}
+
+test trimsearch-search-1 {theta(0) = -7.4 mV, step 2.5 mV: five steps end at 2 (-2.4 mV), the sixth keeps 3 (+0.1 mV)} -body {
+    set r [meas -0.0074 0.0025]
+    list [dict get $r vstar] [dict get $r code] [format %.1f [dict get $r residual_mv]]
+} -result {2 3 0.1}
+
+test trimsearch-search-2 {theta(0) = -7.6 mV: five steps end at 3 (-0.1 mV), the sixth keeps it (4 is +2.4 mV)} -body {
+    set r [meas -0.0076 0.0025]
+    list [dict get $r vstar] [dict get $r code] [format %.1f [dict get $r residual_mv]]
+} -result {3 3 0.1}
+
+test trimsearch-search-3 {positive offset, negative code (catches a swapped sign): theta(0) = +7.4 mV} -body {
+    set r [meas 0.0074 0.0025]
+    list [dict get $r vstar] [dict get $r code] [format %.1f [dict get $r residual_mv]]
+} -result {-3 -3 0.1}
+
+test trimsearch-search-4 {theta(0) = +9.1 mV: five steps end at -4 (-0.9 mV), the sixth keeps -4 over -3 (+1.6 mV)} -body {
+    set r [meas 0.0091 0.0025]
+    list [dict get $r vstar] [dict get $r code] [format %.1f [dict get $r residual_mv]]
+} -result {-4 -4 0.9}
+
+test trimsearch-search-5 {offset beyond the range below: the search ends at c = 0 (v = -16) and gives -15 (DR9)} -body {
+    set r [meas 0.050 0.0025]
+    list [dict get $r vstar] [dict get $r code] [::trimsearch::bits [dict get $r code]]
+} -result {-16 -15 {1 15}}
+
+test trimsearch-search-6 {offset beyond the range above: ends at +15} -body {
+    set r [meas -0.050 0.0025]
+    list [dict get $r vstar] [dict get $r code] [::trimsearch::bits [dict get $r code]]
+} -result {15 15 {0 15}}
+
+test trimsearch-search-7 {the search never asks for a code outside -15..+15 (the fake refuses them)} -body {
+    foreach th0 {0.060 0.0375 0.0376 -0.0374 -0.060 0.0} { meas $th0 0.0025 }
+    set ok 1
+} -result 1
+
+test trimsearch-range-1 {range: the smaller side, up side smaller} -body {
+    format %.1f [::trimsearch::range_mv 0.001 0.031 -0.035]
+} -result 30.0
+
+test trimsearch-range-2 {range: the smaller side, down side smaller} -body {
+    format %.1f [::trimsearch::range_mv 0.001 0.041 -0.028]
+} -result 29.0
+
+test trimsearch-range-3 {range of a fake with a 2.5 mV step: 37.5 mV} -body {
+    format %.2f [dict get [meas 0.0012 0.0025] range_mv]
+} -result 37.50
+
+test trimsearch-range-4 {a missing threshold is an error} -body {
+    ::trimsearch::range_mv 0.001 {} -0.03
+} -returnCodes error -match glob -result {*not a number*}
+
+test trimsearch-bits-1 {sign and magnitude: -1, 0, +15, -15} -body {
+    list [::trimsearch::bits -1] [::trimsearch::bits 0] [::trimsearch::bits 15] [::trimsearch::bits -15]
+} -result {{1 1} {0 0} {0 15} {1 15}}
+
+test trimsearch-bits-2 {-16 is not a port code} -body {
+    ::trimsearch::bits -16
+} -returnCodes error -match glob -result {*-15..+15*}
+
+test trimsearch-decide-1 {a garbled decision is an error} -body {
+    proc garbled {code vdiff settle} { return 0.9 }
+    ::trimsearch::theta garbled 0
+} -returnCodes error -match glob -result {*expected 0 or 1*}
+
+test trimsearch-decide-2 {a failing simulation's error reaches the caller} -body {
+    proc broken {code vdiff settle} { error "ngspice: tran simulation(s) aborted" }
+    ::trimsearch::measure broken
+} -returnCodes error -match glob -result {*aborted*}
+
+proc readcase {name} {
+    set f [open [file join $::here cases $name]]
+    set r [catch {::trimsearch::read_answer $f TRIMQ7} v]
+    close $f
+    list $r $v
+}
+test trimsearch-read-1 {an answer is read after the marker} -body {
+    readcase trimsearch_ngspice_ok.txt
+} -result {0 1.799}
+
+test trimsearch-read-2 {an ngspice error line is an error} -body {
+    lindex [readcase trimsearch_ngspice_error.txt] 0
+} -result 1
+
+test trimsearch-read-3 {a marker without a number (failed measure) is an error} -body {
+    readcase trimsearch_ngspice_garbled.txt
+} -match glob -result {1 *not a number*}
+
+test trimsearch-read-4 {ngspice ending before the marker is an error} -body {
+    readcase trimsearch_ngspice_truncated.txt
+} -match glob -result {1 *ended before*}
+
+test trimsearch-level-1 {levels: 1 above 70%, 0 below 30%} -body {
+    list [::trimsearch::level 1.79 1.8] [::trimsearch::level 0.01 1.8]
+} -result {1 0}
+
+test trimsearch-level-2 {a level between 30% and 70% is undecided: error} -body {
+    ::trimsearch::level 0.9 1.8
+} -returnCodes error -match glob -result {*undecided*}
+
+cleanupTests
