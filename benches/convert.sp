@@ -19,8 +19,9 @@ Vvcm vcm_s 0 0.6
 Rvcm vcm_s vcm 10
 Rinp sp vinp 50
 Rinn sn vinn 50
-* clock: high (track) until t0, then falls each period; high 30 %, low 70 %
-Vclk clk_s 0 PULSE({vdd} 0 {t0} 50p 50p {0.7*tper-50p} {tper})
+* clock: low until the first track phase (0.3 tper before t0, so the operating point starts in conversion,
+* where the bootstrap capacitor is being charged), then high 30 %, low 70 %; t0 is the first sampling instant
+Vclk clk_s 0 PULSE(0 {vdd} {t0-0.3*tper} 50p 50p {0.3*tper-50p} {tper})
 Rclk clk_s clk 50
 Vpd pd 0 0
 Vcal cal 0 0
@@ -37,7 +38,8 @@ Cd2 d2 0 5f
 Cd1 d1 0 5f
 Cd0 d0 0 5f
 .save v(clk) v(vinp) v(vinn) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
-.tran 20p {t0+131*tper} 0 20p
+* the largest step, 50 ps, is 1/400 of the input's period and 1/60 of the track phase
+.tran 50p {t0+131*tper} 0 50p
 .control
 run
 set wr_singlescale

@@ -23,7 +23,9 @@ Vsinp sp 0 SIN(0.6 {apk/2} {fin} 0 0 17)
 Vsinn sn 0 SIN(0.6 {-apk/2} {fin} 0 0 17)
 Rinp sp vinp 50
 Rinn sn vinn 50
-Vclk clk_s 0 PULSE({vdd} 0 {t0} 50p 50p {0.7*tper-50p} {tper})
+* clock: low until the first track phase (0.3 tper before t0, so the operating point starts in conversion,
+* where the bootstrap capacitor is being charged), then high 30 %, low 70 %; t0 is the first sampling instant
+Vclk clk_s 0 PULSE(0 {vdd} {t0-0.3*tper} 50p 50p {0.3*tper-50p} {tper})
 Rclk clk_s clk 50
 Vpd pd 0 0
 Vcal cal 0 0
@@ -39,7 +41,8 @@ Cd2 d2 0 5f
 Cd1 d1 0 5f
 Cd0 d0 0 5f
 .save v(clk) v(vinp) v(vinn) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(avdd) i(vavdd) i(vrefp) i(vrefn) i(vvcm)
-.tran 20p {t0+131*tper} 0 20p
+* the largest step, 50 ps, is 1/400 of the input's period and 1/60 of the track phase
+.tran 50p {t0+131*tper} 0 50p
 * power over conversions 2 .. 129 (the 128 that the post script judges)
 .csparam tfrom={t0+1.7*tper}
 .csparam tto={t0+129.7*tper}

@@ -4,7 +4,8 @@
 # comparator 0 trimmed by the trim string and one selector; the other five hold in reset with their wells on
 # avdd. Each input is driven from a source through 50 ohm into 300 fF that stands for the top plates'
 # capacitance; clk runs at 100 MHz (high 3 ns = reset, low 7 ns = decide) through 50 ohm with 50 ps edges,
-# and clr clears the SR latch early in each reset phase. The trim bits and en_str are static, each through
+# and clr clears the SR latch in each reset phase (high from 0.2 ns after the clock rises until 0.3 ns
+# before it falls). The trim bits and en_str are static, each through
 # 50 ohm.
 #
 # Measurement (benches/lib/trimsearch.tcl): theta at codes 0, +15 and -15 by bisection on the differential
@@ -28,9 +29,9 @@ set vdd $env(SIGNOFF_VDD)
 set dir $env(SIGNOFF_DIR)
 set trimmed 0          ;# the comparator of the bank under trim (xc0)
 set period 10e-9       ;# 100 MHz
-set t_first 3e-9       ;# the first falling clk edge: reset for 3 ns from the operating point
-set t_read 6.5e-9      ;# q is read 6.5 ns after a falling edge, before the next clr
-set tstep 0.1e-9       ;# largest time step
+set t_first 1e-9       ;# the first falling clk edge: the operating point is the reset state, 1 ns more of it
+set t_read 2e-9        ;# q is read 2 ns after a falling edge (a decision takes under 0.7 ns at ss_cold)
+set tstep 20e-12       ;# largest time step: the latch regenerates in about 100 ps, so a coarser step misreads decisions near the threshold
 
 set taps [join [lmap k {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {set x tap$k}]]
 set wl {}; set wr {}; set clkc {}; set outp {}; set outn {}; set q {}; set qb {}
@@ -58,7 +59,7 @@ Cin inn 0 300f
 * clock of the trimmed comparator (high = reset) and clr of the SR latches; the other five held in reset
 Vck ck 0 PULSE({vdd} 0 $t_first 50p 50p [expr {0.7 * $period - 50e-12}] $period)
 Rck ck clk 50
-Vcl cl 0 PULSE(0 {vdd} [expr {$t_first - 2.8e-9}] 50p 50p 2.2n $period)
+Vcl cl 0 PULSE({vdd} 0 [expr {$t_first - 0.3e-9}] 50p 50p [expr {0.7 * $period + 0.5e-9}] $period)
 Rcl cl clr 50
 Vhd hd 0 {vdd}
 Rhd hd clkhold 50

@@ -41,14 +41,14 @@ Cd1 d1 0 5f
 Cd0 d0 0 5f
 .save v(clk) v(pd) v(vinp) v(vinn) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 + v(xl.wl5) v(xl.wl4) v(xl.wl3) v(xl.wl2) v(xl.wl1) v(xl.wl0)
-+ v(xl.wr5) v(xl.wr4) v(xl.wr3) v(xl.wr2) v(xl.wr1) v(xl.wr0) v(TAP14) v(TAP15)
++ v(xl.wr5) v(xl.wr4) v(xl.wr3) v(xl.wr2) v(xl.wr1) v(xl.wr0) v(xl.xtrim.tap14) v(xl.xtrim.tap15)
 .tran 50p {tpd+400n} 0 50p
 .control
 run
 set wr_singlescale
 set wr_vecnames
-let tap14 = v(TAP14)
-let tap15 = v(TAP15)
+let tap14 = v(xl.xtrim.tap14)
+let tap15 = v(xl.xtrim.tap15)
 wrdata wakeup.txt v(clk) v(pd) v(vinp) v(vinn) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xl.wl5) v(xl.wl4) v(xl.wl3) v(xl.wl2) v(xl.wl1) v(xl.wl0) v(xl.wr5) v(xl.wr4) v(xl.wr3) v(xl.wr2) v(xl.wr1) v(xl.wr0) tap14 tap15
 .endc
 .end

@@ -68,8 +68,7 @@ signoff/pending until it is built.
        source-well diode, about 0.6 V forward.
      - medium
      - Well capacitors return to avdd, so a well follows the supply.
-     - The ramp bench (forward_bias_v) at every corner, the well_bias row; the planted fault of this
-       design, which returns the well capacitors to avss (tests/faults).
+     - The ramp bench (forward_bias_v) at every corner, the well_bias row.
    * - DR8
      - CPU does not close: about 920 MOSFETs make a convert run over 20 minutes; a trim sample that replays
        the search costs minutes; CI would take 45 to 80 minutes.

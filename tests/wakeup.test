@@ -8,7 +8,8 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] b
 # sample (sample k falls at (k + 1) * 10 ns); pd falls at 35 ns; the code of sample k is ready at its
 # rising edge (k + 1.7) * 10 ns: settled + bad_offset for samples before bad_until, settled after.
 # One well moves linearly from 1.8 V to 1.7 V between 35 ns and well_end_ns; tap14 - tap15 = 8 mV (half a
-# step 4 mV), so the well comes within half a step at 35 + (well_end_ns - 35) * 0.96 ns.
+# step 4 mV), so the well comes within half a step at 35 + (well_end_ns - 35) * 0.96 ns, and is judged at
+# the sampling instants (every 10 ns from 40 ns).
 proc record {bad_until bad_offset well_end_ns} {
     set settled 40
     foreach name {time clk pd vinp vinn d5 d4 d3 d2 d1 d0 w tap14 tap15} { dict set c $name {} }
@@ -38,10 +39,22 @@ test wakeup-1 {codes settle after the well: t_first is the codes' time} {
     set f [codecheck::wakeup [record 9 3 55] {w} tap14 tap15]
     list [format %.0f [dict get $f t_first_ns]] [format %.0f [dict get $f t_codes_ns]] [dict get $f settled_code]
 } {72 72 40}
-test wakeup-2 {the well settles after the codes: t_first is the well's time} {
+test wakeup-2 {the well settles after the codes: t_first is the well's time (first good instant, 230 ns)} {
     set f [codecheck::wakeup [record 4 3 235] {w} tap14 tap15]
     list [format %.0f [dict get $f t_first_ns]] [format %.0f [dict get $f t_codes_ns]]
-} {192 22}
+} {195 22}
+test wakeup-2b {a short kick between sampling instants is not taken for settling} {
+    set c [record 4 3 55]
+    set w [dict get $c w]
+    # a 20 mV dip from 300.0 to 301.5 ns, between the instants at 300 ns and 310 ns... off the instants
+    for {set i 3005} {$i <= 3015} {incr i} { lset w $i 1.68 }
+    dict set c w $w
+    set f [codecheck::wakeup $c {w} tap14 tap15]
+    format %.0f [dict get $f t_wells_ns]
+} 25
+test wakeup-2c {a well still moving at the end of the record is an error} -body {
+    codecheck::wakeup [record 4 3 500] {w} tap14 tap15
+} -returnCodes error -match glob -result {*not settled*}
 test wakeup-3 {a code 1 LSB from the settled one counts as settled: the first code after pd is the first good one} {
     set f [codecheck::wakeup [record 20 1 36] {w} tap14 tap15]
     format %.0f [dict get $f t_codes_ns]

@@ -24,50 +24,50 @@ C {devices/lab_pin.sym} 20.0 30.0 0 0 {name=l0 lab=tail}
 C {devices/lab_pin.sym} -20.0 0.0 0 0 {name=l1 lab=clk}
 C {devices/lab_pin.sym} 20.0 -30.0 0 0 {name=l2 lab=avdd}
 C {devices/lab_pin.sym} 20.0 0.0 0 0 {name=l3 lab=avdd}
-T {tail: 4 um at minimum length gives about 0.3 mA peak, so the pair integrates 3.5 mV in under 0.2 ns at ss_cold} 60 -30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 0 0 0 {name=M1A W=2 L=0.35 model=pfet_01v8_lvt nf=1 mult=1 spiceprefix=X}
+T {tail: 4 um at minimum length; it brings the tail to avdd in about 0.1 ns; a longer tail (current limit) raises the trim range further but slows the decision at ss_cold beyond 0.8 ns} 60 -30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 0 0 0 {name=M1A W=2 L=0.5 model=pfet_01v8_lvt nf=1 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720.0 30.0 0 0 {name=l4 lab=xn}
 C {devices/lab_pin.sym} 680.0 0.0 0 0 {name=l5 lab=inp}
 C {devices/lab_pin.sym} 720.0 -30.0 0 0 {name=l6 lab=tail}
 C {devices/lab_pin.sym} 720.0 0.0 0 0 {name=l7 lab=wl}
-T {input pair half A of M1 (inp); lvt for overdrive at 0.6 V and ss_cold; L = lvt minimum; 2 x 2 um x 0.35 um each side sets offset sigma near 6 mV} 760 -30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 0 0 0 {name=M1B W=2 L=0.35 model=pfet_01v8_lvt nf=1 mult=1 spiceprefix=X}
+T {input pair half A of M1 (inp); lvt for overdrive at 0.6 V and ss_cold; L = 0.5 um, not the 0.35 minimum: the short channel cuts the body effect at high current (threshold shift at constant current 28 mV against 14 mV over the 0.27 V window at ff_hot), so the trim range rises from 12 to 30 mV at tt; 2 x 2 um a side: about 15 fF of input capacitance in evaluation} 760 -30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 0 0 0 {name=M1B W=2 L=0.5 model=pfet_01v8_lvt nf=1 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1420.0 30.0 0 0 {name=l8 lab=xn}
 C {devices/lab_pin.sym} 1380.0 0.0 0 0 {name=l9 lab=inp}
 C {devices/lab_pin.sym} 1420.0 -30.0 0 0 {name=l10 lab=tail}
 C {devices/lab_pin.sym} 1420.0 0.0 0 0 {name=l11 lab=wl}
 T {input pair half B of M1: separate instance for the ABBA centroid and its own mismatch draw} 1460 -30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 0 0 0 {name=M2A W=2 L=0.35 model=pfet_01v8_lvt nf=1 mult=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 0 0 0 {name=M2A W=2 L=0.5 model=pfet_01v8_lvt nf=1 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2120.0 30.0 0 0 {name=l12 lab=xp}
 C {devices/lab_pin.sym} 2080.0 0.0 0 0 {name=l13 lab=inn}
 C {devices/lab_pin.sym} 2120.0 -30.0 0 0 {name=l14 lab=tail}
 C {devices/lab_pin.sym} 2120.0 0.0 0 0 {name=l15 lab=wr}
 T {input pair half A of M2 (inn), well wr} 2160 -30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=M2B W=2 L=0.35 model=pfet_01v8_lvt nf=1 mult=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=M2B W=2 L=0.5 model=pfet_01v8_lvt nf=1 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 20.0 230.0 0 0 {name=l16 lab=xp}
 C {devices/lab_pin.sym} -20.0 200.0 0 0 {name=l17 lab=inn}
 C {devices/lab_pin.sym} 20.0 170.0 0 0 {name=l18 lab=tail}
 C {devices/lab_pin.sym} 20.0 200.0 0 0 {name=l19 lab=wr}
 T {input pair half B of M2} 60 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 200 0 0 {name=M3 W=1 L=0.15 model=pfet_01v8 nf=1 mult=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 200 0 0 {name=M3 W=6 L=0.35 model=pfet_01v8_lvt nf=1 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720.0 230.0 0 0 {name=l20 lab=outn}
 C {devices/lab_pin.sym} 680.0 200.0 0 0 {name=l21 lab=outp}
 C {devices/lab_pin.sym} 720.0 170.0 0 0 {name=l22 lab=xn}
 C {devices/lab_pin.sym} 720.0 200.0 0 0 {name=l23 lab=avdd}
-T {latch PMOS: 1 um, small against the pair so the pair's imbalance, not M3's mismatch, decides} 760 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 200 0 0 {name=M4 W=1 L=0.15 model=pfet_01v8 nf=1 mult=1 spiceprefix=X}
+T {latch PMOS: lvt, as its source xn sits 0.3 to 1 V below its well (a pfet_01v8 here made ss_cold decide in 0.9 ns); 6 um x 0.35 um keeps xn low so the pair stays in control longer (trim range 30 mV at tt against 17 mV at 2 um) and its area cuts its mismatch} 760 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 200 0 0 {name=M4 W=6 L=0.35 model=pfet_01v8_lvt nf=1 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1420.0 230.0 0 0 {name=l24 lab=outp}
 C {devices/lab_pin.sym} 1380.0 200.0 0 0 {name=l25 lab=outn}
 C {devices/lab_pin.sym} 1420.0 170.0 0 0 {name=l26 lab=xp}
 C {devices/lab_pin.sym} 1420.0 200.0 0 0 {name=l27 lab=avdd}
 T {latch PMOS, mirror of M3} 1460 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 200 0 0 {name=M5 W=1 L=0.15 model=nfet_01v8 nf=1 mult=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 200 0 0 {name=M5 W=2 L=0.15 model=nfet_01v8_lvt nf=1 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2120.0 170.0 0 0 {name=l28 lab=outp}
 C {devices/lab_pin.sym} 2080.0 200.0 0 0 {name=l29 lab=outn}
 C {devices/lab_pin.sym} 2120.0 230.0 0 0 {name=l30 lab=avss}
 C {devices/lab_pin.sym} 2120.0 200.0 0 0 {name=l31 lab=avss}
-T {latch NMOS: 1 um regenerates in about 30 ps at tt} 2160 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M6 W=1 L=0.15 model=nfet_01v8 nf=1 mult=1 spiceprefix=X}
+T {latch NMOS: lvt so regeneration starts at a lower output level at ss_cold; 2 um halves its mismatch against 1 um (offset sigma 7 mV at tt with the pair and M3/M4 as drawn)} 2160 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=M6 W=2 L=0.15 model=nfet_01v8_lvt nf=1 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 20.0 370.0 0 0 {name=l32 lab=outn}
 C {devices/lab_pin.sym} -20.0 400.0 0 0 {name=l33 lab=outp}
 C {devices/lab_pin.sym} 20.0 430.0 0 0 {name=l34 lab=avss}

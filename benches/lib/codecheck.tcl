@@ -134,8 +134,10 @@ proc codecheck::staircase {convs n lsb} {
 # Wake-up time (the architecture, Benches, wakeup): from the fall of pd, the later of
 #  - the moment the first code is ready after which every code stays within 1 LSB of the settled code (the
 #    last one recorded), and
-#  - the last moment any well in wells lies more than half a step from its settled (last) voltage, where the
-#    step is |v(tap_a) - v(tap_b)| at the end of the record.
+#  - the moment every well in wells has come within half a step of its settled voltage and stays there.
+# A well is judged as the comparators see it: at each sampling instant (falling clock edge), so the short
+# kick that a decision gives a well through its junctions is not taken for a slow settling. Its settled
+# voltage is its value at the last sampling instant; the step is |v(tap_a) - v(tap_b)| at the end.
 # Returns a dict: t_first_ns, t_codes_ns, t_wells_ns, settled_code.
 proc codecheck::wakeup {cols wells tap_a tap_b} {
     set t [codecheck::column $cols time]
@@ -156,13 +158,24 @@ proc codecheck::wakeup {cols wells tap_a tap_b} {
     set t_codes [lindex $convs $first 3]
     set half [expr {abs([lindex [codecheck::column $cols $tap_a] end] - [lindex [codecheck::column $cols $tap_b] end]) / 2.0}]
     if {$half <= 0} { error "codecheck: the string's step is zero" }
-    set t_wells $tpd
+    # sampling instants after pd falls
+    set instants {}
+    foreach c $convs { lappend instants [lindex $c 0] }
+    set t_wells [lindex $instants 0]
     foreach w $wells {
         set v [codecheck::column $cols $w]
-        set final [lindex $v end]
-        foreach ti $t vi $v {
-            if {$ti > $tpd && abs($vi - $final) > $half && $ti > $t_wells} { set t_wells $ti }
+        set vals {}
+        foreach ti $instants { lappend vals [codecheck::value_at $t $v $ti] }
+        set final [lindex $vals end]
+        # the first instant from which on the well stays within half a step
+        for {set i [expr {[llength $vals] - 1}]} {$i >= 0} {incr i -1} {
+            if {abs([lindex $vals $i] - $final) > $half} { break }
         }
+        set j [expr {$i + 1}]
+        # settled means held for the last five instants at least; less is no evidence
+        if {$j > [llength $instants] - 5} { error "codecheck: well $w has not settled by the end of the record" }
+        set tw [lindex $instants $j]
+        if {$tw > $t_wells} { set t_wells $tw }
     }
     set tf [expr {max($t_codes, $t_wells)}]
     return [dict create t_first_ns [expr {($tf - $tpd) * 1e9}] t_codes_ns [expr {($t_codes - $tpd) * 1e9}] \
