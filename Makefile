@@ -3,6 +3,8 @@
 #   make test       the Tcl tests of the project's own measurements
 #   make convert    the lane's main job: the staircase at typical (signoff sim, schematic)
 #   make check      netlists, Tcl tests, then signoff run on every configuration in signoff/
+#   make blocks     the block benches that no locked row uses (comparator, dvth, dacstep, sequencer) at the
+#                   three corners; signoff run leaves them out, so they are run here and read by hand
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -11,7 +13,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: netlists test convert check clean
+.PHONY: netlists test convert check blocks clean
 netlists: $(NETLISTS)
 
 build/xschem/%.spice: xschem/%.sch
@@ -42,6 +44,9 @@ check:
 	done; \
 	echo "$$passed passed, $$failed failed"; \
 	[ $$failed -eq 0 ]
+
+blocks: netlists
+	signoff sim signoff/dibulk.toml comparator dvth dacstep sequencer --corner tt,ss_cold,ff_hot --out build/blocks
 
 clean:
 	rm -rf build spec

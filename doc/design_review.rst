@@ -1,11 +1,13 @@
 Design review of the dibulk lane
 ================================
 
-The plan (the architecture) was reviewed before design by reviewers who had no part in it; they worked
+The plan (the architecture) was examined before design by reviewers who had no part in it; they worked
 concrete cases by hand and reported only faults they could show. A second review of the plan and the
 specification added the case R2.1. Each row gives the failing case, its severity, the fix taken, and the test
 or run that covers it. "Not yet built" names the later part that will cover it; such rows stand in
-signoff/pending until it is built.
+signoff/pending until it is built. The block benches named here that no locked row uses (benches/sequencer.sp,
+dacstep.sp, comparator.sp, dvth.sp) are left out of `signoff run`; `make blocks` runs them at the three
+corners with `signoff sim`, and their figures are read from its output, not judged by CI.
 
 .. list-table::
    :header-rows: 1
@@ -34,20 +36,26 @@ signoff/pending until it is built.
      - valid is the OR of the StrongARM's own outputs (both low in reset); its rising edge sets a fired flag
        that loads the DAC driver, starts the next stage after a delay matched to the DAC step, then resets
        the comparator. The SR latches clear to q = 0 during track.
-     - The convert rows at typical; the sequencer bench (benches/sequencer.sp: fired flags in order 5..0).
+     - The convert rows at typical (met, schematic); the sequencer bench (benches/sequencer.sp, make blocks):
+       fired flags in order 5..0, the last 6.18 ns after clk_g falls at tt and 5.04 ns at ff_hot; at ss_cold
+       the chain does not finish in 7 ns (open, signoff/pending).
    * - DR3
      - The bottom-plate switch to vrefp = 0.9 V has no overdrive at ss_cold as a plain NMOS or PMOS; the
        plates creep and the upper codes read 63.
      - high
      - Reference switches are transmission gates of lvt devices with the PMOS well on vrefp (the DAC's vnw
        port, tied to vrefp in the lane).
-     - The convert rows at ss_cold; the DAC-step bench benches/dacstep.sp at ss_cold.
+     - The convert rows at ss_cold (open: the chain, not the DAC, is short there); the DAC-step bench
+       benches/dacstep.sp (make blocks): the 16-unit step settles to 1/4 LSB in 0.257 ns at ss_cold,
+       0.163 ns at tt (budget 0.3 ns).
    * - DR4
      - A pfet_01v8 input pair at 0.6 V common mode leaves about 0.05 V of overdrive at ss_cold; six
        decisions need about 8.7 ns of 7.0 ns. 1/4 LSB at the comparator is 3.5 mV after attenuation.
      - high
      - Input pair in pfet_01v8_lvt (L = 0.35 um); the decision budgeted at ss_cold with 3.5 mV.
-     - The convert rows at ss_cold; the comparator bench benches/comparator.sp (decision time at 3.5 mV).
+     - The convert rows at ss_cold; the comparator bench benches/comparator.sp (make blocks): 0.431 ns at
+       tt, 0.675 ns at ss_cold, 0.350 ns at ff_hot for 3.5 mV, over the 0.4 ns budget at ss_cold (open,
+       doc/failures.md).
    * - DR5
      - The calibration engine never saw pd: released while pd = 1 it counts a frozen register and ends at
        the extreme codes.
@@ -68,7 +76,9 @@ signoff/pending until it is built.
        source-well diode, about 0.6 V forward.
      - medium
      - Well capacitors return to avdd, so a well follows the supply.
-     - The ramp bench (forward_bias_v) at every corner, the well_bias row.
+     - The ramp bench (forward_bias_v) at every corner, the well_bias row; the planted fault
+       tests/faults/well_caps_to_avss.patch returns the selector's well capacitors to avss, and the
+       well_bias row catches it (0.77 V at tt on the schematic, signoff sim ramp).
    * - DR8
      - CPU does not close: about 920 MOSFETs make a convert run over 20 minutes; a trim sample that replays
        the search costs minutes; CI would take 45 to 80 minutes.

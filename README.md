@@ -31,7 +31,34 @@ comparator offsets are calibrated through the bulk node", section II.B.3, here o
 
 ## Results
 
-RESULTS_TABLE
+All figures come from ngspice on the schematics (the xschem leaves netlisted by `make netlists` and the
+SPICE levels), with the kit's models; nothing here is from an extracted layout or from the model, which are not
+built yet. Each names the run that made it: `signoff sim signoff/dibulk.toml BENCH --corner C` on this
+commit's netlists (the same runs that CI's `signoff run` repeats). Limits are the specification's.
+
+| row | figure | tt | ss_cold | ff_hot | limit | state |
+|---|---|---|---|---|---|---|
+| Convert (typical) | missing codes / largest error, 128-cycle staircase, 100 MS/s | 0 / 0 LSB | | | 0 / 1 LSB | met at tt |
+| Convert (corners) | missing codes / largest error | 0 / 0 LSB | 48 / 3 LSB | 2 / 1 LSB | 0 / 1 LSB | open (pending) |
+| Power | avdd and references at 100 MS/s, sine bench | 0.629 mW | | | 1.0 mW | met |
+| SNDR (transistors) | sine bench, 49.22 MHz at -1 dBFS, 128 coherent samples | 37.14 dB (ENOB 5.88) | | | (stretch) | printed |
+| Sample | SFDR of the switch with its DAC load, 49.22 MHz at -1 dBFS | 85.5 dBc | 88.4 dBc | 68.0 dBc | 46 dBc | met |
+| Wake up | first code within 1 LSB and every well within half a step, all six trims at +15 | 152.7 ns | 192.7 ns | 122.7 ns | 200 ns | met |
+| Sleep | avdd current in power-down, clock running | 0.036 uA | 0.014 uA | 4.57 uA | 2 uA | open at ff_hot (pending) |
+| Well bias | largest forward bias of a source over its well: ramp, decisions, power-down | 0.291 V | 0.281 V | 0.292 V | 0.3 V | met |
+| Trim range | smaller correction of codes +-15, nominal sample | 29.7 mV | | | 30 mV | open (pending) |
+| Trim residual | offset left after the search, nominal sample | 0.02 mV | | | 3 mV | open with mismatch (pending) |
+| Model | SNDR with noise, and agreement with the transistors | not built | | | 34 dB, 1.5 dB | pending |
+| Logic and flow | dibulk_cal's bench, reset test, slack, routing | not built | | | | pending |
+| Stretch: 125 MS/s | largest error at typical | STRETCH_125 | | | 1 LSB | printed, gates nothing |
+
+The trim rows judge one comparator of the bank's schematic until the bank is drawn and extracted; with
+mismatch (20 fixed-seed samples a corner in CI) the range falls short at every corner, so samples whose offset
+exceeds it keep a large residual. The transistor lane converts at typical; at ss_cold the asynchronous chain
+is too slow to reach the last two bits, at ff_hot the 16-unit DAC step is short by more than half an LSB at
+the first comparison after it, and at ff_hot the sequencer leaks 3.2 uA in power-down: doc/failures.md has
+the causes. The trim DAC's measured dVth/dVwell is in doc/trim_dvth.md; the design review's findings and the
+runs that cover them are in doc/design_review.rst.
 
 Only a run of `signoff run` that ends in **SIGNOFF PASS** is signed off. `signoff` is a tool this project
 needs: it is installed on the build machine (`signoff help`), and the project writes no part of it. Until every
@@ -46,4 +73,78 @@ row is met and every part is built, its verdict is SIGNOFF OPEN, with each open 
 
 `.ci/run` installs what it uses and runs `make check`, which ends with a line `N passed, N failed`.
 
-INTERFACE_AND_CPU
+## What is built, and what is not
+
+Built: every analog block of the lane at transistor level, as xschem leaves (xschem/) and SPICE levels
+(spice/), with the logic the lane needs to convert (the asynchronous sequencer, at transistor level), and a
+bench for every transistor row of the specification (benches/). Not built yet: the drawn and extracted
+comparator bank, the real-number model, the calibration engine dibulk_cal with its bench and flow, and the
+datasheet; each stands in `signoff/pending`, with every row that is not met yet and its reason.
+
+| block | file | MOSFETs | what it is |
+|---|---|---|---|
+| dibulk_sampler (x2) | xschem/dibulk_sampler.sch | 20 | bootstrapped bottom-plate switches (0.4 pF bootstrap MIM), lvt top-plate switch to vcm |
+| dibulk_cdac (x2) | xschem/dibulk_cdac.sch | 46 | 32 MIM units 2 x 2 um, each its own instance (16, 8, 4, 2, 1, dummy 1); lvt transmission gates to the references, PMOS wells on vrefp |
+| dibulk_comparator (x6) | xschem/dibulk_comparator.sch | 23 | PMOS-input StrongARM, pfet_01v8_lvt pair in two wells (wl, wr), NOR SR latch cleared in track |
+| dibulk_comparator_bank | spice/dibulk_comparator_bank.spice | 138 | the six comparators on the shared top plates |
+| dibulk_trim_string | xschem/dibulk_trim_string.sch | 1 | graded res_high_po string, tap 0 = avdd, about 25 uA, opened in power-down |
+| dibulk_trim_select (x6) | xschem/dibulk_trim_select.sch | 44 | 16:1 PMOS tree, sign steering to wl or wr, 0.5 pF well capacitors returned to avdd |
+| dibulk_trim_dac | spice/dibulk_trim_dac.spice | 265 | the string and six selectors |
+| dibulk_bias | xschem/dibulk_bias.sch | 8 | power-down: clock-stopping NAND, string enable |
+| dibulk_sequencer | xschem/dibulk_sequencer.sch | 325 | phases, fired flags, DAC drivers, comparator clocks, TSPC output register |
+| dibulk_lane | spice/dibulk_lane.spice | 868 | the lane (at most 900, DR8; counted by tests/netcount.test) |
+
+### Interface notes
+
+The architecture's block names, ports and sign conventions are kept, with these additions, made in every
+place at once:
+- Buses are written with the bit index last and no brackets: `bp5 .. bp0`, `trim3_4 .. trim3_0`, `d5 .. d0`.
+- dibulk_cdac has one more port, `vnw`: the n-well of its reference transmission gates' PMOS. One cell serves
+  both sides (P: vrefa = vrefp; N: vrefa = vrefn), so the well cannot be either reference port; the lane ties
+  it to vrefp (DR3).
+- dibulk_sequencer's ports, which the architecture leaves to the block: `avdd avss clk_g en cal phi_top
+  phi_in clr clkc5..clkc0 outp5..outp0 outn5..outn0 q5..q0 qb5..qb0 up4..up0 dn4..dn0 cm5..cm0 d5..d0`.
+  `up_j`/`dn_j` move DAC group `bp(j+1)` (the 16-unit group is bp5, moved by up4/dn4 after d5); `cm_k`
+  ties bp_k to vcm; `clkc_k` high holds comparator k in reset.
+- The comparator bank's `inp` is the N side's top plate and `inn` the P side's: bottom-plate sampling
+  inverts the held voltage, so q = 1 still means vinp > vinn.
+- The sequencer resets a comparator as soon as its fired flag is set (its SR latch already holds q), not
+  when the next stage starts; the reset's kick then falls inside the DAC step.
+
+## CPU time of each bench
+
+One ngspice run on one thread, at tt, on this machine while other runs shared its 8 cores (user time of the
+`signoff sim` run named above), against the architecture's budget a run:
+
+| bench | CPU a run at tt | budget |
+|---|---|---|
+| convert (lane, 131 conversions) | about 18.5 min | 25 min |
+| sine (lane, 131 conversions) | about 21 min | 25 min |
+| sample (two samplers and DACs, bank as load) | 72 s | 3 min |
+| wakeup (lane, 430 ns) | 5.9 min | 6 min |
+| sleep (lane in power-down, 400 ns) | 95 s | 3 min |
+| ramp (bank, trim DAC, bias, 2.4 us) | 106 s | 5 min |
+| trim (one mismatch sample: 53 decisions, six of them after a 12-cycle settle) | 109 s | 1 min |
+
+The trim bench is over its budget: a 20 ps largest step is needed to read decisions near the threshold
+(doc/failures.md), and the six 12-cycle settles of the search are most of its time points.
+
+## Continuous integration
+
+CI_DURATION
+
+## Layout of the project
+
+xschem/ leaf schematics · spice/ levels above them · benches/ ngspice decks, their Tcl post scripts and the
+Tcl library of measurements (benches/lib: code checking, spectra, the trim search, MOSFET count) · tests/
+tcltest files, cases/ (inputs the project wrote), faults/ (planted faults) · signoff/ the configuration, the
+copied locked limits and the pending list · doc/ design review, failures, trim measurements · Makefile,
+.ci/run.
+
+References, cited by title and section: "A 16x time-interleaved ADC in 22 nm FDSOI with a 4x front-end
+sampler, time-skew and bandwidth-mismatch calibration, and 3-stage pipelined-SAR lanes whose comparator
+offsets are calibrated through the bulk node", section II.B.3 (bulk-tuned StrongARM offset); Yu and Li, "A
+10-b 5-GS/s Passive T/H Assisted Time-Interleaved Pipelined-SAR ADC With Pre-Quantization and Background
+Offset Calibration", section 4 (offset calibration by code averaging), for the calibration engine to come.
+
+

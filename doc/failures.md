@@ -10,13 +10,27 @@ with the kit's models at the corner named; "open" marks a failure whose fix is n
   SR latch uncleared (clr low from the start), so q and qb sat metastable at about 0.86 V and loaded outp and
   outn unequally. Fix: the bench clears the latch before the decision; both polarities then decide in 0.47 ns
   at tt.
-- **Trim range far short: 12.4 mV at tt, 24.5 mV at ss_cold, 3.8 mV at ff_hot against at least 30 mV (open,
-  being redesigned).** The threshold moved only 0.046 mV per mV of well at tt, while the input device's own
+- **Trim range far short: 12.4 mV at tt, 24.5 mV at ss_cold, 3.8 mV at ff_hot against at least 30 mV (first
+  cut; still short after the redesign below, so open).** The threshold moved only 0.046 mV per mV of well at tt, while the input device's own
   dVth/dVwell is 0.21 to 0.26 (doc/trim_dvth.md). Cause: the 4 um minimum-length tail pulls the pair's sources
   to avdd at once, the pair decides at a large overdrive, and the integration gain (about gm/ID times the
   latch's trigger voltage) is low, so the latch and other well-independent parts set the threshold. The same
   low gain gives mismatch offsets of +-30 to 40 mV at tt (budget: sigma 7 mV) and a 3.9 mV systematic offset
-  at ff_hot. Fix under way: a current-limited tail and a pair at lower overdrive, larger latch devices.
+  at ff_hot. Attempts, each on a scratch bench of the comparator with ideal well sources (schematic; theta
+  shift over the well window at tt / ss_cold / ff_hot, decision time at tt / ss_cold for 3.5 mV):
+  1. First cut (pair pfet_01v8_lvt 2/0.35, latch PMOS pfet_01v8 1/0.15, NMOS 1/0.15): 11.8 / 23.9 / 4 mV;
+     473 / 882 ps.
+  2. Latch PMOS lvt 2/0.35, latch NMOS 2 um: 16.9 / 27.7 mV; 372 / 496 ps. The regular latch PMOS, its
+     well on avdd and its source at xn, was the slow part.
+  3. A current-limiting tail (2/0.5, 1/0.5, 3/0.3): up to 38 mV, but 570 to 1190 ps at tt: the pair's
+     current sets the speed, so the tail stays 4/0.15.
+  4. Pair length 0.5 to 1 um: 25 to 31 mV at tt, 17 to 25 mV at ff_hot; beyond 0.5 um slower (506 to 790 ps
+     at tt) with more input capacitance.
+  5. Chosen: pair 2/0.5 (two halves a side), latch PMOS lvt 6/0.35, latch NMOS lvt 2/0.15: 29.7 / 39.8 /
+     22.3 mV; 431 / 675 ps; offset sigma about 6.9 mV at tt from 10 seeds (was about 30 mV); input
+     capacitance 3.1 fF a side in reset, 14.9 fF while deciding (budget 10 fF). The trim bench at tt gives a
+     range of 29.7 mV (30 needed). What remains is pair length against input capacitance, and tail current
+     against ss_cold speed: open.
 - **Tail 17 to 32 mV above avdd on the supply ramp.** Cause: the clock's edge couples through the tail
   device's overlap capacitance. Open; it costs margin on the forward-bias row (0.29 V of 0.3 V).
 
@@ -33,6 +47,11 @@ with the kit's models at the corner named; "open" marks a failure whose fix is n
 - **The trim bench read q after the next clear.** Cause: it read the latch after clr had risen again. Fix:
   read 6.5 ns after the falling edge; the window check raises an error instead of returning a value.
 - **The bisection window of +-60 mV was too small** for a mismatched offset plus the range; now +-100 mV.
+- **The trim bench reported a false 9.6 mV offset and a range of +-20.6 mV at tt** for the redesigned
+  comparator. Cause: a 0.1 ns largest step is too coarse for a latch that regenerates in about 100 ps; a
+  +4 mV input read q = 0 at 0.1 ns and q = 1 at 10 ps. Fix: 20 ps, which gives the scratch bench's figures
+  (range 29.7 mV); the cost rose to about 110 s of CPU a sample (budget 60 s) after the reset and read
+  windows were shortened to 1 ns and 2 ns.
 
 ## Sampler and DAC (dibulk_sampler, dibulk_cdac)
 
@@ -65,10 +84,26 @@ with the kit's models at the corner named; "open" marks a failure whose fix is n
 - **At ss_cold the chain needs about 1.22 ns a stage; stage 0 never starts and bits 1 and 0 are lost (open).**
   Cause: the comparator takes 0.5 to 0.7 ns to decide at 0.1 V there, sensing and latch add 0.2 ns, and the
   DAC delay 0.4 ns. To be closed with the corners.
-- **The DAC settles during the next comparator's integration** (up/dn reach 50 % only 34 ps before the next
-  comparator starts, at tt). Open: the delay inverter's L trades this against conversion time.
+- **Entering cal is not break-before-make (open).** cm is forced high at once while phi_in falls about 0.3 ns
+  later (or while up/dn are still high, if cal rises during a conversion). Cause: cal acts on cm directly.
+  It happens once a calibration; to be closed with the calibration engine.
+- **A wake-up released while clk is low starts a conversion with no track phase (open).** Cause: en gates the
+  start of stage 5 but not the phases; the wakeup bench releases pd during a conversion phase, and its first
+  code is discarded by the settled-code rule.
+- **Codes near +-FS/4 and +-FS/8 went missing at tt: 7 codes missing, errors of 2 LSB (convert bench's
+  staircase, scratch run with the redesigned comparator).** Cause: up/dn reached 50 % only 34 ps before the
+  next comparator started, so the 16-unit step was still settling while that comparator integrated; with the
+  redesigned comparator, faster at tt, the first comparison after a step saw a short step. Fix: the five
+  delay inverters between a fired flag and the next start at L = 0.5 um (was 0.35 um): the same staircase
+  then gave no missing code and no error.
 
 ## Lane (dibulk_lane) and its benches
+
+- **Power-down current 4.57 uA at ff_hot** (sleep bench, limit 2 uA; 0.036 uA at tt, 0.014 uA at ss_cold).
+  Cause, from an operating point of the sleep bench's circuit at ff_hot with each block on its own avdd
+  branch: the sequencer leaks 3.18 uA, the trim DAC 0.75 uA, the bank 0.30 uA, the bias 0.17 uA, the
+  samplers 0.16 uA, the DACs under 0.001 uA. Fix planned by the architecture and not built yet: the sequencer
+  behind a high-Vt header that pd opens, with its outputs held at defined levels in power-down (open).
 
 - **The lane's operating point failed when the run started in track.** Cause: with the input switches on, the
   bootstrap loop has no unique DC solution. Fix: the convert and sine benches start the clock low (conversion,

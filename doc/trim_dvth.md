@@ -4,9 +4,19 @@ All figures here come from schematic simulations (the kit's models, no extractio
 
 ## dVth/dVwell of one input device
 
-Bench `benches/dvth.sp` (`signoff sim signoff/dibulk.toml dvth --corner C`): pfet_01v8_lvt W = 2 um,
-L = 0.35 um (one half of M1 or M2 of dibulk_comparator); constant-current threshold at 100 nA x W/L
-(0.571 uA), source at avdd, drain at vdd/2, well stepped from avdd down to avdd - 0.30 V in 20 mV steps.
+Bench `benches/dvth.sp` (`signoff sim signoff/dibulk.toml dvth --corner tt,ss_cold,ff_hot`): one half of M1
+or M2 of dibulk_comparator; constant-current threshold at 100 nA x W/L, source at avdd, drain at vdd/2, well
+stepped from avdd down to avdd - 0.30 V in 20 mV steps.
+
+The chosen device, pfet_01v8_lvt W = 2 um, L = 0.5 um (at 0.4 uA):
+
+| corner | abs(Vth) at well = avdd | abs(Vth) at well = avdd - 0.28 V | slope near avdd (0 to 20 mV) | slope near avdd - 0.28 V (0.26 to 0.30 V) | mean slope over 0.28 V |
+|---|---|---|---|---|---|
+| tt (1.8 V, 27 C) | 0.352 V | 0.279 V | 0.238 | 0.283 | 0.258 |
+| ss_cold (1.71 V, -40 C) | 0.587 V | 0.511 V | 0.244 | 0.303 | 0.270 |
+| ff_hot (1.89 V, 85 C) | 0.141 V | 0.071 V | 0.233 | 0.269 | 0.250 |
+
+The first cut's device, L = 0.35 um (at 0.571 uA), from the same bench before the change of length:
 
 | corner | abs(Vth) at well = avdd | abs(Vth) at well = avdd - 0.28 V | slope near avdd (0 to 20 mV) | slope near avdd - 0.28 V (0.26 to 0.30 V) | mean slope over 0.28 V |
 |---|---|---|---|---|---|
@@ -36,7 +46,18 @@ device, taken from operating points at source avdd - 0.1 V, gate 0.6 V, drain av
 falls as the well drops at tt (2.0 mV per 40 mV near avdd, 1.6 mV per 40 mV near avdd - 0.28 V), rises
 slightly at ff_hot, and spreads by a factor of seven across the corners.
 
-## Consequence for the trim string
+## The redesigned comparator
+
+The figures above are of the first cut. The comparator was then redesigned for trim gain (doc/failures.md
+lists the attempts): input pair 2/0.5 um in two halves a side, latch PMOS pfet_01v8_lvt 6/0.35, latch NMOS
+nfet_01v8_lvt 2/0.15, tail unchanged. On the same scratch bench its threshold moves 29.7 mV at tt, 39.8 mV at
+ss_cold and 22.3 mV at ff_hot over the window (0.148 of avdd), dtheta/dVwell 0.11 V/V at tt. The trim bench
+(`signoff sim signoff/dibulk.toml trim --corner tt --samples 0`, 20 ps largest step) gives theta(+15) =
++29.66 mV, theta(-15) = -29.91 mV, a range of 29.69 mV and a residual of 0.02 mV at tt for the nominal sample.
+The string's grading below still follows the first cut's curve; regrading it on the new comparator's curve
+is open, with the range at ff_hot.
+
+## Consequence for the trim string (first cut)
 
 dibulk_trim_string is graded on the tt curve above (theta = 51.6 mV/V x drop - 20.2 mV/V2 x drop^2), so that
 every code moves theta by the same step at tt; tap 15 sits at 0.148 of avdd below avdd (0.266 V at 1.8 V,
