@@ -33,8 +33,9 @@ comparator offsets are calibrated through the bulk node", section II.B.3, here o
 
 All figures come from ngspice on the schematics (the xschem leaves netlisted by `make netlists` and the
 SPICE levels), with the kit's models; nothing here is from an extracted layout or from the model, which are not
-built yet. Each names the run that made it: `signoff sim signoff/dibulk.toml BENCH --corner C` on this
-commit's netlists (the same runs that CI's `signoff run` repeats). Limits are the specification's.
+built yet. Every figure is from the run of `.ci/run` (`make check`, so `signoff run signoff/dibulk.toml`) on
+a clean clone of this design on 2026-12-19, whose per-run logs lie in build/signoff/dibulk/spec/BENCH/CORNER.
+Limits are the specification's.
 
 | row | figure | tt | ss_cold | ff_hot | limit | state |
 |---|---|---|---|---|---|---|
@@ -46,17 +47,19 @@ commit's netlists (the same runs that CI's `signoff run` repeats). Limits are th
 | Wake up | first code within 1 LSB and every well within half a step, all six trims at +15 | 152.7 ns | 192.7 ns | 122.7 ns | 200 ns | met |
 | Sleep | avdd current in power-down, clock running | 0.036 uA | 0.014 uA | 4.57 uA | 2 uA | open at ff_hot (pending) |
 | Well bias | largest forward bias of a source over its well: ramp, decisions, power-down | 0.291 V | 0.281 V | 0.292 V | 0.3 V | met |
-| Trim range | smaller correction of codes +-15, nominal sample | 29.7 mV | | | 30 mV | open (pending) |
-| Trim residual | offset left after the search, nominal sample | 0.02 mV | | | 3 mV | open with mismatch (pending) |
+| Trim range | smaller correction of codes +-15, 20 mismatch samples a corner | 29.1 to 30.5 mV | 39.7 to 41.4 mV | 21.3 to 22.2 mV | 30 mV | open (pending) |
+| Trim residual | offset left after the search, 20 samples a corner (worst) | 0.95 mV | 1.20 mV | 3.20 mV | 3 mV | open at ff_hot (pending) |
+| Offset before trim | mean and sigma of theta at code 0, 20 samples (trim bench) | 2.4 / 9.1 mV | 2.4 / 8.3 mV | 2.3 / 12.8 mV | (budget sigma 7 mV) | over budget |
 | Model | SNDR with noise, and agreement with the transistors | not built | | | 34 dB, 1.5 dB | pending |
 | Logic and flow | dibulk_cal's bench, reset test, slack, routing | not built | | | | pending |
-| Stretch: 125 MS/s | largest error at typical | STRETCH_125 | | | 1 LSB | printed, gates nothing |
+| Stretch: 125 MS/s | largest error at typical (32 codes missing: the last bit is not reached) | 1 LSB | | | 1 LSB | printed, gates nothing |
 
-The trim rows judge one comparator of the bank's schematic until the bank is drawn and extracted; with
-mismatch (20 fixed-seed samples a corner in CI) the range falls short at every corner, so samples whose offset
-exceeds it keep a large residual. The transistor lane converts at typical; at ss_cold the asynchronous chain
-is too slow to reach the last two bits, at ff_hot the 16-unit DAC step is short by more than half an LSB at
-the first comparison after it, and at ff_hot the sequencer leaks 3.2 uA in power-down: doc/failures.md has
+The trim rows judge one comparator of the bank's schematic until the bank is drawn and extracted. The range
+falls short at tt (by under 1 mV) and at ff_hot; at ff_hot one sample's 25.3 mV offset lies beyond the range
+and keeps 3.2 mV. The transistor lane converts at typical; at ss_cold the asynchronous chain
+is too slow to reach the last two bits; at ff_hot codes 16 and 47 go missing at the +-FS/4 transitions (the
+cause is not yet found: the 16-unit step's settling before the next comparison is suspected, as it was at tt
+before the DAC delay was lengthened); and at ff_hot the sequencer leaks 3.2 uA in power-down: doc/failures.md has
 the causes. The trim DAC's measured dVth/dVwell is in doc/trim_dvth.md; the design review's findings and the
 runs that cover them are in doc/design_review.rst.
 
@@ -66,8 +69,8 @@ row is met and every part is built, its verdict is SIGNOFF OPEN, with each open 
 
 ## Commands
 
-- The lane's main job, the 128-cycle staircase at the typical corner (transistors, about 20 CPU minutes):
-  `make convert`
+- The lane's main job, the 128-cycle staircase at the typical corner (transistors; two runs, the 100 MS/s
+  row and the 125 MS/s stretch row, about 20 CPU minutes each, side by side): `make convert`
 - The tests, as CI runs them (netlists from the xschem sources, the Tcl tests, then `signoff run` on every
   configuration in signoff/): `make check`
 
@@ -131,7 +134,12 @@ The trim bench is over its budget: a 20 ps largest step is needed to read decisi
 
 ## Continuous integration
 
-CI_DURATION
+`.ci/run` on a clean clone of this design, with an empty HOME, on this machine (8 cores), ended with
+`71 passed, 0 failed` and the verdict SIGNOFF OPEN (every failing row in signoff/pending; the planted fault
+caught): `make check` took 2,800 s (47 minutes), above the specification's aim of 30 minutes. Most of it is
+the trim bench (60 samples of about 110 s) and the lane's five runs of about 20 minutes each, of which the sine
+run started last. On a machine with 2 cores the same CI would take about two and a half hours, past CI's limit:
+the trim bench's cost is the first to lower.
 
 ## Layout of the project
 

@@ -31,6 +31,10 @@ with the kit's models at the corner named; "open" marks a failure whose fix is n
      capacitance 3.1 fF a side in reset, 14.9 fF while deciding (budget 10 fF). The trim bench at tt gives a
      range of 29.7 mV (30 needed). What remains is pair length against input capacitance, and tail current
      against ss_cold speed: open.
+  In CI's trim runs (20 samples a corner) the range is 29.1 to 30.5 mV at tt, 39.7 to 41.4 at ss_cold and
+  21.3 to 22.2 at ff_hot; the offset before trim has a mean of 2.3 to 2.4 mV and a sigma of 9.1 (tt), 8.3
+  (ss_cold) and 12.8 mV (ff_hot), over the 7 mV budget, so one ff_hot sample (25.3 mV) lies beyond the range
+  and keeps 3.2 mV after the search (limit 3 mV).
 - **Tail 17 to 32 mV above avdd on the supply ramp.** Cause: the clock's edge couples through the tail
   device's overlap capacitance. Open; it costs margin on the forward-bias row (0.29 V of 0.3 V).
 
@@ -98,6 +102,13 @@ with the kit's models at the corner named; "open" marks a failure whose fix is n
   then gave no missing code and no error.
 
 ## Lane (dibulk_lane) and its benches
+
+- **Codes 16 and 47 missing at ff_hot** (convert bench; met at tt). Inputs in the middle of those codes read
+  15 and 48: the comparison at +-FS/4, the first after the 16-unit step, comes out as if the step were short by
+  over half an LSB. Cause not yet found; suspected: the step's settling before comparator 4 starts, since the
+  delay inverter and the comparator speed up together at ff_hot (open, with the corners).
+- **48 codes missing, errors of 3 LSB at ss_cold** (convert bench). Cause: the asynchronous chain (see the
+  sequencer) does not reach the last two bits in 7 ns there (open, with the corners).
 
 - **Power-down current 4.57 uA at ff_hot** (sleep bench, limit 2 uA; 0.036 uA at tt, 0.014 uA at ss_cold).
   Cause, from an operating point of the sleep bench's circuit at ff_hot with each block on its own avdd
