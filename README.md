@@ -116,8 +116,10 @@ place at once:
 
 ## CPU time of each bench
 
-One ngspice run on one thread, at tt, on this machine while other runs shared its 8 cores (user time of the
-`signoff sim` run named above), against the architecture's budget a run:
+One ngspice run on one thread, at tt, on this machine while other runs shared its 8 cores, against the
+architecture's budget a run. Sample, wakeup, sleep, ramp and trim are the user time of `time signoff sim
+signoff/dibulk.toml BENCH --corner tt` (trim with `--samples 0`); convert is the CPU time of an ngspice run of
+the convert deck on the same netlists, and sine the CPU time that `ps` showed for its signoff sim run:
 
 | bench | CPU a run at tt | budget |
 |---|---|---|
