@@ -127,7 +127,7 @@ the convert deck on the same netlists, and sine the CPU time that `ps` showed fo
 | sine (lane, 131 conversions) | about 21 min | 25 min |
 | sample (two samplers and DACs, bank as load) | 72 s | 3 min |
 | wakeup (lane, 430 ns) | 5.9 min | 6 min |
-| sleep (lane in power-down, 400 ns) | 95 s | 3 min |
+| sleep (lane in power-down, 400 ns) | 118 s | 3 min |
 | ramp (bank, trim DAC, bias, 2.4 us) | 106 s | 5 min |
 | trim (one mismatch sample: 53 decisions, six of them after a 12-cycle settle) | 109 s | 1 min |
 
