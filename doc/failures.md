@@ -70,7 +70,17 @@ with the kit's models at the corner named; "open" marks a failure whose fix is n
   2 um-long current limiter for the bottom-plate pull-down, that pull-down 6 um, the capacitor's input switch
   4 um; the bottom plate now stays above -0.04 V.
 
+- **Checks not yet made on the sampler (open).** Device stress was checked only in a scratch run at ff_hot
+  over the first 80 ns: edge-coupled overshoots of up to 0.08 V beyond avdd, each under 30 ps, remain on the
+  bootstrap's inverter output, the PMOS gate node and the capacitor's bottom plate. The common-mode charge that
+  the 8 um top-plate switch injects was not measured (the DAC-step bench suggests about -10 mV).
+
 ## Sequencer (dibulk_sequencer)
+
+- **The sequencer bench's run is voided at ss_cold (open).** Cause: its measures look for the fired flags of
+  all six stages; at ss_cold stage 0 never starts, a measure finds nothing and the run stops with an error, so
+  `make blocks` exits 1 instead of printing fired_in_order = 0. Fix to come with the corners: list those
+  measures under the bench's may_fail and print the count of stages that fired.
 
 - **valid fired before a decision.** Cause: for small inputs both StrongARM outputs rise together to a
   0.76 to 0.8 V plateau before one wins. Fix: valid is sensed by skewed inverters (threshold about 1.0 V).
