@@ -3,8 +3,10 @@
 #   make test       the Tcl tests of the project's own measurements
 #   make convert    the lane's main job: the staircase at typical (signoff sim, schematic)
 #   make check      netlists, Tcl tests, then signoff run on every configuration in signoff/
-#   make blocks     the block benches that no locked row uses (comparator, dvth, dacstep, sequencer) at the
-#                   three corners; signoff run leaves them out, so they are run here and read by hand
+#   make blocks     the block benches that no locked row uses (comparator, dvth, dacstep, sequencer, trimkick)
+#                   at the three corners; signoff run leaves them out, so they are run here and read by hand
+#   make crossed    each block's shortest bench once at each crossed corner of tests/crossed.toml (outside
+#                   CI); the table is kept in doc/crossed_corners.md
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -13,7 +15,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: netlists test convert check blocks clean
+.PHONY: netlists test convert check blocks crossed clean
 netlists: $(NETLISTS)
 
 build/xschem/%.spice: xschem/%.sch
@@ -46,7 +48,13 @@ check:
 	[ $$failed -eq 0 ]
 
 blocks: netlists
-	signoff sim signoff/dibulk.toml comparator dvth dacstep sequencer --corner tt,ss_cold,ff_hot --out build/blocks
+	signoff sim signoff/dibulk.toml comparator dvth dacstep sequencer residue trimkick --corner tt,ss_cold,ff_hot \
+	  --out build/blocks
+
+CROSSED := sf,fs,ff_lowv_hot,ss_cold_rclow,ff_hot_rchigh,ff_cold
+crossed: netlists
+	signoff sim tests/crossed.toml comparator dacstep sequencer residue sample sleep ramp --corner $(CROSSED) \
+	  --samples 0 --out build/crossed 2>&1 | tee build/crossed.log
 
 clean:
 	rm -rf build spec

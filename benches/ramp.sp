@@ -3,8 +3,11 @@
 * avdd rises from 0 to vdd in 1 us with pd low and clk running (100 MHz, high 30%, through 50 ohm, 50 ps
 * edges); 20 decisions follow with the inputs at vcm and every comparator at a full-scale code
 * (comparators 5, 3, 1 at +15, 4, 2, 0 at -15); then pd is high for 100 ns and low again (wake-up) and the run
-* goes on for 200 ns. The bank's clocks and the SR latches' clear are tied to the bias's clk_g (high = track =
-* comparator reset). vcm is the bench's, 0.6 V through 10 ohm, with 300 fF of top plates on each input
+* goes on for 200 ns. Each comparator is clocked from the bias's clk_g through its own driver like the
+* sequencer's (benches/clkc_driver.inc), so it sees the lane's clock edge and its coupling into the tail; the
+* driver holds it in reset while pd is high (en_str low), as the sequencer does. A comparator decides at the
+* start of each conversion phase and holds its decision for the whole phase (the longest a tail stays up).
+* The SR latches' clear is tied to clk_g (high = track). vcm is the bench's, 0.6 V through 10 ohm, with 300 fF of top plates on each input
 * through 50 ohm. Trim bits at 1 follow avdd through 50 ohm (the calibration logic's outputs), bits at 0 are
 * on avss through 50 ohm.
 * Prints forward_bias_v: the most that any input pair's source (tail) rises above its wells wl or wr over
@@ -12,6 +15,7 @@
 * within half a code step of its final value (half a step = tap 15's drop / 30).
 .include $ROOT/spice/dibulk_comparator_bank.spice
 .include $ROOT/spice/dibulk_trim_dac.spice
+.include $ROOT/benches/clkc_driver.inc
 .param tramp=1u tpd=1.2u tpd2=1.3u tend=1.5u
 Vdd avdd 0 PWL(0 0 {tramp} {vdd})
 Vcm vcmsrc 0 0.6
@@ -36,7 +40,13 @@ Rmag avdd mag 50
 Xt avdd 0 en_str trim0_4 mag mag mag mag trim1_4 mag mag mag mag trim2_4 mag mag mag mag
 + trim3_4 mag mag mag mag trim4_4 mag mag mag mag trim5_4 mag mag mag mag
 + wl5 wl4 wl3 wl2 wl1 wl0 wr5 wr4 wr3 wr2 wr1 wr0 dibulk_trim_dac
-Xb avdd 0 inp inn wl5 wl4 wl3 wl2 wl1 wl0 wr5 wr4 wr3 wr2 wr1 wr0 clk_g clk_g clk_g clk_g clk_g clk_g clk_g
+Xd5 avdd 0 clk_g en_str clkc5 bench_clkc_driver
+Xd4 avdd 0 clk_g en_str clkc4 bench_clkc_driver
+Xd3 avdd 0 clk_g en_str clkc3 bench_clkc_driver
+Xd2 avdd 0 clk_g en_str clkc2 bench_clkc_driver
+Xd1 avdd 0 clk_g en_str clkc1 bench_clkc_driver
+Xd0 avdd 0 clk_g en_str clkc0 bench_clkc_driver
+Xb avdd 0 inp inn wl5 wl4 wl3 wl2 wl1 wl0 wr5 wr4 wr3 wr2 wr1 wr0 clkc5 clkc4 clkc3 clkc2 clkc1 clkc0 clk_g
 + outp5 outp4 outp3 outp2 outp1 outp0 outn5 outn4 outn3 outn2 outn1 outn0 q5 q4 q3 q2 q1 q0
 + qb5 qb4 qb3 qb2 qb1 qb0 dibulk_comparator_bank
 * next-stage loads: the sequencer's valid gate and SR-latch inputs, about 5 fF each

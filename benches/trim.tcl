@@ -10,10 +10,16 @@
 #
 # Measurement (benches/lib/trimsearch.tcl): theta at codes 0, +15 and -15 by bisection on the differential
 # input; the search of the calibration engine with the inputs at vcm (five offset-binary steps, one decision
-# each after a 12-cycle settle, then the sixth step at v* + 1); the residual |theta| at the result.
-# Each decision is one transient from the operating point at its code and input, so the wells start settled;
-# well settling after a code change is the wake-up bench's, not this one's.
-# Prints: range_mv, residual_mv, trim_code, theta0_mv, theta_p15_mv, theta_m15_mv, decisions.
+# each, then the sixth step at v* + 1, whose two thresholds are bisected from a bracket around zero); the
+# residual |theta| at the result. Each decision is one transient from the operating point at its code and
+# input, so the wells start settled; well settling after a code change is the wake-up bench's, not this one's.
+# A decision follows the operating point directly (0 cycles before it) at a corner where the kick that
+# periodic decisions leave on a well moves theta by under a tenth of a step; elsewhere a search step waits 12
+# cycles and a bisection decision 1 cycle, as the first cut did. The kick is measured once a corner by the
+# same script with the argument `kick` (bench trimkick, make blocks) and recorded in the table below.
+# Prints: range_mv, residual_mv, trim_code, theta0_mv, theta_p15_mv, theta_m15_mv, decisions, settle_cycles.
+# With `kick`: kick_p15_mv, kick_m15_mv (theta after 12 cycles of decisions at the same input, less theta
+# from the operating point, at codes +15 and -15), step_mv (range over 15 codes) and kick_step_ratio.
 # One ngspice process in pipe mode serves the whole sample, so the models are read once and the mismatch
 # draw of the sample holds for every decision. Any ngspice error, a missing or garbled answer or an undecided
 # latch ends the run with exit status 1.
@@ -25,6 +31,19 @@ foreach v {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
     if {![info exists env($v)]} { fail "environment variable $v is not set (run through signoff)" }
 }
 set root [file dirname $here]
+set mode [lindex $argv 0]
+if {$mode ni {{} kick}} { fail "unknown argument '$mode' (none, or kick)" }
+# The kick of periodic decisions on a well against a tenth of a step, measured once a corner (trimkick bench,
+# schematic bank, nominal devices), decides whether decisions may follow the operating point directly:
+# corner -> cycles before a search step's decision and before a bisection's decision. A corner not in the
+# table (a crossed corner, say) keeps the first cut's 12 and 1.
+set settle_by_corner {}
+set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : {}}]
+if {[dict exists $settle_by_corner $corner]} {
+    lassign [dict get $settle_by_corner $corner] ::trimsearch::settle_cycles ::trimsearch::point_cycles
+} else {
+    set ::trimsearch::settle_cycles 12; set ::trimsearch::point_cycles 1
+}
 set vdd $env(SIGNOFF_VDD)
 set dir $env(SIGNOFF_DIR)
 set trimmed 0          ;# the comparator of the bank under trim (xc0)
@@ -123,7 +142,16 @@ set t0 [clock milliseconds]
 if {[catch {
     send "echo TRIMQ1 1"
     ask
-    set r [::trimsearch::measure ::ngdecide]
+    if {$mode eq "kick"} {
+        set ::trimsearch::point_cycles 0
+        set thp [::trimsearch::theta ::ngdecide 15]
+        set thn [::trimsearch::theta ::ngdecide -15]
+        set th0 [::trimsearch::theta ::ngdecide 0]
+        set kp [::trimsearch::kick ::ngdecide 15 12]
+        set kn [::trimsearch::kick ::ngdecide -15 12]
+    } else {
+        set r [::trimsearch::measure ::ngdecide]
+    }
 } err]} {
     catch {close $ng}
     fail $err
@@ -132,6 +160,16 @@ send "quit"
 flush $ng
 catch {close $ng}
 close $log
+if {$mode eq "kick"} {
+    set step [expr {[::trimsearch::range_mv $th0 $thp $thn] / 15.0}]
+    set worst [expr {1e3 * max(abs($kp), abs($kn))}]
+    puts "kick_p15_mv = [format %.4f [expr {1e3 * $kp}]]"
+    puts "kick_m15_mv = [format %.4f [expr {1e3 * $kn}]]"
+    puts "step_mv = [format %.4f $step]"
+    puts "kick_step_ratio = [format %.4f [expr {$worst / $step}]]"
+    puts "decisions = [expr {$n - 1}]"
+    exit 0
+}
 puts "range_mv = [format %.3f [dict get $r range_mv]]"
 puts "residual_mv = [format %.3f [dict get $r residual_mv]]"
 puts "trim_code = [dict get $r code]"
@@ -139,4 +177,5 @@ puts "theta0_mv = [format %.3f [dict get $r theta0_mv]]"
 puts "theta_p15_mv = [format %.3f [dict get $r thetap_mv]]"
 puts "theta_m15_mv = [format %.3f [dict get $r thetan_mv]]"
 puts "decisions = [expr {$n - 1}]"
+puts "settle_cycles = $::trimsearch::settle_cycles"
 puts "wall_s = [expr {([clock milliseconds] - $t0) / 1000.0}]"

@@ -101,6 +101,49 @@ test trimsearch-decide-2 {a failing simulation's error reaches the caller} -body
     ::trimsearch::measure broken
 } -returnCodes error -match glob -result {*aborted*}
 
+test trimsearch-bracket-1 {a bracket around a known threshold finds it to the window's resolution} -body {
+    set th [::trimsearch::theta [list fake 0.01337 0.0025] 0 0.012 0.004]
+    expr {abs($th - 0.01337) < 5e-5}
+} -result 1
+
+test trimsearch-bracket-2 {a bracket that misses the threshold widens until it holds it} -body {
+    set th [::trimsearch::theta [list fake -0.0412 0.0025] 0 0.0 0.006]
+    expr {abs($th + 0.0412) < 5e-5}
+} -result 1
+
+test trimsearch-bracket-3 {a bracket that cannot hold the threshold inside the window is an error} -body {
+    ::trimsearch::theta [list fake 0.125 0.0025] 0 0.0 0.006
+} -returnCodes error -match glob -result {*outside*}
+
+test trimsearch-bracket-4 {a bracket that is not a number pair is an error} -body {
+    ::trimsearch::theta [list fake 0.01 0.0025] 0 0.0 x
+} -returnCodes error -match glob -result {*not a number pair*}
+
+# A fake whose threshold moves by MV mV for each cycle of decisions before the read (a kick on its well).
+proc kicked {theta0 mv code vdiff settle} {
+    expr {$vdiff > $theta0 + $settle * $mv * 1e-3 ? 1 : 0}
+}
+test trimsearch-kick-1 {kick: 0.1 mV a cycle over 12 cycles reads +1.2 mV (to the bisection's 0.05 mV)} -body {
+    set k [::trimsearch::kick [list kicked 0.004 0.1] 0 12]
+    expr {abs($k - 1.2e-3) < 0.1e-3}
+} -result 1
+
+test trimsearch-kick-2 {kick: a downward kick keeps its sign, -0.35 mV a cycle over 12 cycles reads -4.2 mV} -body {
+    set k [::trimsearch::kick [list kicked -0.010 -0.35] 0 12]
+    expr {abs($k + 4.2e-3) < 0.1e-3}
+} -result 1
+
+test trimsearch-kick-3 {kick: none reads 0 and the bisection's cycles are restored} -body {
+    set k [::trimsearch::kick [list kicked 0.004 0.0] 0 12]
+    list [expr {abs($k) < 5e-5}] $::trimsearch::point_cycles
+} -result {1 1}
+
+test trimsearch-search-8 {the sixth step's narrowed bisections give the same residual as whole-window ones} -body {
+    set r [meas -0.0074 0.0025]
+    set th [::trimsearch::theta [list fake -0.0074 0.0025] 3]
+    expr {abs([dict get $r residual_mv] - 1e3 * abs($th)) < 0.05}
+} -result 1
+
 proc readcase {name} {
     set f [open [file join $::here cases $name]]
     set r [catch {::trimsearch::read_answer $f TRIMQ7} v]

@@ -72,4 +72,38 @@ test wakeup-5 {a record in which pd never falls is an error} -body {
 test wakeup-6 {a missing well column is an error} -body {
     codecheck::wakeup [record 9 3 55] {w xl.wl5} tap14 tap15
 } -returnCodes error -match glob -result {*no column*}
+# Two records of 400 ns joined into one (the second shifted by 400.1 ns): pd falls at 34.95 ns, rises at
+# 400.1 ns and falls again at 435.05 ns, both releases in a conversion phase.
+proc joined {a b} {
+    set c {}
+    dict for {name vals} $a {
+        set bv [dict get $b $name]
+        if {$name eq "time"} { set bv [lmap x $bv {expr {$x + 400.1e-9}}] }
+        dict set c $name [concat $vals $bv]
+    }
+    return $c
+}
+test wakeup-7 {two releases: each is judged in its own window, the slower second one read as 195 ns} {
+    set r [codecheck::wakeups [joined [record 9 3 55] [record 4 3 235]] {w} tap14 tap15]
+    lmap f $r { format %.0f [dict get $f t_first_ns] }
+} {72 195}
+test wakeup-8 {two releases, the slower one first: the order is kept, nothing is mixed across windows} {
+    set r [codecheck::wakeups [joined [record 4 3 235] [record 9 3 55]] {w} tap14 tap15]
+    lmap f $r { format %.0f [dict get $f t_first_ns] }
+} {195 72}
+test wakeup-9 {the phase of a release: pd falling while clk is low is a conversion, while high a track} {
+    set c [record 9 3 55]
+    set a [lindex [codecheck::wakeups $c {w} tap14 tap15] 0]
+    set pd [dict get $c pd]
+    for {set i 350} {$i < 380} {incr i} { lset pd $i 1.8 }
+    dict set c pd $pd
+    set b [lindex [codecheck::wakeups $c {w} tap14 tap15] 0]
+    list [dict get $a phase] [dict get $b phase] [format %.0f [dict get $b t_release_ns]]
+} {conversion track 38}
+test wakeup-10 {a record in which pd never falls is an error for the two-release reading too} -body {
+    set c [record 9 3 55]
+    dict set c pd [lrepeat [llength [dict get $c time]] 0.0]
+    codecheck::wakeups $c {w} tap14 tap15
+} -returnCodes error -match glob -result {*pd does not fall*}
+
 cleanupTests

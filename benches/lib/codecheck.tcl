@@ -131,7 +131,7 @@ proc codecheck::staircase {convs n lsb} {
     return [dict create missing_codes $missing max_error_lsb $worst]
 }
 
-# Wake-up time (the architecture, Benches, wakeup): from the fall of pd, the later of
+# Wake-up time: from the fall of pd, the later of
 #  - the moment the first code is ready after which every code stays within 1 LSB of the settled code (the
 #    last one recorded), and
 #  - the moment every well in wells has come within half a step of its settled voltage and stays there.
@@ -180,4 +180,47 @@ proc codecheck::wakeup {cols wells tap_a tap_b} {
     set tf [expr {max($t_codes, $t_wells)}]
     return [dict create t_first_ns [expr {($tf - $tpd) * 1e9}] t_codes_ns [expr {($t_codes - $tpd) * 1e9}] \
                 t_wells_ns [expr {($t_wells - $tpd) * 1e9}] settled_code $settled]
+}
+
+# The rows of a table whose time lies in [t0, t1]; an error if fewer than three remain.
+proc codecheck::slice {cols t0 t1} {
+    set t [codecheck::column $cols time]
+    set keep {}
+    set i 0
+    foreach x $t { if {$x >= $t0 && $x <= $t1} { lappend keep $i }; incr i }
+    if {[llength $keep] < 3} { error "codecheck: fewer than three rows between $t0 and $t1" }
+    set a [lindex $keep 0]; set b [lindex $keep end]
+    set res {}
+    dict for {name vals} $cols { dict set res $name [lrange $vals $a $b] }
+    return $res
+}
+
+# Every wake-up of a record in which pd falls more than once: the record is cut at each rise of pd, so each
+# window holds one fall, and each window is judged by codecheck::wakeup. The phase of a release is the clock's
+# level at the fall of pd: high is track, low is conversion. Returns a list, in time order, of dicts as
+# codecheck::wakeup gives them with two more keys: t_release_ns and phase (track or conversion).
+proc codecheck::wakeups {cols wells tap_a tap_b} {
+    set t [codecheck::column $cols time]
+    set pd [codecheck::column $cols pd]
+    set clk [codecheck::column $cols clk]
+    set vmax [tcl::mathfunc::max {*}$pd]; set vmin [tcl::mathfunc::min {*}$pd]
+    if {$vmax - $vmin < 0.5} { error "codecheck: pd does not fall" }
+    set thr [expr {($vmax + $vmin) / 2.0}]
+    set falls [codecheck::crossings $t $pd $thr fall]
+    set rises [codecheck::crossings $t $pd $thr rise]
+    set cmax [tcl::mathfunc::max {*}$clk]; set cmin [tcl::mathfunc::min {*}$clk]
+    if {$cmax - $cmin < 0.5} { error "codecheck: the clock does not toggle" }
+    set res {}
+    set start [lindex $t 0]
+    foreach tf $falls {
+        set end [lindex $t end]
+        foreach r $rises { if {$r > $tf} { set end $r; break } }
+        set w [codecheck::wakeup [codecheck::slice $cols $start $end] $wells $tap_a $tap_b]
+        set phase [expr {[codecheck::value_at $t $clk $tf] > ($cmax + $cmin) / 2.0 ? "track" : "conversion"}]
+        dict set w t_release_ns [expr {$tf * 1e9}]
+        dict set w phase $phase
+        lappend res $w
+        set start $end
+    }
+    return $res
 }

@@ -1,7 +1,7 @@
 # trimsearch: the offset search of the calibration engine and the threshold bisection of the trim bench.
 #
-# The search follows the architecture (Blocks, item 8) and the design review (DR1, DR9): five steps over the
-# five-bit offset-binary code c (trim code v = c - 16), each testing one bit from the top and keeping it when
+# The search is the calibration engine's, with the two corrections that its design review asked for (DR1,
+# DR9): five steps over the five-bit offset-binary code c (trim code v = c - 16), each testing one bit from the top and keeping it when
 # the comparator says q = 1 at zero input (its threshold is still below zero), then a sixth step at v* + 1
 # that keeps whichever of v*, v* + 1 has its threshold nearer zero; codes outside -15..+15 are not candidates,
 # so a search that ends at c = 0 (v = -16) gives -15 (DR9). In the bench each step is one decision (the
@@ -12,10 +12,14 @@
 # (-15..+15) and the differential input VDIFF (volts), lets SETTLE clock cycles pass and returns the decision
 # that follows them, 0 or 1. Anything else is an error, never a guess.
 namespace eval ::trimsearch {
-    variable settle_cycles 12   ;# cycles before the decision of a search step (the engine waits for the wells)
+    variable settle_cycles 12   ;# cycles before the decision of a search step (the engine waits for the wells);
+                                ;# a bench sets 0 where the kick of periodic decisions on a well is measured
+                                ;# to move theta by under a tenth of a step (see kick below)
     variable point_cycles 1     ;# cycles before a decision of the bisection (the code does not change there)
     variable window 0.100       ;# bisection window: theta within +-100 mV (offset plus the full range)
     variable steps 12           ;# bisection steps: 200 mV / 4096 = 49 uV resolution
+    variable near 0.006         ;# half-window of the sixth step's bisections around zero: the five steps leave
+                                ;# v* and v* + 1 on either side of zero within one step (at most 2.8 mV)
 }
 
 # One decision, checked: exactly 0 or 1.
@@ -32,16 +36,31 @@ proc ::trimsearch::bits {v} {
 }
 
 # Threshold theta at trim code CODE by bisection on the differential input: invariant q(lo) = 0, q(hi) = 1.
-# A result against either end of the window means the threshold is outside it (or the polarity is swapped):
-# an error.
-proc ::trimsearch::theta {decide code} {
+# With no CENTER the bracket is the whole window, +-window; a result against either end of it means the
+# threshold is outside it (or the polarity is swapped): an error. With CENTER and HALF the bracket starts at
+# CENTER +- HALF, both ends decided first; an end that does not hold the invariant doubles HALF (up to the
+# whole window) before bisecting. Either way the bisection stops at the whole window's resolution.
+proc ::trimsearch::theta {decide code {center {}} {half {}}} {
     variable window; variable steps; variable point_cycles
-    set lo [expr {-$window}]; set hi $window
-    for {set i 0} {$i < $steps} {incr i} {
+    set res [expr {2.0 * $window / (1 << $steps)}]
+    if {$center eq ""} {
+        set lo [expr {-$window}]; set hi $window
+    } else {
+        if {![string is double -strict $center] || ![string is double -strict $half] || $half <= 0} {
+            error "theta: bracket '$center' +- '$half' is not a number pair"
+        }
+        while {1} {
+            set lo [expr {max(-$window, $center - $half)}]
+            set hi [expr {min($window, $center + $half)}]
+            if {$lo <= -$window && $hi >= $window} break
+            if {![decide $decide $code $lo $point_cycles] && [decide $decide $code $hi $point_cycles]} break
+            set half [expr {2.0 * $half}]
+        }
+    }
+    while {$hi - $lo > $res * 1.0001} {
         set mid [expr {($lo + $hi) / 2.0}]
         if {[decide $decide $code $mid $point_cycles]} { set hi $mid } else { set lo $mid }
     }
-    set res [expr {2.0 * $window / (1 << $steps)}]
     if {$lo <= -$window + $res / 2 || $hi >= $window - $res / 2} {
         error "theta at code $code is outside +-[expr {$window * 1e3}] mV (bisection ended at [expr {($lo + $hi) * 500.0}] mV)"
     }
@@ -93,7 +112,7 @@ proc ::trimsearch::measure {decide} {
     variable cachevar
     set cachevar [dict create]
     set th0 [{*}$thetacmd 0]; set thp [{*}$thetacmd 15]; set thn [{*}$thetacmd -15]
-    set r [search $decide $thetacmd]
+    set r [search $decide [list ::trimsearch::near_theta $decide]]
     return [dict create range_mv [range_mv $th0 $thp $thn] residual_mv [expr {1e3 * abs([dict get $r theta])}] \
         code [dict get $r code] vstar [dict get $r vstar] \
         theta0_mv [expr {1e3 * $th0}] thetap_mv [expr {1e3 * $thp}] thetan_mv [expr {1e3 * $thn}]]
@@ -102,6 +121,27 @@ proc ::trimsearch::cached_theta {decide code} {
     variable cachevar
     if {![dict exists $cachevar $code]} { dict set cachevar $code [theta $decide $code] }
     return [dict get $cachevar $code]
+}
+# The sixth step's thresholds lie within a step of zero: bisected from a bracket of +-near around zero.
+proc ::trimsearch::near_theta {decide code} {
+    variable cachevar; variable near
+    if {![dict exists $cachevar $code]} { dict set cachevar $code [theta $decide $code 0.0 $near] }
+    return [dict get $cachevar $code]
+}
+
+# The kick that periodic decisions leave on a well, as the threshold sees it: theta at CODE bisected once with
+# every decision taken from the code's operating point (0 cycles before it) and once after SETTLE cycles of
+# decisions at the same input. Returns the difference in volts (after minus before).
+proc ::trimsearch::kick {decide code settle} {
+    variable point_cycles
+    set keep $point_cycles
+    set point_cycles 0
+    set t0 [theta $decide $code]
+    set point_cycles $settle
+    set code_err [catch {theta $decide $code [expr {$t0}] 0.004} t1]
+    set point_cycles $keep
+    if {$code_err} { error $t1 }
+    return [expr {$t1 - $t0}]
 }
 
 # ---- ngspice in pipe mode ----
