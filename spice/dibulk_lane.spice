@@ -1,4 +1,4 @@
-* dibulk_lane: one 6-bit 100 MS/s loop-unrolled SAR ADC lane (the architecture, Blocks, item 7).
+* dibulk_lane: one 6-bit 100 MS/s loop-unrolled SAR ADC lane, the hard macro that the calibration engine and the DSP see.
 * Bottom-plate sampling on two binary MIM DACs with Vcm-based switching, six StrongARM comparators with
 * n-well trim from a res_high_po string, asynchronous sequencer, bias and power-down.
 * Buses are written with the bit index last: trim3_4 is bit 4 (sign) of comparator 3's code, d5 the MSB.

@@ -2,7 +2,7 @@
 # Product code of the dibulk benches (convert, sine, wakeup). Every reader fails loudly: a missing file, a
 # missing column, a field that is not a number, or too few samples raise an error, never a zero.
 #
-# Conventions (the architecture, Conventions): d[5:0] is offset binary, d5 the MSB;
+# The lane's output convention: d[5:0] is offset binary, d5 the MSB;
 # ideal code = 32 + floor((vinp - vinn) / LSB), clipped to 0..63. The clock's falling edge samples; the code of
 # a sample is in the output register from the next rising edge until the one after.
 namespace eval codecheck {}

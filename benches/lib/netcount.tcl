@@ -1,5 +1,5 @@
-# netcount.tcl: counts the MOSFETs of a subcircuit through its hierarchy, from SPICE files (the lane's
-# budget of 900 MOSFETs, the architecture, Blocks, item 7, and DR8). Product code of the project with tests
+# netcount.tcl: counts the MOSFETs of a subcircuit through its hierarchy, from SPICE files (the lane is held
+# to 900 MOSFETs so that a 128-conversion run fits its CPU budget, DR8). Product code of the project with tests
 # in tests/netcount.test. A subcircuit that is instantiated but not defined in the files read is an error,
 # unless it is a kit device (sky130_fd_pr__*), so a count is never short for want of a file.
 namespace eval netcount {}
