@@ -1,8 +1,10 @@
 # dibulk lane: build and test entry points.
 #   make netlists   xschem leaves -> build/xschem/*.spice (never edited by hand)
 #   make test       the Tcl tests of the project's own measurements
-#   make convert    the lane's main job: the staircase at typical (signoff sim, schematic)
-#   make check      netlists, Tcl tests, then signoff run on every configuration in signoff/
+#   make convert    the lane's main job: the staircase at typical (signoff sim, the extracted bank)
+#   make check      netlists, the drawn bank, Tcl tests, then signoff run on every configuration in signoff/
+#   make layout     the comparator bank drawn by layout/dibulk_comparator_bank.tcl -> build/layout/*.mag, and
+#                   its LVS schematic (the comparator and the bank level without their estimated wire loads)
 #   make blocks     the block benches that no locked row uses (comparator, dvth, dacstep, sequencer, trimkick)
 #                   at the three corners; signoff run leaves them out, so they are run here and read by hand
 #   make crossed    each block's shortest bench once at each crossed corner of tests/crossed.toml (outside
@@ -15,7 +17,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: netlists test convert check blocks crossed clean
+.PHONY: netlists test convert check blocks crossed layout clean
 netlists: $(NETLISTS)
 
 build/xschem/%.spice: xschem/%.sch
@@ -27,14 +29,14 @@ build/xschem/%.spice: xschem/%.sch
 test:
 	tclsh tests/all.tcl
 
-convert: netlists
+convert: netlists layout
 	signoff sim signoff/dibulk.toml convert --corner tt
 
 # make check: netlists, the Tcl tests, signoff run on every configuration; ends with 'N passed, N failed'
 # (each Tcl test counts once, each signoff configuration once: passed when its verdict is PASS or OPEN).
 check:
 	@mkdir -p build; passed=0; failed=0; \
-	if $(MAKE) netlists; then passed=$$((passed+1)); else failed=$$((failed+1)); fi; \
+	if $(MAKE) netlists layout; then passed=$$((passed+1)); else failed=$$((failed+1)); fi; \
 	tclsh tests/all.tcl | tee build/tcltests.log; \
 	line=$$(tail -n 1 build/tcltests.log); \
 	if [[ "$$line" =~ ^([0-9]+)\ passed,\ ([0-9]+)\ failed$$ ]]; then \
@@ -47,12 +49,26 @@ check:
 	echo "$$passed passed, $$failed failed"; \
 	[ $$failed -eq 0 ]
 
-blocks: netlists
+# The drawn bank loses its estimated wire loads: every ideal capacitor line (C...) of the comparator's netlist
+# and of the bank level is left out of the schematic that LVS and the bank's bench compare with the layout.
+layout: build/layout/dibulk_comparator_bank.mag build/layout/dibulk_comparator_bank.spice
+
+build/layout/dibulk_comparator_bank.mag: layout/dibulk_comparator_bank.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > build/layout/magic.log 2>&1 \
+	  || { cat build/layout/magic.log; exit 1; }
+	@test -f $@ || { echo "magic wrote no $@"; cat build/layout/magic.log; exit 1; }
+
+build/layout/dibulk_comparator_bank.spice: build/xschem/dibulk_comparator.spice spice/dibulk_comparator_bank.spice
+	@mkdir -p build/layout
+	sed '/^[Cc]/d' $^ > $@
+
+blocks: netlists layout
 	signoff sim signoff/dibulk.toml comparator dvth dacstep sequencer residue trimkick --corner tt,ss_cold,ff_hot \
 	  --out build/blocks
 
 CROSSED := sf,fs,ff_lowv_hot,ss_cold_rclow,ff_hot_rchigh,ff_cold
-crossed: netlists
+crossed: netlists layout
 	signoff sim tests/crossed.toml comparator dacstep sequencer residue sample sleep ramp --corner $(CROSSED) \
 	  --samples 0 --out build/crossed 2>&1 | tee build/crossed.log
 

@@ -1,0 +1,557 @@
+# dibulk_comparator_bank: the drawn comparator bank. Six dibulk_comparator cells side by side on the shared
+# top-plate route (inp, inn). Devices come from the kit's own generators (magic::gencell_makecell); wires,
+# wells and taps are placed by hand. Run from the project's root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/dibulk_comparator_bank.tcl
+# It writes build/layout/dibulk_comparator_bank.mag and its subcells there.
+#
+# Floorplan of one comparator (x = 0 is its axis; the latch is mirrored about it), top to bottom:
+#   wl bar, wr bar (m2)          the well ports; wl and wr climb to them on m3 over the dummies beside
+#                                the gap between the wells (mirror images about it)
+#   s inp s inn s (m2)           the top plates, each between two avss shields, the length of the bank
+#   wl bridge (n-well)           joins the two wl blocks of the pair around the wr well (one wl well)
+#   pair row                     Dl M1A Dl | Dr M2A Dr M2B Dr | Dl M1B Dl: ABBA, M1 in the wl well, M2 in
+#                                the wr well, a shorted dummy on each side of every input device
+#   well taps (wl, wr)           one strip under each block, the dummies tied to them in li
+#   tail xp xn tail (m2)         xn and xp run the same span between two tail tracks; every drain of the
+#                                pair drops past both, every source of M3/M4 climbs past both (equal metal)
+#   P row (avdd n-well)          Dp M3 MPU MTB MTA MTB MPU M4 Dp (MTB and MPU in mirrored halves)
+#   T row (substrate)            MRT, MPD (the tail's NMOS), a substrate tap, avss and avdd rails
+#   clk outn outp clk (m2)       the cross-coupling between two clock tracks (same neighbours for both)
+#   N row (substrate)            Dn MR3 MR2 M5 | M6 MR1 MR4 Dn
+#   SR latch                     NOR latch, N above P, gate columns shared between P and N, dummies at
+#                                both ends of both rows
+#   clr, avss, avdd (m2 rails)   the length of the bank
+
+# ---- sizes (um), from the comparator's schematic; dummies take their row's input device's size ----
+set in_w 2;    set in_l 0.5;   set in_nf 1     ;# M1A M1B M2A M2B (pfet_01v8_lvt), each half of a side
+set lp_w 4;    set lp_l 0.35;  set lp_nf 2     ;# M3 M4 (pfet_01v8_lvt); two fingers, sources outside
+set ln_w 2;    set ln_l 0.15                   ;# M5 M6 (nfet_01v8_lvt)
+set rs_w 0.42; set rs_l 0.15                   ;# MR1..MR4 reset switches (nfet_01v8)
+set ta_w 1.5;  set ta_l 0.5                    ;# MTA, the current-limited tail (pfet_01v8_lvt), on the axis
+set tb_w 3;    set tb_l 0.15                   ;# MTB, the tail switch in parallel, gate gb (pfet_01v8): two
+                                               ;# halves mirrored about the axis
+set pu_w 1;    set pu_l 0.35                   ;# MPU, pulls gb up while the tail is low (pfet_01v8_lvt): two
+                                               ;# halves mirrored about the axis
+set tr_w 0.84; set tr_l 0.15                   ;# MRT, holds the tail low in reset (nfet_01v8)
+set pd_w 0.42; set pd_l 4                      ;# MPD, pulls gb towards clk, gate on avdd (nfet_01v8)
+set sp_w 0.42; set sp_l 0.15                   ;# MLP1 MLP2, SR latch PMOS (pfet_01v8)
+set sn_w 0.42; set sn_l 0.15                   ;# MLN1 MLN2 MC, SR latch NMOS (nfet_01v8)
+set ss_w 1.5                                   ;# MRQ MS, the SR latch's set and reset from outn, outp
+set ncomp 6                                    ;# comparators, xc5 (left) .. xc0 (right)
+
+set out build/layout
+file mkdir $out
+cd $out
+foreach f [glob -nocomplain *.mag] { file delete $f }   ;# start from nothing: load would read an old cell
+snap internal
+units internal
+drc off
+
+# ---- geometry helpers (internal units: 1 um = 200) ----
+set xo 0   ;# x offset of the comparator being drawn; every helper below adds it
+proc p {layer x1 y1 x2 y2} {
+    set x1 [expr {$x1 + $::xo}]; set x2 [expr {$x2 + $::xo}]
+    box values [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]
+    paint $layer
+}
+# contact stacks, centred at (x, y); each pad meets its metal's enclosure rules
+proc mcon {x y} {
+    p li [expr {$x-17}] [expr {$y-25}] [expr {$x+17}] [expr {$y+25}]
+    p mcon [expr {$x-17}] [expr {$y-17}] [expr {$x+17}] [expr {$y+17}]
+    p m1 [expr {$x-29}] [expr {$y-23}] [expr {$x+29}] [expr {$y+23}]
+}
+proc via1 {x y} {
+    p m1 [expr {$x-32}] [expr {$y-32}] [expr {$x+32}] [expr {$y+32}]
+    p m2 [expr {$x-32}] [expr {$y-32}] [expr {$x+32}] [expr {$y+32}]
+    p via1 [expr {$x-26}] [expr {$y-26}] [expr {$x+26}] [expr {$y+26}]
+}
+proc via2 {x y} {
+    p m2 [expr {$x-37}] [expr {$y-37}] [expr {$x+37}] [expr {$y+37}]
+    p m3 [expr {$x-37}] [expr {$y-37}] [expr {$x+37}] [expr {$y+37}]
+    p via2 [expr {$x-28}] [expr {$y-28}] [expr {$x+28}] [expr {$y+28}]
+}
+# wires: horizontal at y from x1 to x2, vertical at x from y1 to y2; w is the full width
+proc hw {layer y x1 x2 w} { p $layer $x1 [expr {$y-$w/2}] $x2 [expr {$y+$w/2}] }
+proc vw {layer x y1 y2 w} { p $layer [expr {$x-$w/2}] $y1 [expr {$x+$w/2}] $y2 }
+set W1 46   ;# m1 drop width, as the generators' contact stripes
+set W2 40   ;# m2 track width
+set W3 60   ;# m3 width
+
+# ---- devices: one generated cell per size; its contacts are read back from the cell it wrote ----
+# geom(cell,sd): the diffusion contacts left to right, geom(cell,gc): the poly contacts, geom(cell,bb): the
+# diffusion's extent, all relative to the cell's origin.
+proc dev {type args} {
+    global geom
+    set g [magic::gencell_makecell sky130::$type {*}$args guard 0]
+    if {[info exists geom($g,bb)]} { return $g }
+    load $g
+    save $g
+    set sect ""
+    set sd {}; set gc {}; set nb 0; set nt 0; set bx1 1e9; set by1 1e9; set bx2 -1e9; set by2 -1e9
+    set f [open $g.mag]
+    foreach line [split [read $f] \n] {
+        if {[regexp {^<< (\S+) >>} $line -> sect]} continue
+        if {![regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} continue
+        if {$sect in {pdiffc ndiffc}} { lappend sd [list $x1 $y1 $x2 $y2] }
+        if {$sect eq "polycont"} { lappend gc [list $x1 $y1 $x2 $y2] }
+        if {$sect eq "nwell"} { set nb [expr {min($nb,$y1)}]; set nt [expr {max($nt,$y2)}] }
+        if {[regexp {diff$|mos} $sect] && ![regexp {c$} $sect]} {
+            set bx1 [expr {min($bx1,$x1)}]; set by1 [expr {min($by1,$y1)}]
+            set bx2 [expr {max($bx2,$x2)}]; set by2 [expr {max($by2,$y2)}]
+        }
+    }
+    close $f
+    set geom($g,sd) [lsort -integer -index 0 $sd]
+    set geom($g,gc) [lsort -integer -index 0 $gc]
+    set geom($g,bb) [list $bx1 $by1 $bx2 $by2]
+    set geom($g,nb) $nb
+    set geom($g,nt) $nt
+    return $g
+}
+# place cell g with its origin at (x, y) in the edit cell; returns nothing
+proc place {g x y name} {
+    set x [expr {$x + $::xo}]
+    box values $x $y $x $y
+    getcell $g child 0 0 parent $x $y
+    identify $name
+}
+# absolute positions of a placed device's contacts: sdx = x centres of its diffusion contacts,
+# sdy = {bottom top} of the contact stripes, gcy = {bottom top} of its poly contact(s)
+proc sdx {g x} { global geom; set r {}; foreach c $geom($g,sd) { lappend r [expr {$x + ([lindex $c 0]+[lindex $c 2])/2}] }; return $r }
+proc sdy {g y} { global geom; set c [lindex $geom($g,sd) 0]; return [list [expr {$y+[lindex $c 1]}] [expr {$y+[lindex $c 3]}]] }
+proc gcx {g x} { global geom; set r {}; foreach c $geom($g,gc) { lappend r [expr {$x + ([lindex $c 0]+[lindex $c 2])/2}] }; return $r }
+proc gcy {g y} { global geom; set c [lindex $geom($g,gc) 0]; return [list [expr {$y+[lindex $c 1]}] [expr {$y+[lindex $c 3]}]] }
+proc bb {g} { global geom; return $geom($g,bb) }
+
+# ---- the kit's cells for every device of one comparator ----
+# active devices keep the generators' metal1 on their contacts; dummies keep only li, so that metal1 drops
+# of their neighbours may pass; gates face the tracks that they reach
+proc pf {args} { return [dev sky130_fd_pr__pfet_01v8_lvt {*}$args] }
+set gP   [pf w $in_w l $in_l nf $in_nf topc 1 botc 0]
+set gPd  [pf w $in_w l $in_l nf $in_nf topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
+set gLP  [pf w [expr {double($lp_w)/$lp_nf}] l $lp_l nf $lp_nf topc 0 botc 1 viagate 0]
+set gLPd [pf w [expr {double($lp_w)/$lp_nf}] l $lp_l nf 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0]
+set gTA  [pf w $ta_w l $ta_l nf 1 topc 0 botc 1]
+set gTB  [dev sky130_fd_pr__pfet_01v8 w [expr {$tb_w/2.0}] l $tb_l nf 1 topc 0 botc 1 viasrc 0 viadrn 0]
+set gPU  [pf w [expr {$pu_w/2.0}] l $pu_l nf 1 topc 0 botc 1]
+set gRT  [dev sky130_fd_pr__nfet_01v8 w $tr_w l $tr_l nf 1 topc 1 botc 0]
+set gPD  [dev sky130_fd_pr__nfet_01v8 w $pd_w l $pd_l nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
+set gLN  [dev sky130_fd_pr__nfet_01v8_lvt w $ln_w l $ln_l nf 1 topc 1 botc 0]
+set gR   [dev sky130_fd_pr__nfet_01v8 w $rs_w l $rs_l nf 1 topc 1 botc 0]
+set gRd  [dev sky130_fd_pr__nfet_01v8 w $rs_w l $rs_l nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
+set gSN  [dev sky130_fd_pr__nfet_01v8 w $sn_w l $sn_l nf 1 topc 0 botc 1 viagate 0]
+set gSS  [dev sky130_fd_pr__nfet_01v8 w $ss_w l $sn_l nf 1 topc 0 botc 1 viagate 0]
+set gSP  [dev sky130_fd_pr__pfet_01v8 w $sp_w l $sp_l nf 1 topc 1 botc 0 viagate 0]
+set gSNd [dev sky130_fd_pr__nfet_01v8 w $sn_w l $sn_l nf 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0]
+set gSPd [dev sky130_fd_pr__pfet_01v8 w $sp_w l $sp_l nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
+
+load dibulk_comparator_bank
+cellname filepath dibulk_comparator_bank .
+
+# ---- vertical plan (internal units, y = 0 at the pair row's device origin) ----
+set pr [bb $gP]
+set hw [expr {([lindex $pr 2]-[lindex $pr 0])/2}]   ;# half a pair device's diffusion
+set pp [expr {2*$hw + 54}]                            ;# pair pitch: diffusion spacing 0.27 um
+set nws 254                                           ;# n-well spacing between wells of different nets, 1.27 um
+set wrh [expr {2*$pp + $hw + 36}]                     ;# wr well half width (n-well encloses pdiff by 0.18 um)
+set xDi [expr {$wrh + $nws + 36 + $hw}]               ;# inner wl dummy
+set xM1 [expr {$xDi + $pp}]
+set xDo [expr {$xM1 + $pp}]
+set xh  [expr {$xDo + $hw + 36}]                      ;# half width of the column (the wl well's outer edge)
+set pitch [expr {2*$xh + $nws}]
+set pitch [expr {(($pitch + 99)/100)*100}]
+set ydt [lindex $pr 3]; set ydb [lindex $pr 1]
+# the wl bridge and the buses above the pair row
+set wtop $geom($gP,nt)                                ;# top of the wr well (the generated well's edge)
+set brb  [expr {$wtop + $nws}]                        ;# wl bridge bottom
+set brt  [expr {$brb + 168}]                          ;# wl bridge top (n-well width 0.84 um)
+set yS0 [expr {$brt + 64}]; set yINN [expr {$yS0 + 100}]; set yS1 [expr {$yS0 + 200}]
+set yINP [expr {$yS0 + 300}]; set yS2 [expr {$yS0 + 400}]
+set yWL [expr {$yS2 + 150}]; set yWR [expr {$yWL + 120}]; set ytop [expr {$yWR + 80}]
+# well taps under the pair row
+set ntt [expr {$ydb - 54}]; set ntb [expr {$ntt - 90}]; set ntc [expr {($ntt + $ntb)/2}]
+set wbot [expr {$ntb - 36}]
+# tracks between the pair and the P row: tail, xp, xn, tail
+set yT0 [expr {$wbot - 24}]; set yTa [expr {$yT0 - 90}]; set yTb [expr {$yTa - 90}]; set yT0b [expr {$yTb - 90}]
+# P row
+set pwt [expr {min($yT0b - 30, $wbot - $nws)}]         ;# P-row n-well top
+set ptt [expr {$pwt - 36}]; set ptb [expr {$ptt - 90}]; set ptc [expr {($ptt + $ptb)/2}]
+set ypt [expr {$ptb - 54}]                             ;# P-row diffusion tops
+# balance of xn and xp: their climbs to MR3 and MR4 may go this far (internal units) above the upper
+# track, over the wl well beside the gap, to trim their extracted capacitance (ABBA places M1 and M2
+# differently, so their routes are matched by construction, not by mirroring). At 0 the extracted offset
+# is within its budget at every corner; keep at most 60 (the wells' vias above).
+set bal_xn 0
+set bal_xp 0
+set Xm 800                                            ;# M3/M4 centres: room for the tail between them
+set Xpd 1150                                          ;# P-row dummies
+proc top_of {g} { return [lindex [bb $g] 3] }
+proc bot_of {g} { return [lindex [bb $g] 1] }
+set yLP [expr {$ypt - [top_of $gLP]}]
+set yLPd [expr {$ypt - [top_of $gLPd]}]
+set yTA [expr {$ypt - [top_of $gTA]}]
+set yTB [expr {$ypt - [top_of $gTB]}]
+set yPU [expr {$ypt - [top_of $gPU]}]
+set pwb [expr {min($yLP + $geom($gLP,nb), $yLPd + $geom($gLPd,nb), $yTA + $geom($gTA,nb), $yTB + $geom($gTB,nb), $yPU + $geom($gPU,nb))}]
+# T row (substrate) under the P row: MRT, then MPD, then a substrate tap with an avss rail
+set yRT [expr {$pwb - 68 - [top_of $gRT]}]
+set yPD [expr {$yRT + [bot_of $gRT] - 100 - [lindex [gcy $gPD 0] 1]}]
+set yRTg [expr {$yRT + ([lindex [gcy $gRT 0] 0] + [lindex [gcy $gRT 0] 1])/2}]
+set tpt [expr {$yPD + [bot_of $gPD] - 54}]; set tpb [expr {$tpt - 90}]; set tpc [expr {($tpt + $tpb)/2}]
+set ypdg [expr {$yPD + ([lindex [gcy $gPD 0] 0] + [lindex [gcy $gPD 0] 1])/2}]
+# cross-coupling tracks between two clock tracks under the T row: each output sees the clock on one side
+set yCKa [expr {$tpb - 80}]; set yC1 [expr {$yCKa - 90}]; set yC2 [expr {$yC1 - 90}]; set yCK [expr {$yC2 - 90}]
+# N row (gates up), its substrate tap, the SR latch (N above P, gate columns between)
+set ynt [expr {$yCK - 140}]
+set yLN [expr {$ynt - [top_of $gLN]}]; set yR [expr {$ynt - [top_of $gR]}]
+set ynb [expr {min($yLN + [bot_of $gLN], $yR + [bot_of $gR])}]
+set stt [expr {$ynb - 54}]; set stb [expr {$stt - 90}]; set stc [expr {($stt + $stb)/2}]
+set ysnt [expr {$stb - 120}]
+set ySN [expr {$ysnt - [top_of $gSN]}]
+set snpad [expr {min([lindex [gcy $gSN $ySN] 0], [lindex [gcy $gSS [expr {$ysnt - [top_of $gSS]}]] 0])}]
+set yG1 [expr {$snpad - 90}]; set yG2 [expr {$yG1 - 100}]; set yG3 [expr {$yG2 - 100}]; set yG4 [expr {$yG3 - 100}]
+set sppad [expr {$yG4 - 90}]
+set ySP [expr {$sppad - [lindex $geom($gSP,gc) 0 3]}]
+set yspb [expr {$ySP + [bot_of $gSP]}]
+set sptt [expr {$yspb - 54}]; set sptb [expr {$sptt - 90}]; set sptc [expr {($sptt + $sptb)/2}]
+set ybot [expr {$sptb - 36}]
+
+# an n-tap (nsd) or p-tap (psd) strip from x1 to x2 between yb and yt, with its li
+proc tap {type x1 x2 yb yt} {
+    set yc [expr {($yb + $yt)/2}]
+    if {$type eq "n"} { set d nsd; set c nsc } else { set d psd; set c psc }
+    p $d $x1 $yb $x2 $yt
+    p $c [expr {$x1+18}] [expr {$yc-17}] [expr {$x2-18}] [expr {$yc+17}]
+    p li [expr {$x1+2}] [expr {$yc-17}] [expr {$x2-2}] [expr {$yc+17}]
+}
+# tie a li-only dummy's contacts and gate together (bar at its gate contact) and down or up to yto in li
+proc dummy_tie {g x y yto} {
+    set gy [gcy $g $y]; set sy [sdy $g $y]
+    set sx [sdx $g $x]
+    set gb [lindex $gy 0]; set gt [lindex $gy 1]
+    p li [expr {[lindex $sx 0]-17}] $gb [expr {[lindex $sx end]+17}] $gt
+    foreach s $sx {
+        p li [expr {$s-17}] [expr {min($gb,[lindex $sy 0])}] [expr {$s+17}] [expr {max($gt,[lindex $sy 1])}]
+        p li [expr {$s-17}] [expr {min($yto,[lindex $sy 0])}] [expr {$s+17}] [expr {max($yto,[lindex $sy 1])}]
+    }
+}
+# metal1 drop from a contact at x (stripe bottom or top at y0) to a track at y1, with its via
+proc drop {x y0 y1} { vw m1 $x [expr {min($y0,$y1)}] [expr {max($y0,$y1)}] 46; via1 $x $y1 }
+
+# ---- the tail section, on the axis (drawn apart so that a new tail design redraws only this procedure).
+# P row: MTA (gate clk) on the axis; MTB (gate gb) and MPU (gate tail) each in two halves mirrored about it.
+# T row: MRT on the axis under MTA, MPD across it. The clock comes up the axis on metal3 to MRT's gate
+# contact, which MTA's gate drops onto; gb runs on metal2 under the P row; the tail tracks take MTA's and
+# both MTB halves' drains; MRT's drain rises onto the tail bar under the P row.
+proc tail_section {c} {
+    global gTA gTB gPU gRT gPD yTA yTB yPU yRT yPD yT0 yT0b yCKa ptc tpc ypdg
+    set xb 250; set xu 480
+    place $gTA 0 $yTA xc${c}_MTA
+    place $gRT 0 $yRT xc${c}_MRT
+    place $gPD 0 $yPD xc${c}_MPD
+    set gyu [gcy $gPU $yPU]; set ygu [expr {([lindex $gyu 0] + [lindex $gyu 1])/2}]
+    set gyb [gcy $gTB $yTB]; set ygb [expr {([lindex $gyb 0] + [lindex $gyb 1])/2}]
+    set ybar [expr {$ygb + 104}]                        ;# the gb bar, clear of the clock's via on the axis
+    foreach side {-1 1} h {l r} {
+        set x [expr {$side*$xb}]
+        place $gTB $x $yTB xc${c}_MTB$h
+        set sx [sdx $gTB $x]; set sy [sdy $gTB $yTB]
+        if {$side < 0} { set d [lindex $sx 1]; set so [lindex $sx 0] } else { set d [lindex $sx 0]; set so [lindex $sx 1] }
+        # drain (inner, li only): up to the lower tail track, and the tail bar to MPU's gate
+        mcon $d $ygu
+        vw m1 $d $ygu $yT0b 46; via1 $d $yT0b
+        p li [expr {$so-17}] [lindex $sy 1] [expr {$so+17}] $ptc
+        via1 $x $ygb; vw m2 $x $ygb $ybar 40
+        set x [expr {$side*$xu}]
+        place $gPU $x $yPU xc${c}_MPU$h
+        set su [sdx $gPU $x]; set syu [sdy $gPU $yPU]
+        if {$side < 0} { set d [lindex $su 1]; set so [lindex $su 0] } else { set d [lindex $su 0]; set so [lindex $su 1] }
+        p m1 [expr {min($side*($xb - 44), $x) - 23}] [expr {$ygu-23}] [expr {max($side*($xb - 44), $x) + 23}] [expr {$ygu+23}]
+        p li [expr {$so-17}] [lindex $syu 1] [expr {$so+17}] $ptc
+        set yv [expr {[lindex $syu 0] + 40}]
+        via1 $d $yv; vw m2 $d $ybar $yv 40
+    }
+    hw m2 $ybar [expr {-$xu - 80}] [expr {$xu + 80}] 40
+    # MTA: drain (right) up to the lower tail track, source (left) to the tap, gate down onto MRT's gate
+    set sa [sdx $gTA 0]; set sya [sdy $gTA $yTA]
+    vw m1 [lindex $sa 1] [lindex $sya 1] $yT0b 46; via1 [lindex $sa 1] $yT0b
+    p li [expr {[lindex $sa 0]-17}] [lindex $sya 1] [expr {[lindex $sa 0]+17}] $ptc
+    set gyr [gcy $gRT $yRT]; set gm [expr {([lindex $gyr 0] + [lindex $gyr 1])/2}]
+    vw m1 0 [lindex $gyr 0] [lindex [gcy $gTA $yTA] 0] 46
+    # MPD: drain (right) up on metal1 past the avdd rail, then metal2 onto the gb bar
+    set dx [lindex [sdx $gPD 0] 1]; set dsy [sdy $gPD $yPD]; set dmid [expr {([lindex $dsy 0]+[lindex $dsy 1])/2}]
+    set yr [expr {[lindex $gyr 0] - 20}]
+    mcon $dx $dmid; vw m1 $dx $dmid $yr 46; via1 $dx $yr; vw m2 $dx $yr $ybar 40
+    # MRT: drain (right) jogged and up to the tail bar; source (left) down to the T-row avss rail
+    set sx [sdx $gRT 0]; set sy [sdy $gRT $yRT]
+    set xj [expr {[lindex $sx 1] + 60}]
+    p m1 [expr {[lindex $sx 1]-23}] [expr {[lindex $sy 1] - 46}] [expr {$xj+23}] [expr {[lindex $sy 1] + 12}]
+    vw m1 $xj [expr {[lindex $sy 1] - 46}] $ygu 46
+    p m1 [expr {$xj-23}] [expr {$ygu-23}] [expr {$xb - 44 + 23}] [expr {$ygu+23}]
+    drop [lindex $sx 0] [lindex $sy 0] $tpc; mcon [lindex $sx 0] $tpc
+    # clk: metal3 up the axis to MRT's gate; MPD's source (left) joins it in metal2
+    via1 0 [expr {$gm + 40}]; via2 0 [expr {$gm + 40}]
+    set sx0 [lindex [sdx $gPD 0] 0]
+    mcon $sx0 $dmid; via1 $sx0 $dmid; hw m2 $dmid $sx0 0 40; via2 0 $dmid
+    # MPD's gate: on the avdd rail that runs over it
+    mcon 200 $ypdg; via1 200 $ypdg
+}
+
+# ---- one comparator, c = its index (5 .. 0), drawn about x = 0 after xo is set ----
+proc comparator {c} {
+    global gP gPd gLP gLPd gLN gR gRd gSN gSP pp hw wrh xDi xM1 xDo xh wtop brb brt nws
+    global yS0 yINN yS1 yINP yS2 yWL yWR ytop ntt ntb ntc wbot yT0 yTa yTb yT0b
+    global pwt ptt ptb ptc ypt Xm Xpd yLP yLPd pwb tpb tpt tpc yCKa yC1 yC2 yCK ynt yLN yR stt stb stc
+    global ysnt ySN yG1 yG2 yG3 yG4 ySP yspb sptt sptb sptc ybot geom
+
+    # -- pair row: Dl M1A Dl | Dr M2A Dr M2B Dr | Dl M1B Dl (ABBA); wr in the middle, wl outside --
+    set row [list Dlo [expr {-$xDo}] M1A [expr {-$xM1}] Dli [expr {-$xDi}] Drl [expr {-2*$pp}] M2A [expr {-$pp}] \
+                 Dr0 0 M2B $pp Drr [expr {2*$pp}] Dri $xDi M1B $xM1 Dro $xDo]
+    foreach {n x} $row {
+        if {[string index $n 0] eq "D"} {
+            place $gPd $x 0 xc${c}_D$n
+            dummy_tie $gPd $x 0 $ntc
+        } else {
+            place $gP $x 0 xc${c}_$n
+        }
+    }
+    # wells: wr around the middle block; wl around both outer blocks, joined by the bridge above wr
+    p nwell [expr {-$wrh}] $wbot $wrh $wtop
+    p nwell [expr {-$xh}] $wbot [expr {-$xh + 2*$pp + 2*$hw + 72}] $brt
+    p nwell [expr {$xh - 2*$pp - 2*$hw - 72}] $wbot $xh $brt
+    p nwell [expr {-$xh}] $brb $xh $brt
+    # well taps: one strip under each block; wl and wr climb on metal3 over the outer dummies
+    tap n [expr {-$wrh + 36}] [expr {$wrh - 36}] $ntb $ntt
+    tap n [expr {-$xh + 36}] [expr {-$xDi + $hw}] $ntb $ntt
+    tap n [expr {$xDi - $hw}] [expr {$xh - 36}] $ntb $ntt
+    foreach x [list [expr {-$xDi}] $xDi] { mcon $x $ntc; via1 $x $ntc; via2 $x $ntc; vw m3 $x $ntc $yWL 60; via2 $x $yWL }
+    foreach x [list [expr {-2*$pp}] [expr {2*$pp}]] { mcon $x $ntc; via1 $x $ntc; via2 $x $ntc; vw m3 $x $ntc $yWR 60; via2 $x $yWR }
+    hw m2 $yWL [expr {-$xDi - 37}] [expr {$xDi + 37}] 40
+    hw m2 $yWR [expr {-2*$pp - 37}] [expr {2*$pp + 37}] 40
+    # gates up to the top plates: M2 to inn (nearer), M1 to inp
+    set gy [lindex [gcy $gP 0] 1]
+    foreach x [list [expr {-$pp}] $pp] { drop $x $gy $yINN }
+    foreach x [list [expr {-$xM1}] $xM1] { drop $x $gy $yINP }
+    # drains and sources down. Each drain faces the gap between the wl and wr wells, so that M1A and M2A
+    # (and M1B and M2B) are mirror images about that gap, with their wells' climbs over the dummies beside
+    # it; every drain drop reaches the lower of the two tracks (Tb), with its via on its own track only, so
+    # that xn and xp carry the same length of metal1
+    set sb [lindex [sdy $gP 0] 0]
+    foreach x [list [expr {-$xM1}] [expr {-$pp}]] t [list $yTb $yTa] di {1 0} {
+        set sx [sdx $gP $x]
+        drop [lindex $sx $di] $sb $t; drop [lindex $sx [expr {1-$di}]] $sb $yT0
+        vw m1 [lindex $sx $di] $yTb $t 46
+        set sx [sdx $gP [expr {-$x}]]
+        drop [lindex $sx [expr {1-$di}]] $sb $t; drop [lindex $sx $di] $sb $yT0
+        vw m1 [lindex $sx [expr {1-$di}]] $yTb $t 46
+        # M1's sources reach down past xn's track too: the tail then lies along xn as it does along xp
+        # (beside xp run the tail track above it and the tail drops from the middle of the row)
+        if {$t == $yTb} {
+            vw m1 [lindex [sdx $gP $x] [expr {1-$di}]] $yTb $yT0 46
+            vw m1 [lindex $sx $di] $yTb $yT0 46
+        }
+    }
+    # xn (Tb) and xp (Ta) span the same length; the tail tracks on both sides of them
+    set xe [expr {[lindex [sdx $gP $xM1] 1] + 32}]
+    hw m2 $yTa [expr {-$xe}] $xe 40
+    hw m2 $yTb [expr {-$xe}] $xe 40
+    hw m2 $yT0 [expr {-$xe - 40}] [expr {$xe + 40}] 40
+    hw m2 $yT0b [expr {-$xe - 40}] [expr {$xe + 40}] 40
+    # the two tail tracks join over the gaps between the wells, as far from the xn drops as from the xp drops
+    foreach x [list [expr {-($wrh + $nws/2)}] [expr {$wrh + $nws/2}]] { vw m1 $x $yT0b $yT0 46; via1 $x $yT0; via1 $x $yT0b }
+
+    # -- P row: Dp M3 [tail] M4 Dp in the avdd well, tap strip above --
+    place $gLPd [expr {-$Xpd}] $yLPd xc${c}_DPl; dummy_tie $gLPd [expr {-$Xpd}] $yLPd $ptc
+    place $gLPd $Xpd $yLPd xc${c}_DPr; dummy_tie $gLPd $Xpd $yLPd $ptc
+    place $gLP [expr {-$Xm}] $yLP xc${c}_M3
+    place $gLP $Xm $yLP xc${c}_M4
+    tail_section $c
+    p nwell [expr {-$Xpd - 250}] $pwb [expr {$Xpd + 250}] $pwt
+    tap n [expr {-$Xpd - 200}] [expr {$Xpd + 200}] $ptb $ptt
+    tap p -600 600 $tpb $tpt
+    foreach x {-344 344} { mcon $x $tpc; via1 $x $tpc }
+    foreach x {-1300 -294 294 1300} { mcon $x $ptc; via1 $x $ptc }
+    set st [lindex [sdy $gLP $yLP] 1]; set sbm [lindex [sdy $gLP $yLP] 0]
+    set gy [gcy $gLP $yLP]
+    foreach side {-1 1} t [list $yTb $yTa] o [list $yC1 $yC2] gt [list $yC2 $yC1] {
+        set x [expr {$side*$Xm}]
+        set sx [sdx $gLP $x]
+        # sources up to xn (M3) or xp (M4); the drain down to its output track
+        drop [lindex $sx 0] $st $t; drop [lindex $sx end] $st $t
+        # likewise every source drop of M3 and M4 reaches the upper track (Ta)
+        vw m1 [lindex $sx 0] $t $yTa 46; vw m1 [lindex $sx end] $t $yTa 46
+        drop [lindex $sx 1] $sbm $o
+        # gate contacts joined in li and taken out on the outer side to the other output's track
+        set gx [gcx $gLP $x]
+        set xg [expr {$side*($Xm + 160)}]
+        p li [expr {min([lindex $gx 0]-50,$xg)}] [lindex $gy 0] [expr {max([lindex $gx end]+50,$xg)}] [lindex $gy 1]
+        mcon $xg [expr {([lindex $gy 0]+[lindex $gy 1])/2}]
+        drop $xg [expr {([lindex $gy 0]+[lindex $gy 1])/2}] $gt
+    }
+    set xc [expr {$Xm + 200 + 60}]
+    hw m2 $yC1 [expr {-$xc}] $xc 40
+    hw m2 $yC2 [expr {-$xc}] $xc 40
+    hw m2 $yCKa -1160 1160 40
+    hw m2 $yCK -1160 1160 40
+}
+
+# ---- the N row, its substrate tap, and the SR latch of comparator c ----
+proc comparator_lower {c} {
+    global gLN gR gRd gSN gSS gSP gSNd gSPd yTa yTb yCKa yC1 yC2 yCK ynt yLN yR stt stb stc ysnt ySN yG1 yG2 yG3 yG4 ySP yspb
+    global sptt sptb sptc ybot xh geom
+    # N row, mirrored: Dn MR3 MR2 M5 | M6 MR1 MR4 Dn. Gates up to the tracks; each drain on the inner side,
+    # jogged inward past its gate contact and up; each source down to the substrate tap in li.
+    set ndev [list MR3 $gR -1050 xn MR2 $gR -550 $yC1 M5 $gLN -250 $yC1 \
+                   M6 $gLN 250 $yC2 MR1 $gR 550 $yC2 MR4 $gR 1050 xp]
+    set gate [dict create MR3 $yCK MR2 $yCK M5 $yC2 M6 $yC1 MR1 $yCK MR4 $yCK]
+    foreach {n g x t} $ndev {
+        if {$g eq $gLN} { set y $yLN } else { set y $yR }
+        place $g $x $y xc${c}_$n
+        set sx [sdx $g $x]; set sy [sdy $g $y]
+        if {$x < 0} { set d [lindex $sx 1]; set s [lindex $sx 0]; set j 60 } else { set d [lindex $sx 0]; set s [lindex $sx 1]; set j -60 }
+        set xj [expr {$d + $j}]
+        p m1 [expr {min($d,$xj)-23}] [expr {$ynt - 46}] [expr {max($d,$xj)+23}] $ynt
+        if {$t eq "xn" || $t eq "xp"} {
+            # the reset of xn or xp: up on metal3 to its track; both climbs start at the upper track (Ta)
+            vw m1 $xj [expr {$ynt - 46}] [expr {$ynt + 40}] 64
+            via1 $xj [expr {$ynt + 40}]; via2 $xj [expr {$ynt + 40}]
+            vw m3 $xj [expr {$ynt + 40}] [expr {$yTa + 30 + ($t eq "xn" ? $::bal_xn : $::bal_xp)}] 60
+            if {$t eq "xn"} { via2 $xj $yTb } else { via2 $xj $yTa }
+        } else {
+            drop $xj [expr {$ynt - 46}] $t
+        }
+        p li [expr {$s-17}] $stc [expr {$s+17}] [lindex $sy 0]
+        drop $x [lindex [gcy $g $y] 1] [dict get $gate $n]
+    }
+    foreach x {-1300 1300} {
+        place $gRd $x $yR xc${c}_DN[expr {$x < 0 ? "l" : "r"}]
+        dummy_tie $gRd $x $yR $stc
+    }
+    tap p -1400 1400 $stb $stt
+    foreach x {-1094 -150 150 1094} { mcon $x $stc; via1 $x $stc }
+
+    # SR latch: two cross-coupled inverters (MLP1/MLN1 drive q from qb, MLP2/MLN2 drive qb from q), q pulled
+    # low by outn (MRQ) and by clr (MC), qb by outp (MS). Columns, N above P with a li strap between gates:
+    # MRQ outn, MC clr, MLx1 qb at the left, MLx2 q, MS outp at the right.
+    set ncol [list MRQ $gSS -700 MC $gSN -500 MLN1 $gSN -300 MLN2 $gSN 500 MS $gSS 700]
+    foreach {n g x} $ncol {
+        set y [expr {$ysnt - [top_of $g]}]
+        place $g $x $y xc${c}_$n
+        set npad($x) [lindex [gcy $g $y] 1]
+    }
+    foreach {n x} {MLP1 -300 MLP2 500} { place $gSP $x $ySP xc${c}_$n }
+    set spt [lindex [gcy $gSP $ySP] 0]
+    foreach x {-300 500} { p li [expr {$x-17}] $spt [expr {$x+17}] $npad($x) }
+    foreach x {-700 700} { p li [expr {$x-17}] [expr {$yG1-25}] [expr {$x+17}] $npad($x) }
+    p li -517 [expr {$yG4-25}] -483 $npad(-500)
+    # dummies at both ends of both SR rows: N tied to avss (up to the substrate tap), P to avdd (down)
+    foreach x {-900 900} {
+        set sd [expr {$x < 0 ? "l" : "r"}]
+        place $gSNd $x $ySN xc${c}_DSN$sd; dummy_tie $gSNd $x $ySN $stc
+    }
+    foreach x {-500 700} {
+        set sd [expr {$x < 0 ? "l" : "r"}]
+        place $gSPd $x $ySP xc${c}_DSP$sd; dummy_tie $gSPd $x $ySP $sptc
+    }
+    set nsy [sdy $gSN $ySN]; set psy [sdy $gSP $ySP]
+    set nmid [expr {([lindex $nsy 0]+[lindex $nsy 1])/2}]
+    # N side: avss contacts up to the substrate tap in li; q and qb contacts joined in metal1 above the row
+    foreach x {-744 -456 -344 544 656} { p li [expr {$x-17}] [lindex $nsy 0] [expr {$x+17}] $stc }
+    p li -656 [expr {$nmid-17}] -544 [expr {$nmid+17}]
+    p li -456 [expr {$nmid-17}] -344 [expr {$nmid+17}]
+    p li 544 [expr {$nmid-17}] 656 [expr {$nmid+17}]
+    set yj [expr {$ysnt + 51}]
+    foreach x {-656 -256 456 744} { vw m1 $x [lindex $nsy 1] [expr {$yj + 23}] 46 }
+    hw m1 $yj -679 -233 46
+    hw m1 $yj 433 767 46
+    # P side: avdd contacts down to the tap
+    foreach x {-344 544} { p li [expr {$x-17}] $sptc [expr {$x+17}] [lindex $psy 1] }
+    # q and qb from the N contacts down to the P contacts
+    foreach x {-256 456} { vw m1 $x [lindex $psy 1] [lindex $nsy 0] 46 }
+    # cross-coupling: q to the MLx2 column, qb to the MLx1 column (li jogs clear the metal1 of q and qb)
+    via1 -256 $yG2; hw m2 $yG2 -256 560 40; p li 500 [expr {$yG2-25}] 560 [expr {$yG2+25}]; mcon 560 $yG2; via1 560 $yG2
+    via1 456 $yG3; hw m2 $yG3 -360 456 40; p li -360 [expr {$yG3-25}] -300 [expr {$yG3+25}]; mcon -360 $yG3; via1 -360 $yG3
+    # outn and outp from their tracks down on metal3 to the MLx1 and MLx4 columns (equal lengths)
+    foreach x {-700 700} t [list $yC1 $yC2] {
+        mcon $x $yG1; via1 $x $yG1; via2 $x $yG1
+        vw m3 $x $yG1 [expr {$yC1 + 30}] 60
+        via2 $x $t
+    }
+    # clr to the MLx2 column
+    mcon -500 $yG4; via1 -500 $yG4
+    p nwell -1100 [expr {$ybot}] 1100 [expr {[lindex $psy 1] + 100}]
+    tap n -1050 1050 $sptb $sptt
+    foreach x {-200 200} { mcon $x $sptc; via1 $x $sptc }
+    # the clock climbs the axis on metal3 from the bottom edge to both clock tracks and the tail's MRT
+    vw m3 0 $ybot [expr {$::yRTg + 40}] 60; via2 0 $yCK; via2 0 $yCKa
+}
+
+# ---- the bank: six comparators side by side, xc5 at the left ----
+set xl [expr {-$xh - 500}]
+set xr [expr {($ncomp - 1)*$pitch + $xh + 500}]
+for {set i 0} {$i < $ncomp} {incr i} {
+    set c [expr {$ncomp - 1 - $i}]
+    set xo [expr {$i*$pitch}]
+    comparator $c
+    comparator_lower $c
+}
+set xo 0
+# top plates, each between two avss shields, the length of the bank (equal length, same neighbours)
+foreach y [list $yS0 $yINN $yS1 $yINP $yS2] { hw m2 $y $xl $xr 40 }
+# rails: avdd on the two n-taps, avss on the substrate tap; clr along the SR latches
+hw m2 $ptc $xl $xr 60
+hw m2 $sptc $xl $xr 60
+hw m2 $stc $xl $xr 60
+hw m2 $tpc $xl $xr 60
+hw m2 $ypdg $xl $xr 40
+hw m2 $yG4 $xl $xr 40
+# fences between the comparators and at both ends of the bank, on avss: every comparator sees the same
+# neighbours at its two sides, the end ones too (their xn and xp tracks otherwise couple to a neighbour on
+# one side only). Metal3 from the substrate rail to the shields, metal1 and metal2 beside the tracks.
+for {set i 0} {$i <= $ncomp} {incr i} {
+    set x [expr {$i*$pitch - $pitch/2}]
+    vw m3 $x $stc $yS2 60
+    foreach y [list $stc $tpc $yS0 $yS1 $yS2 $yT0 $yT0b] { via2 $x $y }
+    vw m1 $x [expr {$yT0b - 40}] [expr {$ydt + 100}] 46
+    vw m2 $x [expr {$yT0b - 40}] [expr {$ydt + 100}] 40
+    foreach y [list $yT0 $yT0b] { via1 $x $y }
+}
+# bank ends: metal3 joins the two avdd rails
+foreach x [list [expr {$xl + 100}] [expr {$xr - 100}]] {
+    vw m3 $x $sptc $ptc 60
+    foreach y [list $sptc $ypdg $ptc] { via2 $x $y }
+}
+
+# ---- ports, labelled on metal in the top cell, numbered in the bank subcircuit's order ----
+set pins [dict create]
+dict set pins inp [list metal2 $xl $yINP]
+dict set pins inn [list metal2 $xl $yINN]
+dict set pins avdd [list metal2 $xl $ptc]
+dict set pins avss [list metal2 $xl $stc]
+dict set pins clr [list metal2 $xl $yG4]
+for {set i 0} {$i < $ncomp} {incr i} {
+    set c [expr {$ncomp - 1 - $i}]
+    set x0 [expr {$i*$pitch}]
+    dict set pins wl$c [list metal2 $x0 $yWL]
+    dict set pins wr$c [list metal2 $x0 $yWR]
+    dict set pins clkc$c [list metal3 $x0 [expr {$ybot + 40}]]
+    dict set pins outn$c [list metal3 [expr {$x0 - 700}] [expr {$yG1 + 120}]]
+    dict set pins outp$c [list metal3 [expr {$x0 + 700}] [expr {$yG1 + 120}]]
+    dict set pins q$c [list metal1 [expr {$x0 - 256}] [expr {($yG2 + $yG3)/2}]]
+    dict set pins qb$c [list metal1 [expr {$x0 + 456}] [expr {($yG2 + $yG3)/2}]]
+}
+set order {avdd avss inp inn}
+foreach b {wl wr clkc} { for {set c [expr {$ncomp - 1}]} {$c >= 0} {incr c -1} { lappend order $b$c } }
+lappend order clr
+foreach b {outp outn q qb} { for {set c [expr {$ncomp - 1}]} {$c >= 0} {incr c -1} { lappend order $b$c } }
+set n 0
+foreach name $order {
+    lassign [dict get $pins $name] layer x y
+    box values [expr {$x-10}] [expr {$y-10}] [expr {$x+10}] [expr {$y+10}]
+    label $name c $layer
+    port make [incr n]
+}
+select top cell
+puts "dibulk_comparator_bank: [expr {($xr-$xl)/200.0}] x [expr {($ytop-$ybot)/200.0}] um"
+save dibulk_comparator_bank
+quit -noprompt
