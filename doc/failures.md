@@ -35,6 +35,41 @@ with the kit's models at the corner named; "open" marks a failure whose fix is n
   21.3 to 22.2 at ff_hot; the offset before trim has a mean of 2.3 to 2.4 mV and a sigma of 9.1 (tt), 8.3
   (ss_cold) and 12.8 mV (ff_hot), over the 7 mV budget, so one ff_hot sample (25.3 mV) lies beyond the range
   and keeps 3.2 mV after the search (limit 3 mV).
+- **A current-limited tail met the trim range at every corner but made the lane too slow to convert (third
+  attempt on the trim range; open).** The comparator was redesigned so that its pair decides at moderate
+  overdrive: a limited tail MTA (lvt 1.5/0.5, gate on clk, about 50 uA at every corner within 20 %), a
+  parallel switch MTB (3/0.15) that the tail turns on through MPU/MPD once it comes within an lvt threshold of
+  avdd, a reset device MRT holding the tail at avss (pair off), latch PMOS lvt 4/0.35, and a 7-device SR latch
+  set and reset by 1.5 um NMOS from outp and outn. Comparator bench (schematic, nominal devices) and the trim
+  bench (5 mismatch samples a corner, schematic bank), tt / ss_cold / ff_hot: dtheta/dVwell 0.137 / 0.169 /
+  0.116 (first cut 0.112 / 0.158 / 0.085); trim range, least of 5, 35.6 / 42.9 / 31.0 mV; residual at most
+  1.1 mV; offset sigma (20 seeds, scratch bench) 8.5 / 9.7 / 7.9 mV. But the decision took 0.86 / 1.17 /
+  0.80 ns at 3.5 mV, the worst path of a conversion (one decision at 1/4 LSB, one at 3/4, four at 7/4) 4.78 /
+  6.45 / 4.43 ns against about 4.3 ns at ss_cold with 20 % track, 318 to 541 fJ a decision (budget 150),
+  11 to 16 fF of input capacitance (budget 10), the tail still 19 to 24 mV above avdd at the clock edge, and
+  a trim sample cost 170 to 330 s of CPU. At tt the first cut's chain already takes 6.6 ns (sequencer bench),
+  about 0.65 ns a stage besides the comparator, so with this comparator the lane would not convert even at
+  tt. Cause: the integration phase dominates the decision time (0.72 ns at ss_cold even at 7/4 LSB): the
+  limited current charges xn, xp and the outputs to the latch NMOS's threshold, and the limit binds at
+  ss_cold, where the pair's overdrive is already moderate with a switch tail (|Vth| about 0.59 V), as much
+  as at ff_hot, where it is needed (|Vth| about 0.14 V). Variants tried on the way, each on the comparator
+  bench: a limited tail alone (1.4 to 1.5 ns at tt and ff_hot; a res_high_po tail 1.1 to 1.5 ns at ss_cold,
+  least current where the tail must rise most); a boost from NOR(outp, outn) or NOR(xn, xp) (0.6 to 1.0 ns
+  at tt and 137 fJ in reset alone, the boost arriving after the output plateau); a boost behind an RC delay
+  from clk (1.1 to 1.3 ns at ss_cold, slope at most 0.107 at ff_hot); pair L = 1 um (no decision within
+  1.5 ns at ss_cold); latch PMOS 8 to 12 um (slope +0.003 to 0.007, 70 to 180 ps slower); the tail reset to
+  one lvt threshold instead of avss (20 ps saved); MPD 0.42/1 to 2 um (tail 21 to 47 mV above avdd; 4 um
+  cuts it to 19 to 24 mV and costs 0.15 ns at ss_cold); SR latch set/reset 0.84 um (q settles more than
+  0.6 ns after the decision), 2 um (loads outp and outn unequally and flipped a -0.5 mV decision at
+  ff_hot). Fix not found: the lane keeps the first cut's switch tail, so the trim range stays short at
+  ff_hot (and by under 1 mV in some samples at tt). The next attempt is a tail that limits the pair's
+  overdrive rather than its current (a replica of the pair, biased from dibulk_bias, setting the tail's
+  gate so that the pair decides at about 0.3 V of overdrive at every corner and with full current at
+  ss_cold). The redesign is kept in the project's history as a record, with the bank drawn for it.
+- **The first cut's tail rises 38 to 47 mV above avdd at the clock's edge when the comparator is clocked by a
+  driver like the sequencer's** (comparator bench, schematic, tt / ss_cold / ff_hot: 47 / 39 / 45 mV; the
+  first measurement, 17 to 32 mV, was taken with a single slower driver for all six). It adds to the forward
+  bias of a well at full-scale code (ramp bench); open.
 - **Tail 17 to 32 mV above avdd on the supply ramp.** Cause: the clock's edge couples through the tail
   device's overlap capacitance. Open; it costs margin on the forward-bias row (0.29 V of 0.3 V).
 
