@@ -14,29 +14,27 @@
 #   well taps (wl, wr)           one strip under each block, the dummies tied to them in li
 #   tail xp xn tail (m2)         xn and xp run the same span between two tail tracks; every drain of the
 #                                pair drops past both, every source of M3/M4 climbs past both (equal metal)
-#   P row (avdd n-well)          Dp M3 MPU MTB MTA MTB MPU M4 Dp (MTB and MPU in mirrored halves)
-#   T row (substrate)            MRT, MPD (the tail's NMOS), a substrate tap, avss and avdd rails
+#   P row (avdd n-well)          Dp M3 MTl MTr M4 Dp: the tail switch MT in two halves mirrored about the axis
+#   substrate tap                avss rail, between the P row's well and the cross-coupling
 #   clk outn outp clk (m2)       the cross-coupling between two clock tracks (same neighbours for both)
-#   N row (substrate)            Dn MR3 MR2 M5 | M6 MR1 MR4 Dn
-#   SR latch                     NOR latch, N above P, gate columns shared between P and N, dummies at
+#   N row (substrate)            Dn MR3 MR2 M6 | M5 MR1 MR4 Dn (the outn half left, the outp half right)
+#   SR latch                     NOR latch, N above P, one gate column for each N and P pair, dummies at
 #                                both ends of both rows
 #   clr, avss, avdd (m2 rails)   the length of the bank
 
 # ---- sizes (um), from the comparator's schematic; dummies take their row's input device's size ----
 set in_w 2;    set in_l 0.5;   set in_nf 1     ;# M1A M1B M2A M2B (pfet_01v8_lvt), each half of a side
-set lp_w 4;    set lp_l 0.35;  set lp_nf 2     ;# M3 M4 (pfet_01v8_lvt); two fingers, sources outside
+set lp_w 6;    set lp_l 0.35;  set lp_nf 2     ;# M3 M4 (pfet_01v8_lvt); two 3 um fingers, sources outside,
+                                               ;# the drain between them
 set ln_w 2;    set ln_l 0.15                   ;# M5 M6 (nfet_01v8_lvt)
 set rs_w 0.42; set rs_l 0.15                   ;# MR1..MR4 reset switches (nfet_01v8)
-set ta_w 1.5;  set ta_l 0.5                    ;# MTA, the current-limited tail (pfet_01v8_lvt), on the axis
-set tb_w 3;    set tb_l 0.15                   ;# MTB, the tail switch in parallel, gate gb (pfet_01v8): two
-                                               ;# halves mirrored about the axis
-set pu_w 1;    set pu_l 0.35                   ;# MPU, pulls gb up while the tail is low (pfet_01v8_lvt): two
-                                               ;# halves mirrored about the axis
-set tr_w 0.84; set tr_l 0.15                   ;# MRT, holds the tail low in reset (nfet_01v8)
-set pd_w 0.42; set pd_l 4                      ;# MPD, pulls gb towards clk, gate on avdd (nfet_01v8)
-set sp_w 0.42; set sp_l 0.15                   ;# MLP1 MLP2, SR latch PMOS (pfet_01v8)
-set sn_w 0.42; set sn_l 0.15                   ;# MLN1 MLN2 MC, SR latch NMOS (nfet_01v8)
-set ss_w 1.5                                   ;# MRQ MS, the SR latch's set and reset from outn, outp
+set mt_w 4;    set mt_l 0.15                   ;# MT, the tail switch (pfet_01v8): two halves of mt_w/2
+                                               ;# mirrored about the axis, so that the tail sees the same
+                                               ;# metal from both sides of the pair; LVS merges the halves
+set xt 150                                     ;# MT halves' centres at +-xt (internal units): the clock's
+                                               ;# via stack fits between their drains
+set sp_w 1;    set sp_l 0.15                   ;# MLP1..MLP5, SR latch PMOS (pfet_01v8)
+set sn_w 0.42; set sn_l 0.15                   ;# MLN1..MLN5, SR latch NMOS (nfet_01v8)
 set ncomp 6                                    ;# comparators, xc5 (left) .. xc0 (right)
 
 set out build/layout
@@ -131,16 +129,11 @@ set gP   [pf w $in_w l $in_l nf $in_nf topc 1 botc 0]
 set gPd  [pf w $in_w l $in_l nf $in_nf topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
 set gLP  [pf w [expr {double($lp_w)/$lp_nf}] l $lp_l nf $lp_nf topc 0 botc 1 viagate 0]
 set gLPd [pf w [expr {double($lp_w)/$lp_nf}] l $lp_l nf 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0]
-set gTA  [pf w $ta_w l $ta_l nf 1 topc 0 botc 1]
-set gTB  [dev sky130_fd_pr__pfet_01v8 w [expr {$tb_w/2.0}] l $tb_l nf 1 topc 0 botc 1 viasrc 0 viadrn 0]
-set gPU  [pf w [expr {$pu_w/2.0}] l $pu_l nf 1 topc 0 botc 1]
-set gRT  [dev sky130_fd_pr__nfet_01v8 w $tr_w l $tr_l nf 1 topc 1 botc 0]
-set gPD  [dev sky130_fd_pr__nfet_01v8 w $pd_w l $pd_l nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
+set gMT  [dev sky130_fd_pr__pfet_01v8 w [expr {$mt_w/2.0}] l $mt_l nf 1 topc 0 botc 1]
 set gLN  [dev sky130_fd_pr__nfet_01v8_lvt w $ln_w l $ln_l nf 1 topc 1 botc 0]
 set gR   [dev sky130_fd_pr__nfet_01v8 w $rs_w l $rs_l nf 1 topc 1 botc 0]
 set gRd  [dev sky130_fd_pr__nfet_01v8 w $rs_w l $rs_l nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
 set gSN  [dev sky130_fd_pr__nfet_01v8 w $sn_w l $sn_l nf 1 topc 0 botc 1 viagate 0]
-set gSS  [dev sky130_fd_pr__nfet_01v8 w $ss_w l $sn_l nf 1 topc 0 botc 1 viagate 0]
 set gSP  [dev sky130_fd_pr__pfet_01v8 w $sp_w l $sp_l nf 1 topc 1 botc 0 viagate 0]
 set gSNd [dev sky130_fd_pr__nfet_01v8 w $sn_w l $sn_l nf 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0]
 set gSPd [dev sky130_fd_pr__pfet_01v8 w $sp_w l $sp_l nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
@@ -189,17 +182,15 @@ proc top_of {g} { return [lindex [bb $g] 3] }
 proc bot_of {g} { return [lindex [bb $g] 1] }
 set yLP [expr {$ypt - [top_of $gLP]}]
 set yLPd [expr {$ypt - [top_of $gLPd]}]
-set yTA [expr {$ypt - [top_of $gTA]}]
-set yTB [expr {$ypt - [top_of $gTB]}]
-set yPU [expr {$ypt - [top_of $gPU]}]
-set pwb [expr {min($yLP + $geom($gLP,nb), $yLPd + $geom($gLPd,nb), $yTA + $geom($gTA,nb), $yTB + $geom($gTB,nb), $yPU + $geom($gPU,nb))}]
-# T row (substrate) under the P row: MRT, then MPD, then a substrate tap with an avss rail
-set yRT [expr {$pwb - 68 - [top_of $gRT]}]
-set yPD [expr {$yRT + [bot_of $gRT] - 100 - [lindex [gcy $gPD 0] 1]}]
-set yRTg [expr {$yRT + ([lindex [gcy $gRT 0] 0] + [lindex [gcy $gRT 0] 1])/2}]
-set tpt [expr {$yPD + [bot_of $gPD] - 54}]; set tpb [expr {$tpt - 90}]; set tpc [expr {($tpt + $tpb)/2}]
-set ypdg [expr {$yPD + ([lindex [gcy $gPD 0] 0] + [lindex [gcy $gPD 0] 1])/2}]
-# cross-coupling tracks between two clock tracks under the T row: each output sees the clock on one side
+set yMT [expr {$ypt - [top_of $gMT]}]
+set pwb [expr {min($yLP + $geom($gLP,nb), $yLPd + $geom($gLPd,nb), $yMT + $geom($gMT,nb))}]
+# MT's gates (at its bottom) and the clock's via stack on the bar that joins them, its metal1 pad flush with
+# the bar's top edge (a step of less than 0.14 um between pad and bar is a metal1 spacing error)
+set yMTg [expr {$yMT + ([lindex [gcy $gMT 0] 0] + [lindex [gcy $gMT 0] 1])/2}]
+set yMTv [expr {$yMTg + 23 - 32}]
+# a substrate tap under the P row's well (0.34 um from it), with its avss rail
+set tpt [expr {$pwb - 68}]; set tpb [expr {$tpt - 90}]; set tpc [expr {($tpt + $tpb)/2}]
+# cross-coupling tracks between two clock tracks under the substrate tap: each output sees the clock on one side
 set yCKa [expr {$tpb - 80}]; set yC1 [expr {$yCKa - 90}]; set yC2 [expr {$yC1 - 90}]; set yCK [expr {$yC2 - 90}]
 # N row (gates up), its substrate tap, the SR latch (N above P, gate columns between)
 set ynt [expr {$yCK - 140}]
@@ -208,7 +199,7 @@ set ynb [expr {min($yLN + [bot_of $gLN], $yR + [bot_of $gR])}]
 set stt [expr {$ynb - 54}]; set stb [expr {$stt - 90}]; set stc [expr {($stt + $stb)/2}]
 set ysnt [expr {$stb - 120}]
 set ySN [expr {$ysnt - [top_of $gSN]}]
-set snpad [expr {min([lindex [gcy $gSN $ySN] 0], [lindex [gcy $gSS [expr {$ysnt - [top_of $gSS]}]] 0])}]
+set snpad [lindex [gcy $gSN $ySN] 0]
 set yG1 [expr {$snpad - 90}]; set yG2 [expr {$yG1 - 100}]; set yG3 [expr {$yG2 - 100}]; set yG4 [expr {$yG3 - 100}]
 set sppad [expr {$yG4 - 90}]
 set ySP [expr {$sppad - [lindex $geom($gSP,gc) 0 3]}]
@@ -239,62 +230,21 @@ proc dummy_tie {g x y yto} {
 proc drop {x y0 y1} { vw m1 $x [expr {min($y0,$y1)}] [expr {max($y0,$y1)}] 46; via1 $x $y1 }
 
 # ---- the tail section, on the axis (drawn apart so that a new tail design redraws only this procedure).
-# P row: MTA (gate clk) on the axis; MTB (gate gb) and MPU (gate tail) each in two halves mirrored about it.
-# T row: MRT on the axis under MTA, MPD across it. The clock comes up the axis on metal3 to MRT's gate
-# contact, which MTA's gate drops onto; gb runs on metal2 under the P row; the tail tracks take MTA's and
-# both MTB halves' drains; MRT's drain rises onto the tail bar under the P row.
+# MT in two halves mirrored about the axis: drains inside, each up on metal1 to the lower tail track; sources
+# outside, in li to the P row's n-tap (avdd); the two gates joined in metal1 under the row, where the clock
+# arrives up the axis on metal3.
 proc tail_section {c} {
-    global gTA gTB gPU gRT gPD yTA yTB yPU yRT yPD yT0 yT0b yCKa ptc tpc ypdg
-    set xb 250; set xu 480
-    place $gTA 0 $yTA xc${c}_MTA
-    place $gRT 0 $yRT xc${c}_MRT
-    place $gPD 0 $yPD xc${c}_MPD
-    set gyu [gcy $gPU $yPU]; set ygu [expr {([lindex $gyu 0] + [lindex $gyu 1])/2}]
-    set gyb [gcy $gTB $yTB]; set ygb [expr {([lindex $gyb 0] + [lindex $gyb 1])/2}]
-    set ybar [expr {$ygb + 104}]                        ;# the gb bar, clear of the clock's via on the axis
+    global gMT yMT yMTg yMTv yT0b ptc xt
     foreach side {-1 1} h {l r} {
-        set x [expr {$side*$xb}]
-        place $gTB $x $yTB xc${c}_MTB$h
-        set sx [sdx $gTB $x]; set sy [sdy $gTB $yTB]
+        set x [expr {$side*$xt}]
+        place $gMT $x $yMT xc${c}_MT$h
+        set sx [sdx $gMT $x]; set sy [sdy $gMT $yMT]
         if {$side < 0} { set d [lindex $sx 1]; set so [lindex $sx 0] } else { set d [lindex $sx 0]; set so [lindex $sx 1] }
-        # drain (inner, li only): up to the lower tail track, and the tail bar to MPU's gate
-        mcon $d $ygu
-        vw m1 $d $ygu $yT0b 46; via1 $d $yT0b
+        vw m1 $d [lindex $sy 1] $yT0b 46; via1 $d $yT0b
         p li [expr {$so-17}] [lindex $sy 1] [expr {$so+17}] $ptc
-        via1 $x $ygb; vw m2 $x $ygb $ybar 40
-        set x [expr {$side*$xu}]
-        place $gPU $x $yPU xc${c}_MPU$h
-        set su [sdx $gPU $x]; set syu [sdy $gPU $yPU]
-        if {$side < 0} { set d [lindex $su 1]; set so [lindex $su 0] } else { set d [lindex $su 0]; set so [lindex $su 1] }
-        p m1 [expr {min($side*($xb - 44), $x) - 23}] [expr {$ygu-23}] [expr {max($side*($xb - 44), $x) + 23}] [expr {$ygu+23}]
-        p li [expr {$so-17}] [lindex $syu 1] [expr {$so+17}] $ptc
-        set yv [expr {[lindex $syu 0] + 40}]
-        via1 $d $yv; vw m2 $d $ybar $yv 40
     }
-    hw m2 $ybar [expr {-$xu - 80}] [expr {$xu + 80}] 40
-    # MTA: drain (right) up to the lower tail track, source (left) to the tap, gate down onto MRT's gate
-    set sa [sdx $gTA 0]; set sya [sdy $gTA $yTA]
-    vw m1 [lindex $sa 1] [lindex $sya 1] $yT0b 46; via1 [lindex $sa 1] $yT0b
-    p li [expr {[lindex $sa 0]-17}] [lindex $sya 1] [expr {[lindex $sa 0]+17}] $ptc
-    set gyr [gcy $gRT $yRT]; set gm [expr {([lindex $gyr 0] + [lindex $gyr 1])/2}]
-    vw m1 0 [lindex $gyr 0] [lindex [gcy $gTA $yTA] 0] 46
-    # MPD: drain (right) up on metal1 past the avdd rail, then metal2 onto the gb bar
-    set dx [lindex [sdx $gPD 0] 1]; set dsy [sdy $gPD $yPD]; set dmid [expr {([lindex $dsy 0]+[lindex $dsy 1])/2}]
-    set yr [expr {[lindex $gyr 0] - 20}]
-    mcon $dx $dmid; vw m1 $dx $dmid $yr 46; via1 $dx $yr; vw m2 $dx $yr $ybar 40
-    # MRT: drain (right) jogged and up to the tail bar; source (left) down to the T-row avss rail
-    set sx [sdx $gRT 0]; set sy [sdy $gRT $yRT]
-    set xj [expr {[lindex $sx 1] + 60}]
-    p m1 [expr {[lindex $sx 1]-23}] [expr {[lindex $sy 1] - 46}] [expr {$xj+23}] [expr {[lindex $sy 1] + 12}]
-    vw m1 $xj [expr {[lindex $sy 1] - 46}] $ygu 46
-    p m1 [expr {$xj-23}] [expr {$ygu-23}] [expr {$xb - 44 + 23}] [expr {$ygu+23}]
-    drop [lindex $sx 0] [lindex $sy 0] $tpc; mcon [lindex $sx 0] $tpc
-    # clk: metal3 up the axis to MRT's gate; MPD's source (left) joins it in metal2
-    via1 0 [expr {$gm + 40}]; via2 0 [expr {$gm + 40}]
-    set sx0 [lindex [sdx $gPD 0] 0]
-    mcon $sx0 $dmid; via1 $sx0 $dmid; hw m2 $dmid $sx0 0 40; via2 0 $dmid
-    # MPD's gate: on the avdd rail that runs over it
-    mcon 200 $ypdg; via1 200 $ypdg
+    hw m1 $yMTg [expr {-$xt}] $xt 46
+    via1 0 $yMTv; via2 0 $yMTv
 }
 
 # ---- one comparator, c = its index (5 .. 0), drawn about x = 0 after xo is set ----
@@ -397,13 +347,14 @@ proc comparator {c} {
 
 # ---- the N row, its substrate tap, and the SR latch of comparator c ----
 proc comparator_lower {c} {
-    global gLN gR gRd gSN gSS gSP gSNd gSPd yTa yTb yCKa yC1 yC2 yCK ynt yLN yR stt stb stc ysnt ySN yG1 yG2 yG3 yG4 ySP yspb
+    global gLN gR gRd gSN gSP gSNd gSPd yTa yTb yCKa yC1 yC2 yCK ynt yLN yR stt stb stc ysnt ySN yG1 yG2 yG3 yG4 ySP yspb
     global sptt sptb sptc ybot xh geom
-    # N row, mirrored: Dn MR3 MR2 M5 | M6 MR1 MR4 Dn. Gates up to the tracks; each drain on the inner side,
-    # jogged inward past its gate contact and up; each source down to the substrate tap in li.
-    set ndev [list MR3 $gR -1050 xn MR2 $gR -550 $yC1 M5 $gLN -250 $yC1 \
-                   M6 $gLN 250 $yC2 MR1 $gR 550 $yC2 MR4 $gR 1050 xp]
-    set gate [dict create MR3 $yCK MR2 $yCK M5 $yC2 M6 $yC1 MR1 $yCK MR4 $yCK]
+    # N row, mirrored: Dn MR3 MR2 M6 | M5 MR1 MR4 Dn (M6 and MR2 drive outn, M5 and MR1 outp). Gates up to
+    # the tracks; each drain on the inner side, jogged inward past its gate contact and up; each source down
+    # to the substrate tap in li.
+    set ndev [list MR3 $gR -1050 xn MR2 $gR -550 $yC1 M6 $gLN -250 $yC1 \
+                   M5 $gLN 250 $yC2 MR1 $gR 550 $yC2 MR4 $gR 1050 xp]
+    set gate [dict create MR3 $yCK MR2 $yCK M6 $yC2 M5 $yC1 MR1 $yCK MR4 $yCK]
     foreach {n g x t} $ndev {
         if {$g eq $gLN} { set y $yLN } else { set y $yR }
         place $g $x $y xc${c}_$n
@@ -430,27 +381,20 @@ proc comparator_lower {c} {
     tap p -1400 1400 $stb $stt
     foreach x {-1094 -150 150 1094} { mcon $x $stc; via1 $x $stc }
 
-    # SR latch: two cross-coupled inverters (MLP1/MLN1 drive q from qb, MLP2/MLN2 drive qb from q), q pulled
-    # low by outn (MRQ) and by clr (MC), qb by outp (MS). Columns, N above P with a li strap between gates:
-    # MRQ outn, MC clr, MLx1 qb at the left, MLx2 q, MS outp at the right.
-    set ncol [list MRQ $gSS -700 MC $gSN -500 MLN1 $gSN -300 MLN2 $gSN 500 MS $gSS 700]
-    foreach {n g x} $ncol {
-        set y [expr {$ysnt - [top_of $g]}]
-        place $g $x $y xc${c}_$n
-        set npad($x) [lindex [gcy $g $y] 1]
+    # SR latch, two NOR gates: q = NOR(outn, clr, qb), qb = NOR(outp, q). One gate column for each N and P
+    # pair, N above P with a li strap between the two gates: outn, clr, qb at the left (q's gate), q, outp
+    # at the right (qb's gate); outn and outp are mirror images about the axis.
+    set col [list -700 MLN1 MLP1 -500 MLN2 MLP2 -300 MLN3 MLP3 500 MLN5 MLP5 700 MLN4 MLP4]
+    set npad [lindex [gcy $gSN $ySN] 1]; set spt [lindex [gcy $gSP $ySP] 0]
+    foreach {x nn pn} $col {
+        place $gSN $x $ySN xc${c}_$nn
+        place $gSP $x $ySP xc${c}_$pn
+        p li [expr {$x-17}] $spt [expr {$x+17}] $npad
     }
-    foreach {n x} {MLP1 -300 MLP2 500} { place $gSP $x $ySP xc${c}_$n }
-    set spt [lindex [gcy $gSP $ySP] 0]
-    foreach x {-300 500} { p li [expr {$x-17}] $spt [expr {$x+17}] $npad($x) }
-    foreach x {-700 700} { p li [expr {$x-17}] [expr {$yG1-25}] [expr {$x+17}] $npad($x) }
-    p li -517 [expr {$yG4-25}] -483 $npad(-500)
     # dummies at both ends of both SR rows: N tied to avss (up to the substrate tap), P to avdd (down)
     foreach x {-900 900} {
         set sd [expr {$x < 0 ? "l" : "r"}]
         place $gSNd $x $ySN xc${c}_DSN$sd; dummy_tie $gSNd $x $ySN $stc
-    }
-    foreach x {-500 700} {
-        set sd [expr {$x < 0 ? "l" : "r"}]
         place $gSPd $x $ySP xc${c}_DSP$sd; dummy_tie $gSPd $x $ySP $sptc
     }
     set nsy [sdy $gSN $ySN]; set psy [sdy $gSP $ySP]
@@ -464,26 +408,29 @@ proc comparator_lower {c} {
     foreach x {-656 -256 456 744} { vw m1 $x [lindex $nsy 1] [expr {$yj + 23}] 46 }
     hw m1 $yj -679 -233 46
     hw m1 $yj 433 767 46
-    # P side: avdd contacts down to the tap
-    foreach x {-344 544} { p li [expr {$x-17}] $sptc [expr {$x+17}] [lindex $psy 1] }
+    # P side: the series chains avdd-MLP1-lq1-MLP2-lq2-MLP3-q and avdd-MLP4-lqb1-MLP5-qb, each device's
+    # inner contact joined to the next one's in li; the outer avdd contacts down to the tap
+    set pmid [expr {([lindex $psy 0]+[lindex $psy 1])/2}]
+    foreach {x1 x2} {-656 -544 -456 -344 544 656} { p li $x1 [expr {$pmid-17}] $x2 [expr {$pmid+17}] }
+    foreach x {-744 744} { p li [expr {$x-17}] $sptc [expr {$x+17}] [lindex $psy 1] }
     # q and qb from the N contacts down to the P contacts
     foreach x {-256 456} { vw m1 $x [lindex $psy 1] [lindex $nsy 0] 46 }
-    # cross-coupling: q to the MLx2 column, qb to the MLx1 column (li jogs clear the metal1 of q and qb)
+    # cross-coupling: q to its column at 500, qb to its column at -300 (li jogs clear the metal1 of q and qb)
     via1 -256 $yG2; hw m2 $yG2 -256 560 40; p li 500 [expr {$yG2-25}] 560 [expr {$yG2+25}]; mcon 560 $yG2; via1 560 $yG2
     via1 456 $yG3; hw m2 $yG3 -360 456 40; p li -360 [expr {$yG3-25}] -300 [expr {$yG3+25}]; mcon -360 $yG3; via1 -360 $yG3
-    # outn and outp from their tracks down on metal3 to the MLx1 and MLx4 columns (equal lengths)
+    # outn and outp from their tracks down on metal3 to their columns (equal lengths)
     foreach x {-700 700} t [list $yC1 $yC2] {
         mcon $x $yG1; via1 $x $yG1; via2 $x $yG1
         vw m3 $x $yG1 [expr {$yC1 + 30}] 60
         via2 $x $t
     }
-    # clr to the MLx2 column
+    # clr to its column
     mcon -500 $yG4; via1 -500 $yG4
     p nwell -1100 [expr {$ybot}] 1100 [expr {[lindex $psy 1] + 100}]
     tap n -1050 1050 $sptb $sptt
     foreach x {-200 200} { mcon $x $sptc; via1 $x $sptc }
-    # the clock climbs the axis on metal3 from the bottom edge to both clock tracks and the tail's MRT
-    vw m3 0 $ybot [expr {$::yRTg + 40}] 60; via2 0 $yCK; via2 0 $yCKa
+    # the clock climbs the axis on metal3 from the bottom edge to both clock tracks and the tail's gates
+    vw m3 0 $ybot $::yMTv 60; via2 0 $yCK; via2 0 $yCKa
 }
 
 # ---- the bank: six comparators side by side, xc5 at the left ----
@@ -503,7 +450,6 @@ hw m2 $ptc $xl $xr 60
 hw m2 $sptc $xl $xr 60
 hw m2 $stc $xl $xr 60
 hw m2 $tpc $xl $xr 60
-hw m2 $ypdg $xl $xr 40
 hw m2 $yG4 $xl $xr 40
 # fences between the comparators and at both ends of the bank, on avss: every comparator sees the same
 # neighbours at its two sides, the end ones too (their xn and xp tracks otherwise couple to a neighbour on
@@ -519,7 +465,7 @@ for {set i 0} {$i <= $ncomp} {incr i} {
 # bank ends: metal3 joins the two avdd rails
 foreach x [list [expr {$xl + 100}] [expr {$xr - 100}]] {
     vw m3 $x $sptc $ptc 60
-    foreach y [list $sptc $ypdg $ptc] { via2 $x $y }
+    foreach y [list $sptc $ptc] { via2 $x $y }
 }
 
 # ---- ports, labelled on metal in the top cell, numbered in the bank subcircuit's order ----
