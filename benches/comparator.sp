@@ -21,6 +21,8 @@
 *   tail_over_mv: the most that the tail rises above avdd over that cycle (both clock edges)
 *   fwd_bias_v: the most that the tail (the pair's source) rises above wl with wl at avdd - 0.28 V, over the
 *     bisection's decisions (evaluate phase only; the reset edge is in tail_over_mv)
+* The comparator's own netlist: the bank, not the comparator, is the configuration's drawn cell.
+.include $ROOT/build/xschem/dibulk_comparator.spice
 .param vd=0 wdl=0 wdr=0 ramp=0
 .csparam vddc={vdd}
 Vdd avdd 0 {vdd}

@@ -1,6 +1,6 @@
 * ramp: the wells against the input pairs' sources over a supply ramp, decisions at full-scale trim codes,
 * power-down and wake-up (the design review, DR7). Circuit: the comparator bank, the trim DAC and the bias.
-* avdd rises from 0 to vdd in 1 us with pd low and clk running (100 MHz, high 30%, through 50 ohm, 50 ps
+* avdd rises from 0 to vdd in 1 us with pd low and clk running (100 MHz, high for the track share of benches/clock.inc, through 50 ohm, 50 ps
 * edges); 20 decisions follow with the inputs at vcm and every comparator at a full-scale code
 * (comparators 5, 3, 1 at +15, 4, 2, 0 at -15); then pd is high for 100 ns and low again (wake-up) and the run
 * goes on for 200 ns. Each comparator is clocked from the bias's clk_g through its own driver like the
@@ -13,9 +13,9 @@
 * Prints forward_bias_v: the most that any input pair's source (tail) rises above its wells wl or wr over
 * the whole run; well_settle_ns: the time after pd falls until wr0 (tap 15; all six trimmed wells are on tap 15) is
 * within half a code step of its final value (half a step = tap 15's drop / 30).
-.include $ROOT/spice/dibulk_comparator_bank.spice
 .include $ROOT/spice/dibulk_trim_dac.spice
 .include $ROOT/benches/clkc_driver.inc
+.include $ROOT/benches/clock.inc
 .param tramp=1u tpd=1.2u tpd2=1.3u tend=1.5u
 Vdd avdd 0 PWL(0 0 {tramp} {vdd})
 Vcm vcmsrc 0 0.6
@@ -24,7 +24,7 @@ Rip vcm inp 50
 Rin vcm inn 50
 Cip inp 0 300f
 Cin inn 0 300f
-Vck ck 0 PULSE({vdd} 0 3n 50p 50p 6.95n 10n)
+Vck ck 0 PULSE({vdd} 0 {track_share*10n} 50p 50p {(1-track_share)*10n-50p} 10n)
 Rck ck clk 50
 Vpd pdsrc 0 PWL(0 0 {tpd} 0 {tpd+50p} {vdd} {tpd2} {vdd} {tpd2+50p} 0)
 Rpd pdsrc pd 50

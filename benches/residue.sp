@@ -5,14 +5,18 @@
 * sequencer's (benches/clkc_driver.inc), the other five held in reset; wells on avdd; the DAC stays on vcm.
 * Two conversions: the first samples vinp - vinn = +3/4 LSB (comparator 5 decides q = 1), the second -3/4 LSB
 * (q = 0). In each, comparator 5 starts 0.5 ns after the sampling instant (the sampling edges' share of the
-* conversion), decides for 1.0 ns and is reset; the residue is the change of v(top_n) - v(top_p) from just
-* before its clock falls to 0.3 ns after its reset begins, when the next comparator would start.
+* conversion), has 1.5 ns to decide and is reset; the residue is the change of v(top_n) - v(top_p) from just
+* before its clock falls to 0.3 ns after its reset begins, when the next comparator would start. A residue is
+* only read from a decision that was made: if comparator 5 did not decide as the input says in either
+* conversion, the bench prints no residue_lsb, and the run fails.
 * Prints alpha (held top-plate difference over input difference), residue_q1_lsb and residue_q0_lsb (signed, in
 * LSB at the comparator: the change over alpha x 18.75 mV), residue_lsb (the larger magnitude), q_first and
 * q_second (the decisions read from the SR latch: 1 and 0 expected).
-.include spice/dibulk_comparator_bank.spice
 .include benches/clkc_driver.inc
+.include benches/clock.inc
 .param tedge=50p
+.param ttr={track_share*10n}
+.csparam ttrv={ttr}
 .param lsb=18.75m
 * the input: +3/4 LSB differential in the first conversion, -3/4 LSB from the second track phase on
 .param vd0={0.75*lsb}
@@ -31,28 +35,29 @@ Vip vip_s 0 PWL(0 {0.6+vd0/2} 11n {0.6+vd0/2} 11.05n {0.6-vd0/2})
 Rip vip_s vinp 50
 Vin vin_s 0 PWL(0 {0.6-vd0/2} 11n {0.6-vd0/2} 11.05n {0.6+vd0/2})
 Rin vin_s vinn 50
-* phases as the sample bench has them, period 10 ns, track 3 ns: cm falls at 0, phi_top and phi_in rise at
-* 0.1 ns; phi_top falls at 3.0 ns (the sampling instant), phi_in 0.1 ns later, cm rises 0.1 ns later
-Vpt pt_s 0 PULSE(0 {vdd} 0.1n {tedge} {tedge} 2.85n 10n)
+* phases as the sample bench has them, period 10 ns, track phase ttr (benches/clock.inc): cm falls at 0,
+* phi_top and phi_in rise at 0.1 ns; phi_top falls at ttr (the sampling instant), phi_in 0.1 ns later, cm
+* rises 0.1 ns later
+Vpt pt_s 0 PULSE(0 {vdd} 0.1n {tedge} {tedge} {ttr-0.15n} 10n)
 Rpt pt_s phi_top 50
-Vpi pi_s 0 PULSE(0 {vdd} 0.1n {tedge} {tedge} 2.95n 10n)
+Vpi pi_s 0 PULSE(0 {vdd} 0.1n {tedge} {tedge} {ttr-0.05n} 10n)
 Rpi pi_s phi_in 50
-Vcmc cmc_s 0 PULSE({vdd} 0 0 {tedge} {tedge} 3.15n 10n)
+Vcmc cmc_s 0 PULSE({vdd} 0 0 {tedge} {tedge} {ttr+0.15n} 10n)
 Rcmp cmc_s cmp 50
 Rcmn cmc_s cmn 50
 Vlo lo_s 0 0
 Rlop lo_s lop 50
 Rlon lo_s lon 50
-* comparator 5's clock (high = reset): low from 3.5 ns to 4.5 ns of each period, through the driver
-Vck ck_s 0 PULSE({vdd} 0 3.5n {tedge} {tedge} 0.95n 10n)
+* comparator 5's clock (high = reset): low from ttr + 0.5 ns for 1.5 ns of each period, through the driver
+Vck ck_s 0 PULSE({vdd} 0 {ttr+0.5n} {tedge} {tedge} 1.45n 10n)
 Rck ck_s ck 50
 Ven en_s 0 {vdd}
 Ren en_s en 50
 Xdrv avdd 0 ck en clkc5 bench_clkc_driver
 Vhd hd_s 0 {vdd}
 Rhd hd_s hold 50
-* SR latches cleared in track (clr high from 0.2 ns to 2.9 ns of each period)
-Vcl cl_s 0 PULSE(0 {vdd} 0.2n {tedge} {tedge} 2.65n 10n)
+* SR latches cleared in track (clr high from 0.2 ns to ttr - 0.1 ns of each period)
+Vcl cl_s 0 PULSE(0 {vdd} 0.2n {tedge} {tedge} {ttr-0.35n} 10n)
 Rcl cl_s clr 50
 Xsp avdd 0 vinp vcm top_p phi_top phi_in bpp5 bpp4 bpp3 bpp2 bpp1 bpp0 dibulk_sampler
 Xsn avdd 0 vinn vcm top_n phi_top phi_in bpn5 bpn4 bpn3 bpn2 bpn1 bpn0 dibulk_sampler
@@ -73,15 +78,19 @@ Cqb qb5 0 5f
 .control
 run
 let vd = v(top_n) - v(top_p)
-* comparator 5's clock falls about 3.55 ns into each period and rises about 4.55 ns
-meas tran vb1 FIND vd AT=3.45n
-meas tran va1 FIND vd AT=4.85n
-meas tran vb2 FIND vd AT=13.45n
-meas tran va2 FIND vd AT=14.85n
+* comparator 5's clock falls about ttr + 0.55 ns into each period and rises about ttr + 2.05 ns
+let tb1 = $&ttrv + 0.45e-9
+let ta1 = $&ttrv + 2.35e-9
+let tb2 = tb1 + 10e-9
+let ta2 = ta1 + 10e-9
+meas tran vb1 FIND vd AT=$&tb1
+meas tran va1 FIND vd AT=$&ta1
+meas tran vb2 FIND vd AT=$&tb2
+meas tran va2 FIND vd AT=$&ta2
 meas tran qf FIND v(q5) AT=9n
 meas tran qs FIND v(q5) AT=18.9n
-meas tran vi1 FIND v(vinp) AT=3n
-meas tran vn1 FIND v(vinn) AT=3n
+meas tran vi1 FIND v(vinp) AT=$&ttrv
+meas tran vn1 FIND v(vinn) AT=$&ttrv
 let alpha = vb1/(vi1 - vn1)
 let lsbc = alpha*18.75e-3
 let r1 = (va1 - vb1)/lsbc
@@ -102,8 +111,16 @@ end
 echo "alpha = $&alpha"
 echo "residue_q1_lsb = $&r1"
 echo "residue_q0_lsb = $&r0"
-echo "residue_lsb = $&rmax"
 echo "q_first = $&q1"
 echo "q_second = $&q0"
+if q1 = 1
+  if q0 = 0
+    echo "residue_lsb = $&rmax"
+  else
+    echo "residue: comparator 5 said q = 1 for -3/4 LSB; no residue is read"
+  end
+else
+  echo "residue: comparator 5 did not decide q = 1 for +3/4 LSB within 1.5 ns; no residue is read"
+end
 .endc
 .end

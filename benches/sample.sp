@@ -4,8 +4,10 @@
 * wells on avdd) and the DAC stays on vcm (up/dn low), so the record is the front end's alone.
 * Writes samples.txt (index, volts) in the run folder; benches/sample_post.tcl prints sfdr_dbc from it.
 * Also prints p_samplers_mw: the avdd power of both samplers (their own supply source) over the record.
-.include spice/dibulk_comparator_bank.spice
+.include benches/clock.inc
 .param tedge=50p
+.param ttr={track_share*10n}
+.csparam ttrv={ttr}
 .param fin=49.21875e6
 * -1 dBFS of 1.2 Vpp differential: 0.6*10^(-1/20) V peak differential, half on each side
 .param apk={0.3*pow(10, -1/20)}
@@ -26,13 +28,13 @@ Vip vip_s 0 SIN(0.6 {apk} {fin})
 Rip vip_s vinp 50
 Vin vin_s 0 SIN(0.6 {-apk} {fin})
 Rin vin_s vinn 50
-* phases, period 10 ns, track 3 ns: at track start cm falls (0 ns), then phi_top and phi_in rise (0.1 ns);
-* clk falls at 3.0 ns: phi_top falls (3.0 ns, the sampling instant), phi_in 0.1 ns later, cm rises 0.1 ns later
-Vpt pt_s 0 PULSE(0 {vdd} 0.1n {tedge} {tedge} 2.85n 10n)
+* phases, period 10 ns, track phase ttr (benches/clock.inc): at track start cm falls (0 ns), then phi_top and
+* phi_in rise (0.1 ns); at ttr phi_top falls (the sampling instant), phi_in 0.1 ns later, cm rises 0.1 ns later
+Vpt pt_s 0 PULSE(0 {vdd} 0.1n {tedge} {tedge} {ttr-0.15n} 10n)
 Rpt pt_s phi_top 50
-Vpi pi_s 0 PULSE(0 {vdd} 0.1n {tedge} {tedge} 2.95n 10n)
+Vpi pi_s 0 PULSE(0 {vdd} 0.1n {tedge} {tedge} {ttr-0.05n} 10n)
 Rpi pi_s phi_in 50
-Vcmc cmc_s 0 PULSE({vdd} 0 0 {tedge} {tedge} 3.15n 10n)
+Vcmc cmc_s 0 PULSE({vdd} 0 0 {tedge} {tedge} {ttr+0.15n} 10n)
 Rcmp cmc_s cmp 50
 Rcmn cmc_s cmn 50
 Vhi hi_s 0 {vdd}
@@ -51,7 +53,7 @@ Xdn avdd 0 top_n bpn5 bpn4 bpn3 bpn2 bpn1 bpn0 vrefn vrefp vcm vrefp lon lon lon
 Xb avdd 0 top_n top_p avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd hi hi hi hi hi hi hi
 + op5 op4 op3 op2 op1 op0 on5 on4 on3 on2 on1 on0 q5 q4 q3 q2 q1 q0 qb5 qb4 qb3 qb2 qb1 qb0
 + dibulk_comparator_bank
-* 3 settling cycles, then 128 samples, each 2 ns after the clock falls (5 ns into its period)
+* 3 settling cycles, then 128 samples, each 2 ns after the clock falls
 .param nsettle=3
 .param nsamp=128
 .save v(top_p) v(top_n) i(vdds) v(avdds)
@@ -66,7 +68,7 @@ echo "p_samplers_mw = $&p_samplers_mw"
 echo "# sample bench: index, v(top_n) - v(top_p) in volts, 2 ns after each clock fall" > samples.txt
 let k = 0
 while k < 128
-  let ts = (3 + k)*10e-9 + 5e-9
+  let ts = (3 + k)*10e-9 + 2e-9 + $&ttrv
   meas tran vs FIND vd AT=$&ts
   echo "$&k $&vs" >> samples.txt
   let k = k + 1

@@ -1,32 +1,45 @@
-* dibulk_sequencer with the comparator bank and the bias: phases, the asynchronous chain, drivers, register
-* The bias makes clk_g from a 100 MHz clock (50 ohm, 50 ps edges; high 30% = track). The bank's inputs come
-* from fixed sources through 50 ohm; with no DAC in this bench every comparator sees the same input, so every
-* bit equals its sign. Schedule (clk rises at 0, 10, 20 ... ns, falls 3 ns later):
-*   0 - 14 ns   pd = 1 (en low): nothing may start or toggle, phi_in low, cm high
-*   conversions 1, 2 (clk_g falls at 23, 33 ns)  input +0.1 V  (inp - inn)
-*   conversions 3, 4 (43, 53 ns)                 input -0.1 V  (changed at 41 ns, in track)
-*   conversion 5 (63 ns)                         cal = 1 (raised at 60.5 ns, in track): DAC frozen
+* sequencer: dibulk_sequencer with the comparator bank and the bias: phases, the asynchronous chain, drivers,
+* register, power-down. The bias makes clk_g from a 100 MHz clock (50 ohm, 50 ps edges; high for the track share of benches/clock.inc). The
+* bank's inputs come from fixed sources through 50 ohm; with no DAC in this bench every comparator sees the same
+* input, so every bit equals its sign. vrefp (the replicas' supply) through 10 ohm with the lane's 2 pF.
+* Schedule (clk rises at 0, 10, 20 ... ns, falls 2 ns later):
+*   0 - 20.2 ns   pd = 1: nothing may start or toggle; phi_top, phi_in, up, dn, d low; clkc high
+*   20.2 ns       pd released 0.2 ns into a track phase: that partial track phase and the conversion after it
+*                 (clk_g falls at 22 ns) must be skipped, so the first conversion follows a full track phase
+*   conversions 1, 2 (clk_g falls at 32, 42 ns)  input +0.1 V  (inp - inn)
+*   conversions 3, 4 (52, 62 ns)                 input -0.1 V  (changed at 51 ns, in track)
+*   conversion 5 (72 ns)                         cal = 1 (raised at 70.5 ns, in track): DAC frozen
 * Loads: up, dn, cm 20 fF each (estimate: two CDACs' local inverters and route); phi_top, phi_in 100 fF
 * (estimate: both samplers' switch gates and bootstrap); d 5 fF (estimate: register route).
+* Figures: for each conversion the stages that fired (stages_fired_min, the fewest), the time of the last fired
+* flag after clk_g falls (t_last_fired_ns, the latest) against the convert window (t_convert_ns), the chain's
+* time a stage (t_stage_ns: conversion 1, from fired 5 to the last fired flag, per stage), faults of power-down,
+* wake-up, order, break before make, track and cal, the hold of clr, the gated rail's lowest level (vg_min_v).
+* Every time measure runs only where its edge exists, so a stage that never fires is counted, not lost.
+.include benches/clock.inc
+.param tper=10n
 Vdd avdd 0 {vdd}
-Vclk clks 0 PULSE(0 {vdd} 0 50p 50p 2.95n 10n)
+Vclk clks 0 PULSE(0 {vdd} 0 50p 50p {track_share*tper-50p} {tper})
 Rclk clks clk 50
 Vpd pds 0 PWL(0 {vdd} 20.2n {vdd} 20.25n 0)
 Rpd pds pd 50
-Vcal cals 0 PWL(0 0 60.5n 0 60.55n {vdd})
+Vcal cals 0 PWL(0 0 70.5n 0 70.55n {vdd})
 Rcal cals cal 50
-* fixed input of the bank: inp - inn = +0.1 V, then -0.1 V from 41 ns, around 0.6 V
-Vip ips 0 PWL(0 0.65 41n 0.65 41.05n 0.55)
-Vin ins 0 PWL(0 0.55 41n 0.55 41.05n 0.65)
+* fixed input of the bank: inp - inn = +0.1 V, then -0.1 V from 51 ns, around 0.6 V
+Vip ips 0 PWL(0 0.65 51n 0.65 51.05n 0.55)
+Vin ins 0 PWL(0 0.55 51n 0.55 51.05n 0.65)
 Rip ips inp 50
 Rin ins inn 50
+Vrp vrps 0 0.9
+Rrp vrps vrefp 10
+XCRP vrefp 0 sky130_fd_pr__cap_mim_m3_1 W=32 L=32 MF=1 m=1
 
 Xbias avdd 0 pd clk clk_g en dibulk_bias
-.include spice/dibulk_comparator_bank.spice
+.include spice/dibulk_sequencer.spice
 Xbank avdd 0 inp inn avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd
 + clkc5 clkc4 clkc3 clkc2 clkc1 clkc0 clr outp5 outp4 outp3 outp2 outp1 outp0
 + outn5 outn4 outn3 outn2 outn1 outn0 q5 q4 q3 q2 q1 q0 qb5 qb4 qb3 qb2 qb1 qb0 dibulk_comparator_bank
-Xseq avdd 0 clk_g en cal phi_top phi_in clr clkc5 clkc4 clkc3 clkc2 clkc1 clkc0
+Xseq avdd 0 pd en clk_g cal vrefp phi_top phi_in clr clkc5 clkc4 clkc3 clkc2 clkc1 clkc0
 + outp5 outp4 outp3 outp2 outp1 outp0 outn5 outn4 outn3 outn2 outn1 outn0
 + q5 q4 q3 q2 q1 q0 qb5 qb4 qb3 qb2 qb1 qb0 up4 up3 up2 up1 up0 dn4 dn3 dn2 dn1 dn0
 + cm5 cm4 cm3 cm2 cm1 cm0 d5 d4 d3 d2 d1 d0 dibulk_sequencer
@@ -55,30 +68,28 @@ Cd2 d2 0 5f
 Cd1 d1 0 5f
 Cd0 d0 0 5f
 
-.save v(avdd) v(clk_g) v(en) v(phi_top) v(phi_in) v(clr)
+.save v(avdd) v(clk_g) v(en) v(phi_top) v(phi_in) v(clr) v(xseq.vg)
 + v(clkc5) v(clkc4) v(clkc3) v(clkc2) v(clkc1) v(clkc0)
 + v(outp5) v(outp4) v(outp3) v(outp2) v(outp1) v(outp0) v(outn5) v(outn4) v(outn3) v(outn2) v(outn1) v(outn0)
 + v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
 + v(up4) v(up3) v(up2) v(up1) v(up0) v(dn4) v(dn3) v(dn2) v(dn1) v(dn0)
 + v(cm5) v(cm4) v(cm3) v(cm2) v(cm1) v(cm0) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 + v(xseq.fired5) v(xseq.fired4) v(xseq.fired3) v(xseq.fired2) v(xseq.fired1) v(xseq.fired0)
-.tran 10p 72n
+.tran 10p 82n
 .control
 run
 meas tran vddv FIND v(avdd) AT=1n
 let vh = vddv/2
 let lo = 0.1*vddv
 let hi = 0.9*vddv
-* a comparator stays in reset while its clk is above 0.8 vdd (tail PMOS off); charge sharing at the
-* clkc footer may dip an idle clkc briefly
+* a comparator stays in reset while its clk is above 0.8 vdd (tail PMOS off)
 let clk_reset = 0.8*vddv
-* ---- power-down window (0 - 19 ns): nothing starts, phi_in low, cm high, no driver
+* ---- power-down window (0.5 - 19.5 ns): comparators in reset, no flag, no DAC move, switches open, d low
 let bad_pd = 0
 foreach k 5 4 3 2 1 0
   meas tran m1 MIN v(clkc$k) from=0.5n to=19.5n
-  meas tran m2 MIN v(cm$k) from=0.5n to=19.5n
-  meas tran m3 MAX v(xseq.fired$k) from=0.5n to=19.5n
-  if (m1 lt hi) or (m2 lt hi) or (m3 gt lo)
+  meas tran m2 MAX v(d$k) from=0.5n to=19.5n
+  if (m1 lt hi) or (m2 gt lo)
     let bad_pd = bad_pd + 1
   end
 end
@@ -90,53 +101,94 @@ foreach k 4 3 2 1 0
   end
 end
 meas tran m1 MAX v(phi_in) from=0.5n to=19.5n
-meas tran m2 MAX v(clk_g) from=0.5n to=19.5n
-if (m1 gt lo) or (m2 gt lo)
+meas tran m2 MAX v(phi_top) from=0.5n to=19.5n
+meas tran m3 MAX v(clk_g) from=0.5n to=19.5n
+if (m1 gt lo) or (m2 gt lo) or (m3 gt lo)
   let bad_pd = bad_pd + 1
 end
 echo "pd_faults = $&bad_pd"
-* ---- chain order, valid after start, timing, per conversion 1 .. 5
+* ---- wake-up in track: the partial track phase and the conversion after it (20.2 - 30 ns) are skipped
+let bad_wake = 0
+meas tran m1 MAX v(phi_in) from=20.3n to=29.5n
+meas tran m2 MAX v(phi_top) from=20.3n to=29.5n
+if (m1 gt lo) or (m2 gt lo)
+  let bad_wake = bad_wake + 1
+end
+foreach k 5 4 3 2 1 0
+  meas tran m1 MIN v(clkc$k) from=20.3n to=29.5n
+  if m1 lt hi
+    let bad_wake = bad_wake + 1
+  end
+end
+echo "wake_faults = $&bad_wake"
+* ---- the chain, per conversion 1 .. 5 (clk_g falls at 32, 42, 52, 62, 72 ns): stages fired, in order,
+* valid only after the stage started, and the last fired flag against the convert window
 let inorder = 1
 let bad_valid = 0
 let tlast = 0
+let nfmin = 6
+let tconv = 0
 foreach n 1 2 3 4 5
-  meas tran tf WHEN v(clk_g)=$&vh FALL=$n
-  meas tran tr WHEN v(clk_g)=$&vh RISE=$n
-  let tnext = tr + 10n
+  let ta = 21.5n + $n*10n
+  let tb = ta + 7.5n
+  meas tran tf WHEN v(clk_g)=$&vh FALL=1 TD=$&ta
+  meas tran tr WHEN v(clk_g)=$&vh RISE=1 TD=$&ta
   let tprev = tf
+  let nf = 0
   foreach k 5 4 3 2 1 0
-    meas tran tck WHEN v(clkc$k)=$&vh FALL=$n
-    meas tran tfk WHEN v(xseq.fired$k)=$&vh RISE=$n
-    if (tfk lt tprev) or (tfk gt tnext)
-      let inorder = 0
+    meas tran mf MAX v(xseq.fired$k) from=$&tf to=$&tr
+    if mf gt vh
+      let nf = nf + 1
+      meas tran tfk WHEN v(xseq.fired$k)=$&vh RISE=1 TD=$&tf
+      meas tran tck WHEN v(clkc$k)=$&vh FALL=1 TD=$&tf
+      if (tfk lt tprev) or (tck gt tfk)
+        let inorder = 0
+      end
+      meas tran vp MAX v(outp$k) from=$&tf to=$&tck
+      meas tran vn MAX v(outn$k) from=$&tf to=$&tck
+      if (vp gt 0.3) or (vn gt 0.3)
+        let bad_valid = bad_valid + 1
+      end
+      if $n eq 1
+        let tcs = (tck - tf)*1e9
+        let tfs = (tfk - tf)*1e9
+        echo "stage$k: clkc falls at $&tcs ns, fired at $&tfs ns after clk_g falls"
+        if $k eq 5
+          let t5 = tfk
+        end
+      end
+      let tprev = tfk
     end
-    if tck gt tfk
-      let inorder = 0
+  end
+  if $n eq 1
+    let tstage = 0
+    if nf gt 1
+      let tstage = (tprev - t5)*1e9/(nf - 1)
     end
-    let tprev = tfk
-    meas tran vp MAX v(outp$k) from=$&tf to=$&tck
-    meas tran vn MAX v(outn$k) from=$&tf to=$&tck
-    if (vp gt 0.3) or (vn gt 0.3)
-      let bad_valid = bad_valid + 1
-    end
-    if $n eq 1
-      let tcs = (tck - tf)*1e9
-      let tfs = (tfk - tf)*1e9
-      echo "stage$k: clkc falls at $&tcs ns, fired at $&tfs ns after clk_g falls"
-    end
+    echo "t_stage_ns = $&tstage"
+  end
+  if nf lt nfmin
+    let nfmin = nf
   end
   let tl = (tprev - tf)*1e9
   if tl gt tlast
     let tlast = tl
   end
+  let tconv = (tr - tf)*1e9
 end
+echo "stages_fired_min = $&nfmin"
 echo "fired_in_order = $&inorder"
 echo "valid_before_start = $&bad_valid"
 echo "t_last_fired_ns = $&tlast"
-* ---- captured codes: d sampled 1 ns after clk_g rises; q sampled 50 ps before it rises
+echo "t_convert_ns = $&tconv"
+* ---- captured codes: d sampled 1 ns after clk_g rises; q sampled 50 ps before it rises (conversions 1 .. 5)
 let qbad = 0
-foreach n 2 3 4 5 6
-  meas tran tr WHEN v(clk_g)=$&vh RISE=$n
+let dpos = -1
+let dneg = -1
+let dcal = -1
+foreach n 1 2 3 4 5
+  let ta = 21.5n + $n*10n
+  meas tran tr WHEN v(clk_g)=$&vh RISE=1 TD=$&ta
   let ts = tr + 1n
   let tq = tr - 50p
   let code = 0
@@ -152,13 +204,13 @@ foreach n 2 3 4 5 6
     let code = code + w*db
     let w = w/2
   end
-  if $n eq 3
+  if $n eq 2
     let dpos = code
   end
-  if $n eq 5
+  if $n eq 4
     let dneg = code
   end
-  if $n eq 6
+  if $n eq 5
     let dcal = code
   end
 end
@@ -179,28 +231,23 @@ let ovv = ovv + (pin and (v(cm5) gt lo)) + (pin and (v(cm4) gt lo)) + (pin and (
 let ovv = ovv + (pin and (v(cm1) gt lo)) + (pin and (v(cm0) gt lo))
 let ovv = ovv + (pin and (v(up4) gt lo)) + (pin and (v(up3) gt lo)) + (pin and (v(up2) gt lo)) + (pin and (v(up1) gt lo)) + (pin and (v(up0) gt lo))
 let ovv = ovv + (pin and (v(dn4) gt lo)) + (pin and (v(dn3) gt lo)) + (pin and (v(dn2) gt lo)) + (pin and (v(dn1) gt lo)) + (pin and (v(dn0) gt lo))
-* cal rises in track at 60.5 ns: cm is forced high at once while phi_in falls about 0.3 ns later; that
-* mode change is reported apart (bbm_cal_entry) and left out of bbm_overlaps
-let tt = time
-let outside = (tt lt 60.4n) or (tt gt 61.6n)
-let ov = maximum(ovv*outside)
-let ovc = maximum(ovv*(1 - outside))
+let ov = maximum(ovv)
 echo "bbm_overlaps = $&ov"
-echo "bbm_cal_entry = $&ovc"
-* ---- track: clr rises >= 0.2 ns after clk_g, falls when conversion starts; clkc high; cal holds the DAC
+* ---- track: clr rises >= 0.2 ns after clk_g, falls when conversion starts; every comparator back in reset
+* (clkc above 0.8 vdd) from 0.5 ns after clk_g rises (a stage still running at the end of a conversion is
+* stopped through cmall, cvb, cv and its clock gate), clr high from 0.6 ns; cal holds the DAC
 let hold_min = 1
 let bad_trk = 0
-* clr is already high in power-down, so its rise n-1 follows the clk_g rise n
-foreach n 2 3 4 5 6
-  let nc = $n - 1
-  meas tran tr WHEN v(clk_g)=$&vh RISE=$n
-  meas tran tc WHEN v(clr)=$&vh RISE=$&nc
+foreach n 1 2 3 4 5
+  let ta = 21.5n + $n*10n
+  meas tran tr WHEN v(clk_g)=$&vh RISE=1 TD=$&ta
+  meas tran tc WHEN v(clr)=$&vh RISE=1 TD=$&ta
   let hd = (tc - tr)*1e9
   if hd lt hold_min
     let hold_min = hd
   end
-  let ta = tr + 0.3n
-  let tb = tr + 2.8n
+  let ta = tr + 0.5n
+  let tb = tr + 1.8n
   foreach k 5 4 3 2 1 0
     meas tran m1 MIN v(clkc$k) from=$&ta to=$&tb
     if m1 lt clk_reset
@@ -213,9 +260,9 @@ foreach n 2 3 4 5 6
     let bad_trk = bad_trk + 1
   end
 end
-meas tran tclrf WHEN v(clr)=$&vh FALL=2
-meas tran tf2 WHEN v(clk_g)=$&vh FALL=2
-meas tran tc5f WHEN v(clkc5)=$&vh FALL=2
+meas tran tclrf WHEN v(clr)=$&vh FALL=1 TD=30n
+meas tran tf2 WHEN v(clk_g)=$&vh FALL=1 TD=30n
+meas tran tc5f WHEN v(clkc5)=$&vh FALL=1 TD=30n
 if (tclrf gt tc5f) or (tclrf lt tf2)
   let bad_trk = bad_trk + 1
 end
@@ -223,31 +270,34 @@ echo "clr_hold_ns = $&hold_min"
 echo "track_faults = $&bad_trk"
 let bad_cal = 0
 foreach k 5 4 3 2 1 0
-  meas tran m1 MIN v(cm$k) from=62n to=72n
+  meas tran m1 MIN v(cm$k) from=72.5n to=73.7n
   if m1 lt hi
     let bad_cal = bad_cal + 1
   end
 end
 foreach k 4 3 2 1 0
-  meas tran m1 MAX v(up$k) from=62n to=72n
-  meas tran m2 MAX v(dn$k) from=62n to=72n
+  meas tran m1 MAX v(up$k) from=72n to=82n
+  meas tran m2 MAX v(dn$k) from=72n to=82n
   if (m1 gt lo) or (m2 gt lo)
     let bad_cal = bad_cal + 1
   end
 end
-meas tran m1 MAX v(phi_in) from=62n to=72n
+meas tran m1 MAX v(phi_in) from=72n to=82n
 if m1 gt lo
   let bad_cal = bad_cal + 1
 end
 echo "cal_faults = $&bad_cal"
 * ---- phase figures of conversion 1
-meas tran t1 WHEN v(phi_top)=$&vh FALL=1
-meas tran t2 WHEN v(phi_in)=$&vh FALL=1
-meas tran t3 WHEN v(phi_top)=$&vh RISE=2
-meas tran t4 WHEN v(phi_in)=$&vh RISE=2
+meas tran t1 WHEN v(phi_top)=$&vh FALL=1 TD=30n
+meas tran t2 WHEN v(phi_in)=$&vh FALL=1 TD=30n
+meas tran t3 WHEN v(phi_top)=$&vh RISE=1 TD=36n
+meas tran t4 WHEN v(phi_in)=$&vh RISE=1 TD=36n
 let dfall = (t2 - t1)*1e12
 let drise = (t4 - t3)*1e12
 echo "phi_in_after_phi_top_fall_ps = $&dfall"
 echo "phi_in_after_phi_top_rise_ps = $&drise"
+* ---- the gated rail during conversions (its lowest) and the sequencer's average current (conversions 1 .. 4)
+meas tran vgmin MIN v(xseq.vg) from=30n to=70n
+echo "vg_min_v = $&vgmin"
 .endc
 .end

@@ -3,12 +3,13 @@
 * and power_mw, the power that avdd and the three references (vrefp, vrefn, vcm) deliver, averaged over the
 * 128 conversions.
 .param fs_mhz=100
+.include benches/clock.inc
 .param tper={1u/fs_mhz}
 .param t0={1.3*tper}
 .param fin={63/128*fs_mhz*1meg}
 * -1 dBFS of 1.2 Vpp differential: 0.6 * 10^(-1/20) = 0.53476 V peak differential, half on each side
 .param apk=0.53476
-.include spice/dibulk_comparator_bank.spice
+.include spice/dibulk_sequencer.spice
 .include spice/dibulk_trim_dac.spice
 .include spice/dibulk_lane.spice
 Vavdd avdd 0 {vdd}
@@ -23,9 +24,10 @@ Vsinp sp 0 SIN(0.6 {apk/2} {fin} 0 0 17)
 Vsinn sn 0 SIN(0.6 {-apk/2} {fin} 0 0 17)
 Rinp sp vinp 50
 Rinn sn vinn 50
-* clock: low until the first track phase (0.3 tper before t0, so the operating point starts in conversion,
-* where the bootstrap capacitor is being charged), then high 30 %, low 70 %; t0 is the first sampling instant
-Vclk clk_s 0 PULSE(0 {vdd} {t0-0.3*tper} 50p 50p {0.3*tper-50p} {tper})
+* clock: low until the first track phase (one track phase before t0, so the operating point starts in conversion,
+* where the bootstrap capacitor is being charged), then high for the track share (benches/clock.inc), low for the rest; t0 is the first sampling
+* instant
+Vclk clk_s 0 PULSE(0 {vdd} {t0-track_share*tper} 50p 50p {track_share*tper-50p} {tper})
 Rclk clk_s clk 50
 Vpd pd 0 0
 Vcal cal 0 0
@@ -41,7 +43,7 @@ Cd2 d2 0 5f
 Cd1 d1 0 5f
 Cd0 d0 0 5f
 .save v(clk) v(vinp) v(vinn) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(avdd) i(vavdd) i(vrefp) i(vrefn) i(vvcm)
-* the largest step, 50 ps, is 1/400 of the input's period and 1/60 of the track phase
+* the largest step, 50 ps, is 1/400 of the input's period and 1/40 of the track phase
 .tran 50p {t0+131*tper} 0 50p
 * power over conversions 2 .. 129 (the 128 that the post script judges)
 .csparam tfrom={t0+1.7*tper}

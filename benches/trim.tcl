@@ -1,9 +1,10 @@
 # trim: the bulk trim of one comparator of the bank, one corner and mismatch sample per run (a command bench).
 #
-# Circuit: the comparator bank (spice/dibulk_comparator_bank.spice; its schematic until it is drawn), its
+# Circuit: the comparator bank (the drawn bank's extraction, which signoff supplies as a cell), its
 # comparator 0 trimmed by the trim string and one selector; the other five hold in reset with their wells on
 # avdd. Each input is driven from a source through 50 ohm into 300 fF that stands for the top plates'
-# capacitance; clk runs at 100 MHz (high 3 ns = reset, low 7 ns = decide) through 50 ohm with 50 ps edges,
+# capacitance; clk runs at 100 MHz (high for the track share of benches/clock.inc = reset, low for the rest =
+# decide) through 50 ohm with 50 ps edges,
 # and clr clears the SR latch in each reset phase (high from 0.2 ns after the clock rises until 0.3 ns
 # before it falls). The trim bits and en_str are static, each through
 # 50 ohm.
@@ -66,7 +67,7 @@ set deck [open [file join $dir trim.sp] w]
 puts $deck "* trim: comparator $trimmed of the bank with the trim string and its selector
 .include \"$env(SIGNOFF_HEADER)\"
 .include \"$env(SIGNOFF_NETLIST)\"
-.include \"$root/spice/dibulk_comparator_bank.spice\"
+.include \"$root/benches/clock.inc\"
 Vdd avdd 0 {vdd}
 * inputs: source, 50 ohm, 300 fF of top plates a side
 Vip sp 0 0.6
@@ -76,9 +77,9 @@ Rin sn inn 50
 Cip inp 0 300f
 Cin inn 0 300f
 * clock of the trimmed comparator (high = reset) and clr of the SR latches; the other five held in reset
-Vck ck 0 PULSE({vdd} 0 $t_first 50p 50p [expr {0.7 * $period - 50e-12}] $period)
+Vck ck 0 PULSE({vdd} 0 $t_first 50p 50p {(1-track_share)*$period - 50e-12} $period)
 Rck ck clk 50
-Vcl cl 0 PULSE({vdd} 0 [expr {$t_first - 0.3e-9}] 50p 50p [expr {0.7 * $period + 0.5e-9}] $period)
+Vcl cl 0 PULSE({vdd} 0 [expr {$t_first - 0.3e-9}] 50p 50p {(1-track_share)*$period + 0.5e-9} $period)
 Rcl cl clr 50
 Vhd hd 0 {vdd}
 Rhd hd clkhold 50

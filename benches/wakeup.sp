@@ -1,5 +1,5 @@
 * wakeup: the whole lane wakes from power-down twice in one run, with the clock running (transistors). pd is
-* released first at tpd1, 2.3 ns into a conversion phase, with every well at avdd; after a second power-down
+* released first at tpd1, 3.3 ns into a conversion phase, with every well at avdd; after a second power-down
 * of 80 ns, in which the wells float back toward avdd (at tt the trimmed wells come within about 50 mV of it)
 * it is released again at tpd2, 1.5 ns into a track phase. A DC input
 * in the middle of code 40; every comparator at trim code +15 (full scale, one sign), so all six wells that
@@ -9,6 +9,7 @@
 * within half a step of its settled voltage, both from that fall of pd; it prints both releases and
 * t_first_ns, the later of the two. Each window is 250 ns: the 200 ns limit and five sampling instants more,
 * which the reading needs to call a well settled.
+.include benches/clock.inc
 .param tper=10n
 .param tpd1=35.3n
 .param tpd2=371.5n
@@ -26,7 +27,7 @@ Vinp sp 0 {0.6+8.5*lsb/2}
 Vinn sn 0 {0.6-8.5*lsb/2}
 Rinp sp vinp 50
 Rinn sn vinn 50
-Vclk clk_s 0 PULSE({vdd} 0 {0.3*tper} 50p 50p {0.7*tper-50p} {tper})
+Vclk clk_s 0 PULSE({vdd} 0 {track_share*tper} 50p 50p {(1-track_share)*tper-50p} {tper})
 Rclk clk_s clk 50
 * power-down released in a conversion phase (clk low), raised again, released in a track phase (clk high)
 Vpd pd_s 0 PWL(0 {vdd} {tpd1} {vdd} {tpd1+50p} 0 {tpdh} 0 {tpdh+50p} {vdd} {tpd2} {vdd} {tpd2+50p} 0)
@@ -34,7 +35,7 @@ Rpd pd_s pd 50
 Vcal cal 0 0
 Vlo lo 0 0
 Vhi hi 0 {vdd}
-.include spice/dibulk_comparator_bank.spice
+.include spice/dibulk_sequencer.spice
 .include spice/dibulk_trim_dac.spice
 .include spice/dibulk_lane.spice
 Xl avdd 0 vinp vinn vrefp vrefn vcm clk pd cal

@@ -112,10 +112,9 @@ with the kit's models at the corner named; "open" marks a failure whose fix is n
 
 ## Sequencer (dibulk_sequencer)
 
-- **The sequencer bench's run is voided at ss_cold (open).** Cause: its measures look for the fired flags of
-  all six stages; at ss_cold stage 0 never starts, a measure finds nothing and the run stops with an error, so
-  `make blocks` exits 1 instead of printing fired_in_order = 0. Fix to come with the corners: list those
-  measures under the bench's may_fail and print the count of stages that fired.
+- **The sequencer bench's run was voided at ss_cold.** Cause: its measures looked for the fired flags of all
+  six stages; at ss_cold stage 0 never started, a measure found nothing and the run stopped with an error.
+  Fix: every time measure runs only where its edge exists, and the bench prints the fewest stages fired.
 
 - **valid fired before a decision.** Cause: for small inputs both StrongARM outputs rise together to a
   0.76 to 0.8 V plateau before one wins. Fix: valid is sensed by skewed inverters (threshold about 1.0 V).
@@ -136,9 +135,10 @@ with the kit's models at the corner named; "open" marks a failure whose fix is n
 - **Entering cal is not break-before-make (open).** cm is forced high at once while phi_in falls about 0.3 ns
   later (or while up/dn are still high, if cal rises during a conversion). Cause: cal acts on cm directly.
   It happens once a calibration; to be closed with the calibration engine.
-- **A wake-up released while clk is low starts a conversion with no track phase (open).** Cause: en gates the
-  start of stage 5 but not the phases; the wakeup bench releases pd during a conversion phase, and its first
-  code is discarded by the settled-code rule.
+- **A wake-up released while clk is low started a conversion with no track phase.** Cause: en gated the
+  start of stage 5 but not the phases. Fix: two wake-up latches in the phase generator, so the first
+  conversion follows a full track phase that began with the sequencer enabled (sequencer bench: no wake-up
+  fault at the three corners; the wakeup bench releases pd once in each phase).
 - **Codes near +-FS/4 and +-FS/8 went missing at tt: 7 codes missing, errors of 2 LSB (convert bench's
   staircase, scratch run with the redesigned comparator).** Cause: up/dn reached 50 % only 34 ps before the
   next comparator started, so the 16-unit step was still settling while that comparator integrated; with the
@@ -146,12 +146,56 @@ with the kit's models at the corner named; "open" marks a failure whose fix is n
   delay inverters between a fired flag and the next start at L = 0.5 um (was 0.35 um): the same staircase
   then gave no missing code and no error.
 
+- **The sequencer was one flat sheet of 325 devices joined by labels.** Fix: a SPICE level
+  (spice/dibulk_sequencer.spice) over five xschem leaves with symbols: the stage (placed six times), the phase
+  generator, the DAC driver with its replica, the output flip-flop, and a high-Vt header.
+- **dn rose to 0.5 to 1.1 V before q settled.** Cause: the driver's edge came one gate after the fired flag,
+  while the bank's SR latch raises q 0.25 to 0.4 ns later through three series 1 um PMOS. Fix: up from qb, dn
+  from qi = NOT qb (the register's first stage), and the comparator's reset waits for the latch (a 0.42/0.8
+  pull-down in the start gate).
+- **A fired flag crept up and falsely fired stage 0 at ff_hot.** Cause: the 0.8 V plateau that both
+  comparator outputs share before a decision partly opens the set PMOS. Fix: a keeper NMOS gated by the start
+  gate.
+- **A release of pd in track started a partial track and a conversion.** Cause: the bias makes clk_g from clk
+  AND en, so en is high while clk_g is still low for two gates. Fix: the wake-up latch's set legs are
+  0.42/0.5 so that this pulse cannot flip it.
+- **The driver's edge glitched at the start of a conversion** (a NOR of cm and cmallb; dn4 reached 1.07 V).
+  Fix: the driver's edge is NAND(fired, cmall).
+- **Comparator clocks fell at wake-up and in track.** Cause: the gated rail powering up, and late replicas
+  maturing after clk_g rose. Fix: the comparator clock is a NAND of a conversion enable and the start gate.
+- **In calibration, up/dn rose from charge stored on the DAC drivers' rail.** Fix: the header leaf clamps its
+  rail to avss when off.
+- **The gated rail drooped 0.28 V with a 40 um header.** Fix: a 160 um high-Vt header.
+- **Power-down leakage of the sequencer.** Cause: a regular PMOS leaks 44 nA/um at ff and 85 C, a high-Vt
+  one 0.064 nA/um. Fix: the sequencer behind high-Vt headers, and high-Vt PMOS on every always-on device that
+  is off in power-down: the sequencer's share at ff_hot fell from 3.18 uA to 0.083 uA (scratch run of the
+  sequencer bench's circuit held in power-down), the lane's from 4.57 to 2.21 uA (sleep bench, schematic);
+  the rest is the bank (its tail switches leak through the pairs into the reset switches) and the bias: open.
+- **At 30 % track the sixth decision no longer fitted at tt** (convert bench, schematic, first cut's
+  comparator: 32 codes missing, 1 LSB, bit 0 never decided): the replica start waits for the step, which
+  costs time at tt. Fix: the track share goes to 20 % (benches/clock.inc), which leaves 8.0 ns to convert;
+  the sample bench holds 87.6 dBc at ss_cold and 69.0 dBc at ff_hot there.
+- **At ss_cold the chain still does not reach the last bits** (56 codes missing, 7 LSB at 30 % track). Cause:
+  besides the comparator (0.66 ns at 1/4 LSB on its schematic), the sequencer's part from the fired flag to
+  the next comparator's clock is 0.97 ns there against 0.45 ns budgeted, part of it the wait for the bank's
+  SR latch (q rises through three series 1 um PMOS). Open.
+- **Open: one break-before-make overlap at ff_hot** (up0/dn0 when a stage fires right at clk_g's rise), and a
+  comparator still running at the end of a conversion resets 0.35 to 0.5 ns after clk_g rises (sequencer
+  bench).
+
 ## Lane (dibulk_lane) and its benches
 
 - **Codes 16 and 47 missing at ff_hot** (convert bench; met at tt). Inputs in the middle of those codes read
-  15 and 48: the comparison at +-FS/4, the first after the 16-unit step, comes out as if the step were short by
-  over half an LSB. Cause not yet found; suspected: the step's settling before comparator 4 starts, since the
-  delay inverter and the comparator speed up together at ff_hot (open, with the corners).
+  15 and 48: the comparison at +-FS/4, the first after the 16-unit step, came out as if the step were short.
+  Cause, from the top- and bottom-plate waveforms of a scratch run of eight conversions at ff_hot with the
+  first cut's sequencer (code 16 read 15 and code 47 read 48, twice each): dn4 crossed vdd/2 at 1.515 ns and
+  comparator 4 started 80 ps later, while the differential top plate was still at -35.6 mV (bpn5 at 0.753 V
+  of 0.9 V); it crossed zero 50 ps later and reached its +7.7 mV residue 0.15 ns after the start, so the
+  comparator integrated an unfinished step and decided 0. The fixed inverter delay from the fired flag speeds
+  up at ff_hot; the step's settling (about 0.2 ns) does not. Fix: the next comparator starts from the DAC
+  driver's own edge through a replica of the bottom-plate load (an lvt PMOS from vrefp into a MIM unit, and a
+  detector). The convert bench at ff_hot then gave 0 missing codes and 0 LSB (schematic, first cut's
+  comparator, 30 % track).
 - **48 codes missing, errors of 3 LSB at ss_cold** (convert bench). Cause: the asynchronous chain (see the
   sequencer) does not reach the last two bits in 7 ns there (open, with the corners).
 
