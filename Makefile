@@ -32,20 +32,31 @@ test:
 convert: netlists layout
 	signoff sim signoff/dibulk.toml convert --corner tt
 
-# make check: netlists, the Tcl tests, signoff run on every configuration; ends with 'N passed, N failed'
-# (each Tcl test counts once, each signoff configuration once: passed when its verdict is PASS or OPEN).
+# make check: netlists, the drawn bank, the Tcl tests, signoff run on every configuration; ends with
+# 'N passed, N failed' (each Tcl test counts once, each signoff configuration once: passed when its verdict is
+# PASS or OPEN). The configurations run side by side (the drawn bank's is short and would otherwise wait for
+# the lane's), each into its own log, shown in turn when it ends. Last it prints its wall time and the CPU
+# time of everything it ran (bash's times: user and system time of the finished child processes).
 check:
-	@mkdir -p build; passed=0; failed=0; \
+	@mkdir -p build; passed=0; failed=0; start=$$(date +%s); \
 	if $(MAKE) netlists layout; then passed=$$((passed+1)); else failed=$$((failed+1)); fi; \
 	tclsh tests/all.tcl | tee build/tcltests.log; \
 	line=$$(tail -n 1 build/tcltests.log); \
 	if [[ "$$line" =~ ^([0-9]+)\ passed,\ ([0-9]+)\ failed$$ ]]; then \
 	  passed=$$((passed+$${BASH_REMATCH[1]})); failed=$$((failed+$${BASH_REMATCH[2]})); \
 	else echo "make check: the Tcl tests printed no summary"; failed=$$((failed+1)); fi; \
+	pids=(); logs=(); \
 	for c in $(CONFIGS); do \
-	  signoff run $$c 2>&1 | tee build/signoff-$$(basename $$c .toml).log; \
-	  if [ $${PIPESTATUS[0]} -eq 0 ]; then passed=$$((passed+1)); else failed=$$((failed+1)); fi; \
+	  log=build/signoff-$$(basename $$c .toml).log; \
+	  signoff run $$c > $$log 2>&1 & pids+=($$!); logs+=($$log); \
 	done; \
+	for i in $${!pids[@]}; do \
+	  if wait $${pids[$$i]}; then passed=$$((passed+1)); else failed=$$((failed+1)); fi; \
+	  cat $${logs[$$i]}; \
+	done; \
+	times > build/check-times.txt; \
+	cpu=$$(tail -n 1 build/check-times.txt | awk '{ n = 0; for (i = 1; i <= 2; i++) { split($$i, a, "m"); n += a[1] * 60 + a[2] }; printf "%.1f", n / 60 }'); \
+	echo "make check: wall $$(( $$(date +%s) - start )) s, CPU $$cpu min"; \
 	echo "$$passed passed, $$failed failed"; \
 	[ $$failed -eq 0 ]
 

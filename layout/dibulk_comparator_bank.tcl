@@ -123,14 +123,16 @@ proc bb {g} { global geom; return $geom($g,bb) }
 
 # ---- the kit's cells for every device of one comparator ----
 # active devices keep the generators' metal1 on their contacts; dummies keep only li, so that metal1 drops
-# of their neighbours may pass; gates face the tracks that they reach
+# of their neighbours may pass; gates face the tracks that they reach. The pair, M3, M4, M5 and M6 keep only
+# li on their contact stripes (metal1 beside metal1 across each gate couples xn, xp and the outputs to their
+# neighbours): each stripe takes its metal1 at the end that it leaves by
 proc pf {args} { return [dev sky130_fd_pr__pfet_01v8_lvt {*}$args] }
-set gP   [pf w $in_w l $in_l nf $in_nf topc 1 botc 0]
+set gP   [pf w $in_w l $in_l nf $in_nf topc 1 botc 0 viasrc 0 viadrn 0]
 set gPd  [pf w $in_w l $in_l nf $in_nf topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
-set gLP  [pf w [expr {double($lp_w)/$lp_nf}] l $lp_l nf $lp_nf topc 0 botc 1 viagate 0]
+set gLP  [pf w [expr {double($lp_w)/$lp_nf}] l $lp_l nf $lp_nf topc 0 botc 1 viagate 0 viasrc 0 viadrn 0]
 set gLPd [pf w [expr {double($lp_w)/$lp_nf}] l $lp_l nf 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0]
 set gMT  [dev sky130_fd_pr__pfet_01v8 w [expr {$mt_w/2.0}] l $mt_l nf 1 topc 0 botc 1]
-set gLN  [dev sky130_fd_pr__nfet_01v8_lvt w $ln_w l $ln_l nf 1 topc 1 botc 0]
+set gLN  [dev sky130_fd_pr__nfet_01v8_lvt w $ln_w l $ln_l nf 1 topc 1 botc 0 viasrc 0 viadrn 0]
 set gR   [dev sky130_fd_pr__nfet_01v8 w $rs_w l $rs_l nf 1 topc 1 botc 0]
 set gRd  [dev sky130_fd_pr__nfet_01v8 w $rs_w l $rs_l nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
 set gSN  [dev sky130_fd_pr__nfet_01v8 w $sn_w l $sn_l nf 1 topc 0 botc 1 viagate 0]
@@ -161,6 +163,8 @@ set brt  [expr {$brb + 168}]                          ;# wl bridge top (n-well w
 set yS0 [expr {$brt + 64}]; set yINN [expr {$yS0 + 100}]; set yS1 [expr {$yS0 + 200}]
 set yINP [expr {$yS0 + 300}]; set yS2 [expr {$yS0 + 400}]
 set yWL [expr {$yS2 + 150}]; set yWR [expr {$yWL + 120}]; set ytop [expr {$yWR + 80}]
+set Wo 28                                             ;# outn and outp tracks at metal2's minimum width: they
+                                                      ;# carry no dc current
 # well taps under the pair row
 set ntt [expr {$ydb - 54}]; set ntb [expr {$ntt - 90}]; set ntc [expr {($ntt + $ntb)/2}]
 set wbot [expr {$ntb - 36}]
@@ -170,17 +174,12 @@ set yT0 [expr {$wbot - 24}]; set yTa [expr {$yT0 - 90}]; set yTb [expr {$yTa - 9
 set pwt [expr {min($yT0b - 30, $wbot - $nws)}]         ;# P-row n-well top
 set ptt [expr {$pwt - 36}]; set ptb [expr {$ptt - 90}]; set ptc [expr {($ptt + $ptb)/2}]
 set ypt [expr {$ptb - 54}]                             ;# P-row diffusion tops
-# balance of xn and xp: their climbs to MR3 and MR4 may go this far (internal units) above the upper
-# track, over the wl well beside the gap, to trim their extracted capacitance (ABBA places M1 and M2
-# differently, so their routes are matched by construction, not by mirroring). At 0 the extracted offset
-# is within its budget at every corner; keep at most 60 (the wells' vias above).
-set bal_xn 0
-set bal_xp 0
 set Xm 800                                            ;# M3/M4 centres: room for the tail between them
 set Xpd 1150                                          ;# P-row dummies
 proc top_of {g} { return [lindex [bb $g] 3] }
 proc bot_of {g} { return [lindex [bb $g] 1] }
 set yLP [expr {$ypt - [top_of $gLP]}]
+set ysbm [lindex [sdy $gLP $yLP] 0]                   ;# bottom of M3/M4's contact stripes
 set yLPd [expr {$ypt - [top_of $gLPd]}]
 set yMT [expr {$ypt - [top_of $gMT]}]
 set pwb [expr {min($yLP + $geom($gLP,nb), $yLPd + $geom($gLPd,nb), $yMT + $geom($gMT,nb))}]
@@ -191,7 +190,9 @@ set yMTv [expr {$yMTg + 23 - 32}]
 # a substrate tap under the P row's well (0.34 um from it), with its avss rail
 set tpt [expr {$pwb - 68}]; set tpb [expr {$tpt - 90}]; set tpc [expr {($tpt + $tpb)/2}]
 # cross-coupling tracks between two clock tracks under the substrate tap: each output sees the clock on one side
-set yCKa [expr {$tpb - 80}]; set yC1 [expr {$yCKa - 90}]; set yC2 [expr {$yC1 - 90}]; set yCK [expr {$yC2 - 90}]
+set dco 150                                           ;# outn to outp pitch: 0.61 um apart, less coupling
+set dck 150                                           ;# clock to output pitch: 0.58 um apart, a small kick
+set yCKa [expr {$tpb - 80}]; set yC1 [expr {$yCKa - $dck}]; set yC2 [expr {$yC1 - $dco}]; set yCK [expr {$yC2 - $dck}]
 # N row (gates up), its substrate tap, the SR latch (N above P, gate columns between)
 set ynt [expr {$yCK - 140}]
 set yLN [expr {$ynt - [top_of $gLN]}]; set yR [expr {$ynt - [top_of $gR]}]
@@ -263,6 +264,9 @@ proc comparator {c} {
             dummy_tie $gPd $x 0 $ntc
         } else {
             place $gP $x 0 xc${c}_$n
+            # metal1 only at the stripes' feet, where the drops to the tracks leave
+            set sb0 [lindex [sdy $gP 0] 0]
+            foreach s [sdx $gP $x] { mcon $s [expr {$sb0 + 25}]; vw m1 $s $sb0 [expr {$sb0 + 48}] 46 }
         }
     }
     # wells: wr around the middle block; wl around both outer blocks, joined by the bridge above wr
@@ -327,22 +331,31 @@ proc comparator {c} {
         set x [expr {$side*$Xm}]
         set sx [sdx $gLP $x]
         # sources up to xn (M3) or xp (M4); the drain down to its output track
-        drop [lindex $sx 0] $st $t; drop [lindex $sx end] $st $t
+        foreach k {0 end} { mcon [lindex $sx $k] [expr {$st - 25}]; vw m1 [lindex $sx $k] [expr {$st - 48}] $st 46; drop [lindex $sx $k] $st $t }
+        mcon [lindex $sx 1] [expr {$sbm + 25}]; vw m1 [lindex $sx 1] $sbm [expr {$sbm + 48}] 46
+        # the outer source's foot, where the reset of xn (M3) or xp (M4) arrives from below
+        mcon [lindex $sx [expr {$side < 0 ? 0 : "end"}]] [expr {$sbm + 25}]
         # likewise every source drop of M3 and M4 reaches the upper track (Ta)
         vw m1 [lindex $sx 0] $t $yTa 46; vw m1 [lindex $sx end] $t $yTa 46
         drop [lindex $sx 1] $sbm $o
-        # gate contacts joined in li and taken out on the outer side to the other output's track
+        # gate contacts joined in li and taken out on the inner side to the other output's track, so that
+        # the output tracks end at the drains of M3 and M4
         set gx [gcx $gLP $x]
-        set xg [expr {$side*($Xm + 160)}]
+        set xg [expr {$side*($Xm - 160)}]
         p li [expr {min([lindex $gx 0]-50,$xg)}] [lindex $gy 0] [expr {max([lindex $gx end]+50,$xg)}] [lindex $gy 1]
         mcon $xg [expr {([lindex $gy 0]+[lindex $gy 1])/2}]
         drop $xg [expr {([lindex $gy 0]+[lindex $gy 1])/2}] $gt
     }
-    set xc [expr {$Xm + 200 + 60}]
-    hw m2 $yC1 [expr {-$xc}] $xc 40
-    hw m2 $yC2 [expr {-$xc}] $xc 40
-    hw m2 $yCKa -1160 1160 40
-    hw m2 $yCK -1160 1160 40
+    # each output track runs from its own drain (M3 or M4) to the other side's gate drop, no farther;
+    # outn and outp are mirror images about the axis
+    global Wo
+    set xa [expr {$Xm + 32}]; set xb [expr {$Xm - 160 + 32}]
+    hw m2 $yC1 [expr {-$xa}] $xb $Wo
+    hw m2 $yC2 [expr {-$xb}] $xa $Wo
+    # the clock tracks reach the reset gates of MR3 and MR4 (at +-1050), both the same length
+    set xck 1082
+    hw m2 $yCKa [expr {-$xck}] $xck 40
+    hw m2 $yCK [expr {-$xck}] $xck 40
 }
 
 # ---- the N row, its substrate tap, and the SR latch of comparator c ----
@@ -362,12 +375,15 @@ proc comparator_lower {c} {
         if {$x < 0} { set d [lindex $sx 1]; set s [lindex $sx 0]; set j 60 } else { set d [lindex $sx 0]; set s [lindex $sx 1]; set j -60 }
         set xj [expr {$d + $j}]
         p m1 [expr {min($d,$xj)-23}] [expr {$ynt - 46}] [expr {max($d,$xj)+23}] $ynt
+        # M5 and M6: the drain's metal1 at the stripe's top only, below the gate contact's li
+        if {$g eq $gLN} { mcon $d [expr {$ynt - 40}] }
         if {$t eq "xn" || $t eq "xp"} {
-            # the reset of xn or xp: up on metal3 to its track; both climbs start at the upper track (Ta)
+            # the reset of xn or xp: up on metal3 (far from the output drops beside it) to the foot of the
+            # outer source stripe of M3 or M4 (mirror images), not over the P row to the tracks
             vw m1 $xj [expr {$ynt - 46}] [expr {$ynt + 40}] 64
             via1 $xj [expr {$ynt + 40}]; via2 $xj [expr {$ynt + 40}]
-            vw m3 $xj [expr {$ynt + 40}] [expr {$yTa + 30 + ($t eq "xn" ? $::bal_xn : $::bal_xp)}] 60
-            if {$t eq "xn"} { via2 $xj $yTb } else { via2 $xj $yTa }
+            vw m3 $xj [expr {$ynt + 40}] [expr {$::ysbm + 40}] 60
+            via1 $xj [expr {$::ysbm + 40}]; via2 $xj [expr {$::ysbm + 40}]
         } else {
             drop $xj [expr {$ynt - 46}] $t
         }
