@@ -3,11 +3,14 @@ Design review of the dibulk lane
 
 The plan (the architecture) was examined before design by reviewers who had no part in it; they worked
 concrete cases by hand and reported only faults they could show. A second review of the plan and the
-specification added the case R2.1. Each row gives the failing case, its severity, the fix taken, and the test
-or run that covers it. "Not yet built" names the later part that will cover it; such rows stand in
-signoff/pending until it is built. The block benches named here that no locked row uses (benches/sequencer.sp,
-dacstep.sp, comparator.sp, dvth.sp) are left out of `signoff run`; `make blocks` runs them at the three
-corners with `signoff sim`, and their figures are read from its output, not judged by CI.
+specification added the case R2.1. After the first transistor-level cut, its netlists, benches and CI results
+were read as a designer reads them, with four short runs (R3.1 to R3.17). Each row gives the failing case, its
+severity, the fix taken, and the test or run that covers it. "Not yet built" names the later part that will cover it; such rows stand in
+signoff/pending until it is built. The block benches named here that no row uses (benches/sequencer.sp,
+dacstep.sp, comparator.sp, dvth.sp, and trim.tcl's kick measurement, the trimkick bench) are left out of
+`signoff run`; `make blocks` runs them at the three corners with `signoff sim`, and their figures are read from
+its output, not judged by CI. `make crossed` runs each block's shortest bench at six crossed corners
+(doc/crossed_corners.md).
 
 .. list-table::
    :header-rows: 1
@@ -69,8 +72,8 @@ corners with `signoff sim`, and their figures are read from its output, not judg
      - high
      - At most 1/20 LSB left on the top plates per decision after reset; the model carries a signed kick per
        comparator.
-     - The convert rows (codes 31 and 32 are in the staircase). A bank bench measuring the residue of each
-       decision and the model's kick: not yet built.
+     - The convert rows (codes 31 and 32 are in the staircase); the residue row of the project's own
+       (benches/residue.sp, both decisions, at every corner). The model's kick: not yet built.
    * - DR7
      - On a supply ramp with pd low, well capacitors returned to avss leave a well charged only through its
        source-well diode, about 0.6 V forward.
@@ -102,3 +105,120 @@ corners with `signoff sim`, and their figures are read from its output, not judg
        and judges codes against the settled code; the wells are 0.5 pF and the string's deepest tap has a
        lower resistance.
      - The wakeup row at every corner (benches/wakeup.sp, codecheck::wakeup with tests/wakeup.test).
+   * - R3.1
+     - Codes 16 and 47 missing at ff_hot: the next comparator started on a fixed inverter delay from the fired
+       flag, which speeds up at ff_hot while the 16-unit step's settling does not; the comparator integrated
+       an unfinished step (top plate -35.6 mV at its start).
+     - high
+     - The next comparator starts from the DAC driver's own edge through a replica of the bottom-plate load
+       (dibulk_seq_dacdrv).
+     - The convert rows at ff_hot (schematic: 0 missing codes, 0 LSB); the two-sided DAC-step bench
+       (benches/dacstep.sp, make blocks); the crossed corners sf and fs (dacstep, doc/crossed_corners.md).
+   * - R3.2
+     - The chain at ss_cold took about 1.22 ns a stage: valid sensed at 1.0 V, the fired latch against its
+       keeper, a small start inverter, clkc through three series NMOS with a foot shared by six stages.
+     - high
+     - No stack on the chain's path more than two high, each stage its own foot, the start driver sized; the
+       track share down to 20 % (8.0 ns to convert).
+     - The convert rows at ss_cold: still open (53 codes missing, signoff/pending); the sequencer bench prints
+       the stages fired and the last fired flag against the window (make blocks).
+   * - R3.3
+     - Trim range 21.3 to 22.2 mV at ff_hot and under 30 mV in some samples at tt; offset sigma 12.8 mV at
+       ff_hot: the lvt pair decides at 0.8 to 1.05 V of overdrive, where theta moves 0.08 to 0.14 mV per mV of
+       well.
+     - high
+     - A current-limited tail with a parallel switch for regeneration met the range at every corner (31.0 mV
+       at ff_hot, least of 5 samples) but made a conversion's worst path 6.45 ns at ss_cold, so the lane
+       keeps the switch tail; open, with three recorded attempts (doc/failures.md).
+     - The trim rows at every corner (20 samples; signoff/pending); the comparator bench (benches/comparator.sp)
+       prints dtheta/dVwell, the decision times at 1/4, 3/4 and 7/4 LSB and the input capacitance.
+   * - R3.4
+     - No estimated wire load on the regenerating nodes, clkc, q/qb, clr, clk_g or any net inside the sequencer
+       and bias.
+     - high
+     - Estimated loads from route lengths on the sequencer's long nets and the nets that cross it
+       (spice/dibulk_sequencer.spice); the bank is drawn, and its extraction measured.
+     - The convert rows; the bank's own configuration (signoff/dibulk_bank.toml, extracted); the lane still
+       simulates the bank's schematic (signoff/pending, bank-in-lane).
+   * - R3.5
+     - After a comparator's reset the next one saw 1.6 mV (0.10 LSB) left on the top plates at ff_hot; the tail
+       floats in reset and relaxes through the pair.
+     - medium
+     - The residue is measured and held to 1/20 LSB by a row of the project's own; the tail is not yet defined
+       in reset (the switch tail is kept, see R3.3).
+     - The residue row (benches/residue.sp) at every corner: 0.010 / 0.015 / 0.011 LSB at tt / ss_cold /
+       ff_hot on the schematic (signoff sim residue).
+   * - R3.6
+     - The ramp bench clocked all six comparators from one slow inverter and left them active in power-down;
+       the lane's faster edges couple more overshoot into the tail.
+     - medium
+     - Each comparator clocked through a driver like the sequencer's, held in reset in power-down
+       (benches/clkc_driver.inc); the string's window narrowed by 3 % for the measured overshoot.
+     - The well_bias row at every corner: 0.290 / 0.295 / 0.296 V on the schematic (limit 0.3 V; it read
+       0.3005 and 0.3029 V at ss_cold and ff_hot before the window was narrowed).
+   * - R3.7
+     - In power-down the output register's last stage had both devices off, so d floated by leakage.
+     - medium
+     - d held low by an NMOS on pd in each flip-flop (dibulk_seq_dff).
+     - The sleep bench prints the levels of d (no level outside 10 % of a rail).
+   * - R3.8
+     - The wakeup bench released pd only in track, so a release in conversion was never run.
+     - medium
+     - Two wake-up latches make the first conversion follow a full track phase; one wakeup run releases pd
+       once in conversion and once in track.
+     - The wakeup row at every corner (both releases, the later judged); the sequencer bench's wake-up faults.
+   * - R3.9
+     - The DAC-step bench was one-sided, with ideal control edges, timed from up4 at 50 %.
+     - medium
+     - A two-sided bench driven by the sequencer's own driver leaf, timed from the fired edge to 1/4 LSB.
+     - benches/dacstep.sp at three corners (make blocks) and the crossed corners.
+   * - R3.10
+     - The leaf schematics were grids of devices joined by labels; the sequencer one flat sheet of 325
+       devices.
+     - medium
+     - The comparator redrawn with wires and a symbol; the sequencer a SPICE level over five leaves with
+       symbols. The sampler, CDAC, trim string, selector and bias are still label grids.
+     - Reading the sheets; the remaining leaves are redrawn with the datasheet (not yet built).
+   * - R3.11
+     - CI took 47 minutes on 8 cores; the trim bench about 110 s a sample.
+     - high
+     - make check runs both configurations side by side and prints its wall and CPU time; the trim bench's
+       sixth step bisects from a narrow bracket. The 12-cycle settle is kept (R3.15).
+     - make check's closing lines and the README's CPU table; still over 30 minutes (open).
+   * - R3.12
+     - 4.57 uA in power-down at ff_hot, 3.18 uA of it the sequencer's leakage.
+     - medium
+     - The sequencer behind high-Vt headers that pd opens, high-Vt PMOS on its always-on gates.
+     - The sleep row: 2.21 uA at ff_hot (limit 2 uA, open: the bank and the trim DAC leak the rest).
+   * - R3.13
+     - The stage budget as six decisions at 3.5 mV did not close at ss_cold.
+     - high
+     - The worst path budgeted as one decision at 1/4 LSB, one at 3/4, four at 7/4, measured with the
+       sequencer's clock edge; the track share 20 %.
+     - The comparator bench prints t_path_ns (schematic: 2.34 / 3.57 / 1.93 ns at tt / ss_cold / ff_hot); the
+       convert rows at ss_cold (open).
+   * - R3.14
+     - A window reaching below avdd - 0.28 V forward-biases a well by up to 0.37 V once the tail returns to
+       avdd; holding the tail at avdd in reset would draw 0.3 mA a comparator.
+     - high
+     - Every tap within 0.28 V of avdd less the measured overshoot (tap 15 at 0.143 of avdd); the tail is not
+       held at avdd.
+     - The well_bias row at every corner and the crossed corners (ramp); the sleep row.
+   * - R3.15
+     - The CPU budget did not close: two wakeup runs, six 12-cycle settles in every trim sample.
+     - high
+     - Both wakeup releases in one run; the kick that periodic decisions leave on a well was measured
+       (0.67 mV, 0.34 of a step at tt, schematic, trimkick bench), so the settle is kept.
+     - The trimkick bench (make blocks); the README's CPU table.
+   * - R3.16
+     - A pull-up on clkc in power-down would drive the gated rail backwards through the gated driver's PMOS.
+     - medium
+     - Every output that is high in power-down comes from an always-on gate with pd or the conversion enable
+       as an input; the gated rails are clamped to avss.
+     - The sleep bench prints the gated rails' voltages (63 uV and 16 uV at ff_hot).
+   * - R3.17
+     - A target of 0.12 in dtheta/dVwell gives 32.6 mV, under the 33 mV wanted; a window narrowed by the
+       overshoot gives 28.8 to 30.6 mV.
+     - medium
+     - The target is the range itself, at least 33 mV for the worst of 20 samples: not reached (R3.3).
+     - The trim_range row (signoff/pending).
