@@ -37,7 +37,9 @@ if {$mode ni {{} kick}} { fail "unknown argument '$mode' (none, or kick)" }
 # The kick of periodic decisions on a well against a tenth of a step, measured once a corner (trimkick bench,
 # schematic bank, nominal devices), decides whether decisions may follow the operating point directly:
 # corner -> cycles before a search step's decision and before a bisection's decision. A corner not in the
-# table (a crossed corner, say) keeps the first cut's 12 and 1.
+# table keeps the first cut's 12 and 1. Measured on the lane's comparator (trimkick, schematic, 30 % track):
+# the kick moves theta by 0.34 (tt), 0.26 (ss_cold) and 0.57 (ff_hot) of a step, more than a tenth at every
+# corner, so no corner is in the table and every decision keeps its settle.
 set settle_by_corner {}
 set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : {}}]
 if {[dict exists $settle_by_corner $corner]} {

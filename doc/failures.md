@@ -75,6 +75,11 @@ with the kit's models at the corner named; "open" marks a failure whose fix is n
 
 ## Trim DAC (dibulk_trim_string, dibulk_trim_select) and its benches
 
+- **Each decision pulls a well at full-scale code about 9 mV lower in the periodic steady state** (trim bench's
+  circuit at tt, code +15, inputs at vcm: wl0 at 1.534 V from the operating point, 1.5248 V after about ten
+  cycles, within 0.45 mV of it after six). It moves theta by 0.67 mV, 0.34 of a step (trimkick bench at tt,
+  schematic), so the trim bench keeps its 12-cycle settle before each search step; it also adds to the forward
+  bias of a well (ramp bench).
 - **Wake-up settling of the wells over the 100 ns budget** (136 ns at tt, 150 ns at ss_cold with all six
   wells on tap 15). Cause: the tap's Thevenin resistance (about 9 kohm) times six 0.5 pF wells, plus five
   series pass devices. Fix not yet taken (string current near its 30 uA limit, smaller wells, wider pass
@@ -91,6 +96,47 @@ with the kit's models at the corner named; "open" marks a failure whose fix is n
   +4 mV input read q = 0 at 0.1 ns and q = 1 at 10 ps. Fix: 20 ps, which gives the scratch bench's figures
   (range 29.7 mV); the cost rose to about 110 s of CPU a sample (budget 60 s) after the reset and read
   windows were shortened to 1 ns and 2 ns.
+
+## Comparator bank layout (layout/dibulk_comparator_bank.tcl)
+
+From the bank's own configuration (`signoff run signoff/dibulk_bank.toml`: Magic and KLayout DRC, netgen LVS,
+capacitance-only extraction, the bank bench) and scratch decks on its extraction.
+
+- **The first extracted bank had a systematic offset of +37 mV at tt.** Cause: the clock track ran beside outp
+  only (1.42 fF to outp against 0.56 fF to outn), so the clock's edge kicked one output. Fix: the
+  cross-coupling runs between two clock tracks.
+- **The end comparators differed from the inner ones by 0.5 to 0.9 mV.** Cause: each xn coupled to its
+  neighbour's xn and wl, and the end comparators have a neighbour on one side only. Fix: avss fences between
+  comparators and at both ends of the bank.
+- **LVS found the tail shorted to avdd.** Cause: a tap via in the P row landed on a tail drop; DRC was silent
+  because shapes of the same layer merged. Fix: the tap vias sit on the sources' own li.
+- **The bank bench read 12.775 mV for every comparator.** Cause: ngspice read `@vck$k[pulse]` as an index of k,
+  so the clock never fell and the bisection ran to the end of its window. Fix: the index is spelled through a
+  variable.
+- **Old vias survived a rebuild.** Cause: Magic loaded the previous .mag and the script drew over it. Fix: the
+  script deletes build/layout/*.mag first.
+- **The script stopped at its first label.** Cause: a Tcl proc named `port` hid Magic's command. Fix: renamed.
+- **Metal-1 spacing errors at each tail** (12 in KLayout, 84 in Magic) after the switch tail was drawn in two
+  halves. Cause: the clock's via pad sat 0.3 um under MT's gate bar, leaving a 0.025 um step. Fix: the via
+  stack sits on the bar, its pad flush with the bar's edge.
+- **The offset row failed (1.2 to 2.4 mV) when xn/xp's resets climbed in metal 1 beside the M3/M4 drain
+  drops.** Cause: the two drops differ in length, so outn-xn and outp-xp coupling came out unequal (0.51
+  against 0.56 fF). Fix: the resets climb on metal 3 to the source foot; the tail/xn/xp tracks keep 0.2 um
+  width and 0.45 um pitch.
+- **The extracted comparator decides about 30 to 40 % slower than its schematic (open).** At about 3.9 mV of
+  input, clkc falling to outp rising took 0.62 ns at tt and 0.99 ns at ss_cold on the first drawing against
+  0.44 and 0.66 ns on the schematic (scratch deck from the residue bench on the extraction); the extraction
+  adds about 81 fF of wiring per comparator. Shorter minimum-width output routes, clock tracks cut to the
+  reset gates, li-only contact stripes and the xn/xp resets on metal 3 took outp/outn from 8.3 to 6.5 fF and
+  the time to 0.576 and 0.915 ns. With every extracted capacitance on outp/outn removed, tt would still be
+  0.472 ns: what remains is the drops from the P and N rows, the SR latch's input climb and the device cells'
+  own coupling, which a compact latch (P and N rows close together, cross-coupled in li, the SR latch beside
+  the outputs) would cut. Until then the lane's benches and the trim rows simulate the bank's schematic
+  (signoff/pending, bank-in-lane); an extracted trim sample also costs about 400 s of CPU against about 120 s.
+- **The top-plate residue of a decision rose from 0.015 to 0.053 LSB at ss_cold on the first extraction**
+  (residue bench, 30 % track; limit 0.05), and the decision at +3/4 LSB was not made within 1 ns there. Fix of
+  the bench: 1.5 ns to decide, and a residue read only from a decision that was made; the layout's residue is
+  measured again when the lane simulates the extraction (open).
 
 ## Sampler and DAC (dibulk_sampler, dibulk_cdac)
 
