@@ -9,6 +9,7 @@
 #                   at the three corners; signoff run leaves them out, so they are run here and read by hand
 #   make crossed    each block's shortest bench once at each crossed corner of tests/crossed.toml (outside
 #                   CI); the table is kept in doc/crossed_corners.md
+#   make plots      doc/bank_layout.png, the drawn bank (layout/plot_bank.tcl; needs xvfb-run and netpbm)
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -17,7 +18,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: netlists test convert check blocks crossed layout clean
+.PHONY: netlists test convert check blocks crossed layout plots clean
 netlists: $(NETLISTS)
 
 build/xschem/%.spice: xschem/%.sch
@@ -82,6 +83,11 @@ CROSSED := sf,fs,ff_lowv_hot,ss_cold_rclow,ff_hot_rchigh,ff_cold
 crossed: netlists layout
 	signoff sim tests/crossed.toml comparator dacstep sequencer residue sample sleep ramp --corner $(CROSSED) \
 	  --samples 0 --out build/crossed 2>&1 | tee build/crossed.log
+
+plots: layout
+	xvfb-run -a magic -d XR -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  layout/plot_bank.tcl > build/layout/plot.log 2>&1 || { cat build/layout/plot.log; exit 1; }
+	pnmtopng build/layout/dibulk_comparator_bank.pnm > doc/bank_layout.png
 
 clean:
 	rm -rf build spec
