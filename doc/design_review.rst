@@ -222,3 +222,15 @@ its output, not judged by CI. `make crossed` runs each block's shortest bench at
      - medium
      - The target is the range itself, at least 33 mV for the worst of 20 samples: not reached (R3.3).
      - The trim_range row (signoff/pending).
+   * - C.1
+     - Crossed corner sf (slow NMOS, fast PMOS, 1.8 V, 27 C): the chain fires only five of six stages in the
+       8.0 ns conversion (1.32 ns a stage).
+     - high
+     - None yet: the chain's speed is open at ss_cold too (R3.2).
+     - The sequencer bench at sf (`make crossed`, doc/crossed_corners.md); signoff/pending (crossed-sf-chain).
+   * - C.2
+     - Crossed corner ff_lowv_hot (ff, 1.71 V, 85 C): the replica starts the next comparator 0.075 ns before
+       the 16-unit step has settled to 3.5 mV (0.003 ns at ff_hot_rchigh).
+     - medium
+     - None yet; the replica's delay is to follow the transmission gates' supply dependence.
+     - The DAC-step bench at the crossings (`make crossed`); signoff/pending (crossed-ff_lowv_hot-dacstep).

@@ -1,0 +1,61 @@
+# Crossed corners
+
+Each block's shortest bench, once at each crossing of the specification's ranges beyond the three locked
+corners, on the schematics (the comparator bank by its LVS schematic). Run: `make crossed`, that is `signoff
+sim tests/crossed.toml comparator dacstep sequencer residue sample sleep ramp --corner
+sf,fs,ff_lowv_hot,ss_cold_rclow,ff_hot_rchigh,ff_cold --samples 0` (here with `-j 3 --out build/crossed`), on
+the design of 2026-12-20 with the 20 % track share; one run folder a run, in build/crossed/spec/BENCH/CORNER.
+The figures were copied from that run's output, labelled by reading each record. The lane's convert, sine,
+wakeup and trim benches are not run here (each is tens of CPU-minutes, or many samples).
+
+| corner | process | avdd | temp | res, cap |
+|---|---|---|---|---|
+| sf | sf (slow NMOS, fast PMOS) | 1.80 V | 27 C | nominal |
+| fs | fs (fast NMOS, slow PMOS) | 1.80 V | 27 C | nominal |
+| ff_lowv_hot | ff | 1.71 V | 85 C | nominal |
+| ss_cold_rclow | ss | 1.71 V | -40 C | low |
+| ff_hot_rchigh | ff | 1.89 V | 85 C | high |
+| ff_cold | ff | 1.89 V | -40 C | nominal |
+
+## Rows (limits of the specification and the project's own residue row)
+
+| row (bench.figure) | limit | sf | fs | ff_lowv_hot | ss_cold_rclow | ff_hot_rchigh | ff_cold |
+|---|---|---|---|---|---|---|---|
+| well_bias (ramp.forward_bias_v, V) | <= 0.3 | 0.2889 | 0.2865 | 0.2729 | 0.2952 | 0.2954 | 0.2939 |
+| sample_sfdr (sample.sfdr_dbc, dBc) | >= 46 | 81.3 | 82.8 | 71.4 | 80.5 | 71.4 | 85.1 |
+| sleep (sleep.i_avdd_ua, uA) | <= 2 | 0.015 | 0.064 | 1.014 | 0.013 | 1.395 | 0.016 |
+| residue (residue.residue_lsb, LSB) | <= 0.05 | 0.0017 | 0.0118 | 0.0055 | 0.0244 | 0.0034 | 0.0022 |
+
+Every row holds at every crossing. The sleep current is highest at ff_hot_rchigh (1.40 uA), below the locked
+ff_hot corner's 2.21 uA.
+
+## Block benches (no row; read against the block's budget)
+
+| figure | budget | sf | fs | ff_lowv_hot | ss_cold_rclow | ff_hot_rchigh | ff_cold |
+|---|---|---|---|---|---|---|---|
+| comparator.t_p3p5_ns (decision at 1/4 LSB) | 0.40 | 0.538 | 0.377 | 0.433 | 0.662 | 0.369 | 0.325 |
+| comparator.t_path_ns (1/4 + 3/4 + 4 x 7/4 LSB) | | 2.89 | 1.98 | 2.26 | 3.57 | 1.93 | 1.72 |
+| comparator.tail_over_mv | | 45.0 | 48.4 | 44.5 | 38.5 | 44.8 | 44.3 |
+| comparator.e_fj | 150 | 239 | 289 | 277 | 195 | 350 | 283 |
+| dacstep.t_settle_ns (16-unit step to 3.5 mV, both sides) | 0.30 | 0.381 | 0.368 | 0.372 | 0.579 | 0.312 | 0.291 |
+| dacstep.start_margin_ns (replica start less settling) | > 0 | +0.087 | +0.029 | **-0.075** | +0.024 | **-0.003** | +0.016 |
+| sequencer.stages_fired_min (of 6, input 0.1 V) | 6 | **5** | 6 | 6 | **4** | 6 | 6 |
+| sequencer.t_last_fired_ns (window 8.0 ns) | | 7.62 | 7.33 | 6.84 | 7.43 | 6.10 | 5.74 |
+| sequencer.bbm_overlaps | 0 | 1 | 1 | 1 | 1 | 1 | 1 |
+| sequencer.pd_faults, wake_faults | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+
+## What failed, and where it stands
+
+- **sf: the chain fires only five of six stages in the 8.0 ns conversion** (sequencer bench, 1.32 ns a stage):
+  the slow NMOS slow the sequencer's gates and the comparator's latch (0.54 ns at 1/4 LSB). The lane would lose
+  its last bit there, as at ss_cold (4 of 6 at ss_cold_rclow, the locked ss_cold's failure). Open, listed in
+  signoff/pending (crossed-sf-chain), with the chain's speed at ss_cold.
+- **ff_lowv_hot and ff_hot_rchigh: the replica starts the next comparator before the 16-unit step has settled
+  to 3.5 mV** (dacstep bench: -0.075 ns and -0.003 ns). At ff_lowv_hot the low supply slows the transmission
+  gates' step while the replica, charged from vrefp, is not slowed as much: the first comparison after the
+  step can see it short by up to a few mV, the failure mode of codes 16 and 47. Not yet run through the
+  convert bench at that crossing; listed in signoff/pending (crossed-ff_lowv_hot-dacstep).
+- **Every crossing: one break-before-make overlap** (up0/dn0 when a stage fires right at clk_g's rise), the
+  same as at the locked corners (doc/failures.md, Sequencer); open.
+- The comparator's decision at 1/4 LSB and its energy exceed their budgets at most crossings, as at the locked
+  corners (doc/failures.md, Comparator).
