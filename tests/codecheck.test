@@ -128,4 +128,14 @@ test clock-1 {a record whose clock does not toggle is an error} -body {
 } -returnCodes error -match glob -result {*does not toggle*}
 
 removeDirectory codecheck_tmp
+test codecheck-edges-1 {edges of a known pulse: one rise at 1.5 ns, one fall at 3.5 ns, threshold 0.9 V} -body {
+    set t {0 1e-9 2e-9 3e-9 4e-9 5e-9}
+    set v {0 0 1.8 1.8 0 0}
+    lassign [codecheck::edges $t $v "no swing"] falls rises mid
+    list [format %.2f [expr {[lindex $falls 0] * 1e9}]] [format %.2f [expr {[lindex $rises 0] * 1e9}]] $mid
+} -result {3.50 1.50 0.9}
+test codecheck-edges-2 {a signal that swings 0.3 V is an error with its reason, never an edge} -body {
+    codecheck::edges {0 1e-9 2e-9} {0.1 0.4 0.1} "the clock does not toggle"
+} -returnCodes error -match glob -result {*the clock does not toggle*}
+
 cleanupTests

@@ -52,6 +52,15 @@ proc codecheck::crossings {t v thr dir} {
     return $res
 }
 
+# The edges of a logic signal v over times t: a list of its falling crossings, its rising crossings and the
+# middle of its swing, the threshold of both. A signal that swings less than 0.5 V is an error, with WHY.
+proc codecheck::edges {t v why} {
+    set vmax [tcl::mathfunc::max {*}$v]; set vmin [tcl::mathfunc::min {*}$v]
+    if {$vmax - $vmin < 0.5} { error "codecheck: $why" }
+    set mid [expr {($vmax + $vmin) / 2.0}]
+    return [list [codecheck::crossings $t $v $mid fall] [codecheck::crossings $t $v $mid rise] $mid]
+}
+
 # Value of v at time x, linearly interpolated; an error outside the record.
 proc codecheck::value_at {t v x} {
     set n [llength $t]
@@ -93,11 +102,7 @@ proc codecheck::code_at {cols x thr} {
 proc codecheck::conversions {cols} {
     set t [codecheck::column $cols time]
     set clk [codecheck::column $cols clk]
-    set vmax [tcl::mathfunc::max {*}$clk]; set vmin [tcl::mathfunc::min {*}$clk]
-    if {$vmax - $vmin < 0.5} { error "codecheck: the clock does not toggle" }
-    set thr [expr {($vmax + $vmin) / 2.0}]
-    set falls [codecheck::crossings $t $clk $thr fall]
-    set rises [codecheck::crossings $t $clk $thr rise]
+    lassign [codecheck::edges $t $clk "the clock does not toggle"] falls rises thr
     set vp [codecheck::column $cols vinp]; set vn [codecheck::column $cols vinn]
     set res {}
     foreach tf $falls {
@@ -142,9 +147,7 @@ proc codecheck::staircase {convs n lsb} {
 proc codecheck::wakeup {cols wells tap_a tap_b} {
     set t [codecheck::column $cols time]
     set pd [codecheck::column $cols pd]
-    set vmax [tcl::mathfunc::max {*}$pd]; set vmin [tcl::mathfunc::min {*}$pd]
-    if {$vmax - $vmin < 0.5} { error "codecheck: pd does not fall" }
-    set tpd [lindex [codecheck::crossings $t $pd [expr {($vmax + $vmin) / 2.0}] fall] 0]
+    set tpd [lindex [lindex [codecheck::edges $t $pd "pd does not fall"] 0] 0]
     set convs {}
     foreach c [codecheck::conversions $cols] { if {[lindex $c 0] > $tpd} { lappend convs $c } }
     if {[llength $convs] < 10} { error "codecheck: [llength $convs] conversions after pd falls, 10 needed" }
@@ -203,20 +206,15 @@ proc codecheck::wakeups {cols wells tap_a tap_b} {
     set t [codecheck::column $cols time]
     set pd [codecheck::column $cols pd]
     set clk [codecheck::column $cols clk]
-    set vmax [tcl::mathfunc::max {*}$pd]; set vmin [tcl::mathfunc::min {*}$pd]
-    if {$vmax - $vmin < 0.5} { error "codecheck: pd does not fall" }
-    set thr [expr {($vmax + $vmin) / 2.0}]
-    set falls [codecheck::crossings $t $pd $thr fall]
-    set rises [codecheck::crossings $t $pd $thr rise]
-    set cmax [tcl::mathfunc::max {*}$clk]; set cmin [tcl::mathfunc::min {*}$clk]
-    if {$cmax - $cmin < 0.5} { error "codecheck: the clock does not toggle" }
+    lassign [codecheck::edges $t $pd "pd does not fall"] falls rises
+    lassign [codecheck::edges $t $clk "the clock does not toggle"] - - cmid
     set res {}
     set start [lindex $t 0]
     foreach tf $falls {
         set end [lindex $t end]
         foreach r $rises { if {$r > $tf} { set end $r; break } }
         set w [codecheck::wakeup [codecheck::slice $cols $start $end] $wells $tap_a $tap_b]
-        set phase [expr {[codecheck::value_at $t $clk $tf] > ($cmax + $cmin) / 2.0 ? "track" : "conversion"}]
+        set phase [expr {[codecheck::value_at $t $clk $tf] > $cmid ? "track" : "conversion"}]
         dict set w t_release_ns [expr {$tf * 1e9}]
         dict set w phase $phase
         lappend res $w

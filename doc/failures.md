@@ -251,6 +251,11 @@ capacitance-only extraction, the bank bench) and scratch decks on its extraction
   samplers 0.16 uA, the DACs under 0.001 uA. Fix planned by the architecture and not built yet: the sequencer
   behind a high-Vt header that pd opens, with its outputs held at defined levels in power-down (open).
 
+- **The first whole run of `make check` on this design voided all four convert runs** at their 30-minute
+  time-out: while it ran, the crossed-corner runs and a scratch sine run shared the 8 cores with its own
+  convert and trim runs (load about 12), so a convert run of about 20 to 25 CPU-minutes took more than 30
+  minutes of wall time. Fix: the lane's time-outs leave room (convert and sine 45 minutes, wakeup 30), and no
+  other run shares the machine with CI.
 - **The lane's operating point failed when the run started in track.** Cause: with the input switches on, the
   bootstrap loop has no unique DC solution. Fix: the convert and sine benches start the clock low (conversion,
   the bootstrap capacitor precharging) and open with one track phase before the first sample.
