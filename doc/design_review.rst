@@ -189,7 +189,8 @@ its output, not judged by CI. `make crossed` runs each block's shortest bench at
      - 4.57 uA in power-down at ff_hot, 3.18 uA of it the sequencer's leakage.
      - medium
      - The sequencer behind high-Vt headers that pd opens, high-Vt PMOS on its always-on gates.
-     - The sleep row: 2.21 uA at ff_hot (limit 2 uA, open: the bank and the trim DAC leak the rest).
+     - The sleep row at every corner: 0.022 / 0.013 / 1.40 uA at tt / ss_cold / ff_hot (CI; limit 2 uA);
+       the architecture's budget of 1.0 uA is not reached: the bank and the trim DAC leak the rest.
    * - R3.13
      - The stage budget as six decisions at 3.5 mV did not close at ss_cold.
      - high

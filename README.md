@@ -17,85 +17,101 @@ comparator offsets are calibrated through the bulk node", section II.B.3, here o
                   phi_top, phi_in        up/dn/cm ^          +---->| comparator bank      | outp/outn,
                 +-------------+ bpn5..0 +-----------+ top_n  |     | 6 StrongARM + SR     | q/qb 5..0
  vinn --50R---->| sampler (N) |-------->| CDAC (N)  |--------+     | latch, lvt pair in   |-----------+
-                +-------------+         +-----------+              | own n-wells          |           |
+                +-------------+         +-----------+              | own n-wells (drawn)  |           |
  vrefp vrefn vcm (10R, 2 pF MIM each on chip)  ^                   +----------------------+           v
                                                |                     ^ clkc5..0   ^ wl/wr    +----------------+
  clk --50R--> +--------------+ clk_g           +---------------------|------------|----------| sequencer:     |
  pd --------> | bias and     |------------------------------------------------------------->| phases, async  |--> d5..0
-              | power-down   | en_str --> +------------------------------+                  | chain, DAC     |
-              +--------------+            | trim DAC: graded res_high_po |<-- trim0..5      | drivers, output|
-                                          | string + 6 sign/magnitude    |    (sign, 4-bit  | register       |
-                                          | selectors onto the wells     |     magnitude)   +----------------+
-                                          +------------------------------+
+              | power-down   | en_str --> +------------------------------+                  | chain, replica |
+              +--------------+            | trim DAC: graded res_high_po |<-- trim0..5      | DAC drivers,   |
+                     pd ----------------->| string + 6 sign/magnitude    |    (sign, 4-bit  | register, high-|
+                                          | selectors onto the wells     |     magnitude)   | Vt headers (pd)|
+                                          +------------------------------+                  +----------------+
 ```
 
 ## Results
 
-All figures come from ngspice on the schematics (the xschem leaves netlisted by `make netlists` and the
-SPICE levels), with the kit's models; nothing here is from an extracted layout or from the model, which are not
-built yet. Every figure is from the run of `.ci/run` (`make check`, so `signoff run signoff/dibulk.toml`) on
-a clean clone of this design on 2026-12-19, whose per-run logs lie in build/signoff/dibulk/spec/BENCH/CORNER.
-Limits are the specification's.
+Figures come from ngspice with the kit's models on the schematics (the xschem leaves netlisted by `make
+netlists` and the SPICE levels), except the bank row, which is on the drawn bank's capacitance-only extraction;
+nothing here is from the model, which is not built yet. Each figure names its run: "CI" is the run of `.ci/run`
+(`make check`, so `signoff run` on signoff/dibulk.toml and signoff/dibulk_bank.toml) on a clean clone of this
+design, whose logs lie in build/signoff/NAME/; "sim" is `signoff sim signoff/dibulk.toml BENCH --corner C`
+on the same netlists. Limits are the specification's; the residue and bank rows are the project's own.
 
-| row | figure | tt | ss_cold | ff_hot | limit | state |
-|---|---|---|---|---|---|---|
-| Convert (typical) | missing codes / largest error, 128-cycle staircase, 100 MS/s | 0 / 0 LSB | | | 0 / 1 LSB | met at tt |
-| Convert (corners) | missing codes / largest error | 0 / 0 LSB | 48 / 3 LSB | 2 / 1 LSB | 0 / 1 LSB | open (pending) |
-| Power | avdd and references at 100 MS/s, sine bench | 0.629 mW | | | 1.0 mW | met |
-| SNDR (transistors) | sine bench, 49.22 MHz at -1 dBFS, 128 coherent samples | 37.14 dB (ENOB 5.88) | | | (stretch) | printed |
-| Sample | SFDR of the switch with its DAC load, 49.22 MHz at -1 dBFS | 85.5 dBc | 88.4 dBc | 68.0 dBc | 46 dBc | met |
-| Wake up | first code within 1 LSB and every well within half a step, all six trims at +15 | 152.7 ns | 192.7 ns | 122.7 ns | 200 ns | met |
-| Sleep | avdd current in power-down, clock running | 0.036 uA | 0.014 uA | 4.57 uA | 2 uA | open at ff_hot (pending) |
-| Well bias | largest forward bias of a source over its well: ramp, decisions, power-down | 0.291 V | 0.281 V | 0.292 V | 0.3 V | met |
-| Trim range | smaller correction of codes +-15, 20 mismatch samples a corner | 29.1 to 30.5 mV | 39.7 to 41.4 mV | 21.3 to 22.2 mV | 30 mV | open (pending) |
-| Trim residual | offset left after the search, 20 samples a corner (worst) | 0.95 mV | 1.20 mV | 3.20 mV | 3 mV | open at ff_hot (pending) |
-| Offset before trim | mean and sigma of theta at code 0, 20 samples (trim bench) | 2.4 / 9.1 mV | 2.4 / 8.3 mV | 2.3 / 12.8 mV | (budget sigma 7 mV) | over budget |
-| Model | SNDR with noise, and agreement with the transistors | not built | | | 34 dB, 1.5 dB | pending |
-| Logic and flow | dibulk_cal's bench, reset test, slack, routing | not built | | | | pending |
-| Stretch: 125 MS/s | largest error at typical (32 codes missing: the last bit is not reached) | 1 LSB | | | 1 LSB | printed, gates nothing |
+| row | figure | tt | ss_cold | ff_hot | limit | source, run | state |
+|---|---|---|---|---|---|---|---|
+| convert_typical_codes, _error | missing codes / largest error, 128-cycle staircase, 100 MS/s | 0 / 0 LSB | | | 0 / 1 LSB | schematic, CI | met |
+| convert_codes, convert_error | the same at every corner | 0 / 0 LSB | 53 / 7 LSB | 0 / 0 LSB | 0 / 1 LSB | schematic, CI | open at ss_cold (pending) |
+| convert_125_error (stretch) | the staircase at 125 MS/s, typical | 48 codes missing, 3 LSB | | | 1 LSB | schematic, CI | printed, gates nothing |
+| trim_range | smaller correction of codes +-15, 20 mismatch samples | 28.2 to 29.3 mV | 38.3 to 39.9 mV | 20.7 to 22.0 mV | 30 mV | schematic bank, CI | open at tt and ff_hot (pending) |
+| trim_residual | offset left after the search, worst of 20 samples | 0.96 mV | 1.06 mV | 2.91 mV | 3 mV | schematic bank, CI | met (at ff_hot one sample's -23.8 mV offset lies beyond the range and keeps 2.91 mV) |
+| well_bias | largest forward bias of a source over its well: ramp, decisions, power-down | 0.290 V | 0.295 V | 0.296 V | 0.3 V | schematic, CI | met |
+| sample_sfdr | SFDR of the switch with its DAC load, 49.22 MHz at -1 dBFS | 85.5 dBc | 86.7 dBc | 68.6 dBc | 46 dBc | schematic, CI | met |
+| wakeup | first code within 1 LSB and every well within half a step, later of a release in conversion and one in track | 146.7 ns | 176.7 ns | 116.7 ns | 200 ns | schematic, sim (wakeup) | met |
+| sleep | avdd current in power-down, clock running | 0.022 uA | 0.013 uA | 1.40 uA | 2 uA | schematic, CI | met |
+| power | avdd and references at 100 MS/s, sine bench | POWER_TT | | | 1.0 mW | schematic, CI | POWER_STATE |
+| sine_sndr (stretch) | SNDR of the 128-sample coherent record, 49.22 MHz at -1 dBFS | SNDR_TT | | | (agreement with the model) | schematic, CI | printed |
+| model_sndr, model_quiet_sndr, model_agreement_db | the model's SNDR with and without noise | not built | | | 34 dB, 1.5 dB | | pending |
+| logic_bench, logic_reset, flow_* | dibulk_cal's bench, reset test, slack, routing | not built | | | | | pending |
+| residue (the project's own) | top-plate residue of one decision after reset | 0.010 LSB | 0.015 LSB | 0.011 LSB | 0.05 LSB | schematic, sim (residue) | met |
+| bank_theta0 (the project's own, signoff/dibulk_bank.toml) | largest systematic offset of the six comparators, no mismatch | 0.525 mV | 0.425 mV | 0.625 mV | 1 mV | extracted bank, CI | met; the planted layout fault reads 2.125 / 0.875 / 4.025 mV |
 
-The trim rows judge one comparator of the bank's schematic until the bank is drawn and extracted. The range
-falls short at tt (by under 1 mV) and at ff_hot; at ff_hot one sample's 25.3 mV offset lies beyond the range
-and keeps 3.2 mV. The transistor lane converts at typical; at ss_cold the asynchronous chain
-is too slow to reach the last two bits; at ff_hot codes 16 and 47 go missing at the +-FS/4 transitions (the
-cause is not yet found: the 16-unit step's settling before the next comparison is suspected, as it was at tt
-before the DAC delay was lengthened); and at ff_hot the sequencer leaks 3.2 uA in power-down: doc/failures.md has
-the causes. The trim DAC's measured dVth/dVwell is in doc/trim_dvth.md; the design review's findings and the
-runs that cover them are in doc/design_review.rst.
+Offset before trim (theta at code 0, standard deviation over the 20 samples of the trim bench, CI): 8.2 mV at
+tt, 7.9 mV at ss_cold, 11.6 mV at ff_hot, against a budget of 7 mV.
+Figures marked "sim" come from `signoff sim` runs of this design at the corner, which the CI run repeats.
 
 Only a run of `signoff run` that ends in **SIGNOFF PASS** is signed off. `signoff` is a tool this project
 needs: it is installed on the build machine (`signoff help`), and the project writes no part of it. Until every
 row is met and every part is built, its verdict is SIGNOFF OPEN, with each open item in `signoff/pending`.
 
+The lane converts at tt and ff_hot; at ss_cold the asynchronous chain does not reach the last bits in 8 ns. The
+trim range is short at ff_hot (and by about 1 mV at tt) because the comparator's threshold moves too little
+with its well at a switch tail's overdrive; a current-limited tail that met the range made the lane too slow to
+convert (doc/failures.md, three recorded attempts). The bank is drawn and passes DRC, LVS and its offset row,
+but the lane still simulates its schematic: the extracted comparator decides about 30 % slower. doc/failures.md
+holds every failure with its cause; doc/design_review.rst the review's findings and the run that covers each;
+doc/crossed_corners.md the blocks' benches at six crossed corners; doc/trim_dvth.md the body effect and the
+string's window.
+
 ## Commands
 
 - The lane's main job, the 128-cycle staircase at the typical corner (transistors; two runs, the 100 MS/s
   row and the 125 MS/s stretch row, about 20 CPU minutes each, side by side): `make convert`
-- The tests, as CI runs them (netlists from the xschem sources, the Tcl tests, then `signoff run` on every
-  configuration in signoff/): `make check`
+- The tests, as CI runs them (netlists from the xschem sources, the bank's layout from its Magic Tcl script,
+  the Tcl tests, then `signoff run` on every configuration in signoff/): `make check`
+- Outside CI: `make blocks` (the block benches at the three corners), `make crossed` (six crossed corners),
+  `make layout` (the drawn bank into build/layout/).
 
-`.ci/run` installs what it uses and runs `make check`, which ends with a line `N passed, N failed`.
+`.ci/run` installs what it uses and runs `make check`, which prints its wall and CPU time and ends with a line
+`N passed, N failed`.
 
 ## What is built, and what is not
 
-Built: every analog block of the lane at transistor level, as xschem leaves (xschem/) and SPICE levels
-(spice/), with the logic the lane needs to convert (the asynchronous sequencer, at transistor level), and a
-bench for every transistor row of the specification (benches/). Not built yet: the drawn and extracted
-comparator bank, the real-number model, the calibration engine dibulk_cal with its bench and flow, and the
-datasheet; each stands in `signoff/pending`, with every row that is not met yet and its reason.
+Built: every analog block of the lane at transistor level, as xschem leaves (xschem/, each with its symbol
+where redrawn) and SPICE levels (spice/), with the logic the lane needs to convert (the asynchronous sequencer,
+at transistor level); the comparator bank drawn in Magic Tcl (layout/), with its own configuration of kind
+analog (signoff/dibulk_bank.toml: DRC, LVS, extraction, its offset row and a planted layout fault); a bench for
+every transistor row of the specification (benches/). Not built yet: the real-number model, the calibration
+engine dibulk_cal with its bench and flow, and the datasheet; the lane's benches do not yet simulate the drawn
+bank's extraction. Each stands in `signoff/pending`, with every row that is not met yet and its reason.
 
 | block | file | MOSFETs | what it is |
 |---|---|---|---|
 | dibulk_sampler (x2) | xschem/dibulk_sampler.sch | 20 | bootstrapped bottom-plate switches (0.4 pF bootstrap MIM), lvt top-plate switch to vcm |
 | dibulk_cdac (x2) | xschem/dibulk_cdac.sch | 46 | 32 MIM units 2 x 2 um, each its own instance (16, 8, 4, 2, 1, dummy 1); lvt transmission gates to the references, PMOS wells on vrefp |
-| dibulk_comparator (x6) | xschem/dibulk_comparator.sch | 23 | PMOS-input StrongARM, pfet_01v8_lvt pair in two wells (wl, wr), NOR SR latch cleared in track |
-| dibulk_comparator_bank | spice/dibulk_comparator_bank.spice | 138 | the six comparators on the shared top plates |
+| dibulk_comparator (x6) | xschem/dibulk_comparator.sch (+ .sym) | 23 | PMOS-input StrongARM, pfet_01v8_lvt pair in two wells (wl, wr), switch tail, NOR SR latch cleared in track |
+| dibulk_comparator_bank | spice/dibulk_comparator_bank.spice; layout/dibulk_comparator_bank.tcl | 138 | the six comparators on the shared top plates; drawn: ABBA pairs in separate wells, dummies, mirrored latch, shielded top plates, 117.7 x 28.5 um |
 | dibulk_trim_string | xschem/dibulk_trim_string.sch | 1 | graded res_high_po string, tap 0 = avdd, tap 15 at 0.143 of avdd, about 24 uA, opened in power-down |
 | dibulk_trim_select (x6) | xschem/dibulk_trim_select.sch | 44 | 16:1 PMOS tree, sign steering to wl or wr, 0.5 pF well capacitors returned to avdd |
 | dibulk_trim_dac | spice/dibulk_trim_dac.spice | 265 | the string and six selectors |
 | dibulk_bias | xschem/dibulk_bias.sch | 8 | power-down: clock-stopping NAND, string enable |
-| dibulk_sequencer | xschem/dibulk_sequencer.sch | 325 | phases, fired flags, DAC drivers, comparator clocks, TSPC output register |
-| dibulk_lane | spice/dibulk_lane.spice | 868 | the lane (at most 900, DR8; counted by tests/netcount.test) |
+| dibulk_seq_stage (x6) | xschem/dibulk_seq_stage.sch (+ .sym) | 16 | valid sensing, fired flag, start gate, comparator clock from an always-on NAND |
+| dibulk_seq_dacdrv (x5) | xschem/dibulk_seq_dacdrv.sch (+ .sym) | 23 | cm, up, dn drivers and the replica of the bottom-plate load that starts the next comparator |
+| dibulk_seq_phases | xschem/dibulk_seq_phases.sch (+ .sym) | 54 | always on: wake-up latches, phi_top, phi_in, cm, clr, conversion enable |
+| dibulk_seq_dff (x6) | xschem/dibulk_seq_dff.sch (+ .sym) | 10 | output flip-flop on clk_g rising, held low in power-down |
+| dibulk_seq_header (x2) | xschem/dibulk_seq_header.sch (+ .sym) | 2 | high-Vt header with a clamp to avss when off |
+| dibulk_sequencer | spice/dibulk_sequencer.spice | 329 | the sequencer over its leaves, with estimated wire loads |
+| dibulk_lane | spice/dibulk_lane.spice | 872 | the lane (at most 900, DR8; counted by tests/netcount.test) |
 
 ### Interface notes
 
@@ -105,51 +121,61 @@ place at once:
 - dibulk_cdac has one more port, `vnw`: the n-well of its reference transmission gates' PMOS. One cell serves
   both sides (P: vrefa = vrefp; N: vrefa = vrefn), so the well cannot be either reference port; the lane ties
   it to vrefp (DR3).
-- dibulk_sequencer's ports, which the architecture leaves to the block: `avdd avss clk_g en cal phi_top
-  phi_in clr clkc5..clkc0 outp5..outp0 outn5..outn0 q5..q0 qb5..qb0 up4..up0 dn4..dn0 cm5..cm0 d5..d0`.
-  `up_j`/`dn_j` move DAC group `bp(j+1)` (the 16-unit group is bp5, moved by up4/dn4 after d5); `cm_k`
-  ties bp_k to vcm; `clkc_k` high holds comparator k in reset.
+- dibulk_sequencer's ports, which the architecture leaves to the block: `avdd avss pd en clk_g cal vrefp
+  phi_top phi_in clr clkc5..clkc0 outp5..outp0 outn5..outn0 q5..q0 qb5..qb0 up4..up0 dn4..dn0 cm5..cm0
+  d5..d0`. `up_j`/`dn_j` move DAC group `bp(j+1)` (the 16-unit group is bp5, moved by up4/dn4 after d5);
+  `cm_k` ties bp_k to vcm; `clkc_k` high holds comparator k in reset; vrefp feeds the replicas of the
+  bottom-plate load.
 - The comparator bank's `inp` is the N side's top plate and `inn` the P side's: bottom-plate sampling
   inverts the held voltage, so q = 1 still means vinp > vinn.
-- The sequencer resets a comparator as soon as its fired flag is set (its SR latch already holds q), not
-  when the next stage starts; the reset's kick then falls inside the DAC step.
+- The clock is high for 20 % of the period (track, 2.0 ns at 100 MS/s) and low to convert (8.0 ns), one value
+  for every bench (benches/clock.inc).
+- The sequencer resets a comparator once its fired flag is set and its SR latch holds q.
 
 ## CPU time of each bench
 
-One ngspice run on one thread, at tt, on this machine while other runs shared its 8 cores, against the
-architecture's budget a run. Sample, wakeup, sleep, ramp and trim are the user time of `time signoff sim
-signoff/dibulk.toml BENCH --corner tt` (trim with `--samples 0`); convert is the CPU time of an ngspice run of
-the convert deck on the same netlists, and sine the CPU time that `ps` showed for its signoff sim run:
+One ngspice run on one thread at tt, against the architecture's budget a run. "user" is the user time of `time
+signoff sim signoff/dibulk.toml BENCH --corner tt` on an otherwise idle machine; "wall" was taken while other
+runs shared the 8 cores, so it is an upper bound on the CPU time; the design each figure was taken on is named.
+The lane's convert and sine runs were not timed alone on this design: the figure is the first cut's.
 
-| bench | CPU a run at tt | budget |
-|---|---|---|
-| convert (lane, 131 conversions) | about 18.5 min | 25 min |
-| sine (lane, 131 conversions) | about 21 min | 25 min |
-| sample (two samplers and DACs, bank as load) | 72 s | 3 min |
-| wakeup (lane, 430 ns) | 5.9 min | 6 min |
-| sleep (lane in power-down, 400 ns) | 118 s | 3 min |
-| ramp (bank, trim DAC, bias, 2.4 us) | 106 s | 5 min |
-| trim (one mismatch sample: 53 decisions, six of them after a 12-cycle settle) | 109 s | 1 min |
+| bench | CPU a run at tt | how it was taken | budget |
+|---|---|---|---|
+| convert (lane, 131 conversions) | about 20 min | first cut's sequencer, ngspice CPU time | 25 min |
+| sine (lane, 131 conversions) | about 21 min | first cut's sequencer, ps | 25 min |
+| wakeup (lane, 622 ns, two releases) | 10.1 min | user, this design's comparator with the first cut's sequencer, 30 % track | 6 min |
+| sleep (lane in power-down, 400 ns) | under 2 min | wall, this design | 3 min |
+| sample (two samplers and DACs, bank as load) | under 2 min | wall, this design | 3 min |
+| ramp (bank, trim DAC, bias, six drivers, 2.4 us) | 3.3 min | user, 30 % track | 5 min |
+| residue (samplers, DACs, bank, 19 ns) | 28 s | user, ff_hot | (none set) |
+| trim (one sample: 51 decisions, six after a 12-cycle settle) | about 2.5 min | wall, schematic bank, one run beside three others; 6 to 9 min a sample in CI with eight runs sharing the machine | 45 s |
+| trim on the extracted bank | about 6.7 min | wall | 45 s |
+| trimkick (block bench, 80 decisions) | 9.5 min | user | (none set) |
+| bank (drawn bank's offset, six bisections) | about 1.3 min a corner | wall, 2 cores | (none set) |
 
-The trim bench is over its budget: a 20 ps largest step is needed to read decisions near the threshold
-(doc/failures.md), and the six 12-cycle settles of the search are most of its time points.
+The trim bench is over its budget: the kick of periodic decisions moves theta by more than a tenth of a step at
+every corner, so each search step keeps its 12-cycle settle, and the 20 ps largest step is needed to read
+decisions near the threshold (doc/failures.md).
 
 ## Continuous integration
 
-`.ci/run` on a clean clone of this design, with an empty HOME, on this machine (8 cores), ended with
-`71 passed, 0 failed` and the verdict SIGNOFF OPEN (every failing row in signoff/pending; the planted fault
-caught): `make check` took 2,800 s (47 minutes), above the specification's aim of 30 minutes. Most of it is
-the trim bench (60 samples of about 110 s) and the lane's five runs of about 20 minutes each, of which the sine
-run started last. On a machine with 2 cores the same CI would take about two and a half hours, past CI's limit:
-the trim bench's cost is the first to lower.
+`.ci/run` installs what it uses (apt: tcl, make, rsync, patch; it checks for xschem, ngspice, magic, netgen,
+klayout and signoff) and runs `make check`. CI_RESULT
+
+A first whole run on this design voided its four convert runs at their 30-minute time-out while other runs
+shared the machine (doc/failures.md); the lane's time-outs now leave room. CI is above the specification's aim
+of 30 minutes on 8 cores: the trim bench's 60 samples (each with six 12-cycle settles) and the lane's five
+runs set it, and the extracted bank would cost more. On a machine with 2 cores the same CI would take several
+hours, past CI's limit of 120 minutes: the trim bench's cost is the first to lower.
 
 ## Layout of the project
 
-xschem/ leaf schematics · spice/ levels above them · benches/ ngspice decks, their Tcl post scripts and the
-Tcl library of measurements (benches/lib: code checking, spectra, the trim search, MOSFET count) · tests/
-tcltest files, cases/ (inputs the project wrote), faults/ (planted faults) · signoff/ the configuration, the
-copied locked limits and the pending list · doc/ design review, failures, trim measurements · Makefile,
-.ci/run.
+xschem/ leaf schematics and symbols · spice/ levels above them · layout/ the bank's Magic Tcl script ·
+benches/ ngspice decks, their Tcl post scripts, the clock convention (clock.inc), a comparator-clock driver
+for the benches that clock the bank alone, and the Tcl library of measurements (benches/lib: code checking,
+spectra, the trim search, MOSFET count) · tests/ tcltest files, cases/ (inputs the project wrote), faults/
+(planted faults), crossed.toml (the crossed corners) · signoff/ the configurations, the copied locked limits
+and the pending list · doc/ design review, failures, crossed corners, trim measurements · Makefile, .ci/run.
 
 References, cited by title and section: "A 16x time-interleaved ADC in 22 nm FDSOI with a 4x front-end
 sampler, time-skew and bandwidth-mismatch calibration, and 3-stage pipelined-SAR lanes whose comparator

@@ -26,8 +26,8 @@ wakeup and trim benches are not run here (each is tens of CPU-minutes, or many s
 | sleep (sleep.i_avdd_ua, uA) | <= 2 | 0.015 | 0.064 | 1.014 | 0.013 | 1.395 | 0.016 |
 | residue (residue.residue_lsb, LSB) | <= 0.05 | 0.0017 | 0.0118 | 0.0055 | 0.0244 | 0.0034 | 0.0022 |
 
-Every row holds at every crossing. The sleep current is highest at ff_hot_rchigh (1.40 uA), below the locked
-ff_hot corner's 2.21 uA.
+Every row holds at every crossing. The sleep current is highest at ff_hot_rchigh (1.40 uA), the same as at the
+locked ff_hot corner (1.40 uA in CI): the resistors' and capacitors' corner does not move it.
 
 ## Block benches (no row; read against the block's budget)
 

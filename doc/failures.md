@@ -215,8 +215,9 @@ capacitance-only extraction, the bank bench) and scratch decks on its extraction
 - **Power-down leakage of the sequencer.** Cause: a regular PMOS leaks 44 nA/um at ff and 85 C, a high-Vt
   one 0.064 nA/um. Fix: the sequencer behind high-Vt headers, and high-Vt PMOS on every always-on device that
   is off in power-down: the sequencer's share at ff_hot fell from 3.18 uA to 0.083 uA (scratch run of the
-  sequencer bench's circuit held in power-down), the lane's from 4.57 to 2.21 uA (sleep bench, schematic);
-  the rest is the bank (its tail switches leak through the pairs into the reset switches) and the bias: open.
+  sequencer bench's circuit held in power-down), the lane's from 4.57 to 2.21 uA (sleep bench, schematic, an
+  earlier state of the phase generator) and to 1.40 uA in CI with the final one (limit 2 uA); the rest is the
+  bank (its tail switches leak through the pairs into the reset switches) and the bias.
 - **At 30 % track the sixth decision no longer fitted at tt** (convert bench, schematic, first cut's
   comparator: 32 codes missing, 1 LSB, bit 0 never decided): the replica start waits for the step, which
   costs time at tt. Fix: the track share goes to 20 % (benches/clock.inc), which leaves 8.0 ns to convert;
