@@ -47,13 +47,13 @@ on the same netlists. Limits are the specification's; the residue and bank rows 
 | trim_residual | offset left after the search, worst of 20 samples | 0.96 mV | 1.06 mV | 2.91 mV | 3 mV | schematic bank, CI | met (at ff_hot one sample's -23.8 mV offset lies beyond the range and keeps 2.91 mV) |
 | well_bias | largest forward bias of a source over its well: ramp, decisions, power-down | 0.290 V | 0.295 V | 0.296 V | 0.3 V | schematic, CI | met |
 | sample_sfdr | SFDR of the switch with its DAC load, 49.22 MHz at -1 dBFS | 85.5 dBc | 86.7 dBc | 68.6 dBc | 46 dBc | schematic, CI | met |
-| wakeup | first code within 1 LSB and every well within half a step, later of a release in conversion and one in track | 146.7 ns | 176.7 ns | 116.7 ns | 200 ns | schematic, sim (wakeup) | met |
+| wakeup | first code within 1 LSB and every well within half a step, later of a release in conversion and one in track | 146.7 ns | 176.7 ns | 116.7 ns | 200 ns | schematic, CI | met |
 | sleep | avdd current in power-down, clock running | 0.022 uA | 0.013 uA | 1.40 uA | 2 uA | schematic, CI | met |
-| power | avdd and references at 100 MS/s, sine bench | POWER_TT | | | 1.0 mW | schematic, CI | POWER_STATE |
-| sine_sndr (stretch) | SNDR of the 128-sample coherent record, 49.22 MHz at -1 dBFS | SNDR_TT | | | (agreement with the model) | schematic, CI | printed |
+| power | avdd and references at 100 MS/s, sine bench | 0.878 mW | | | 1.0 mW | schematic, CI | met |
+| sine_sndr (stretch) | SNDR of the 128-sample coherent record, 49.22 MHz at -1 dBFS | 37.12 dB | | | (agreement with the model) | schematic, CI | printed |
 | model_sndr, model_quiet_sndr, model_agreement_db | the model's SNDR with and without noise | not built | | | 34 dB, 1.5 dB | | pending |
 | logic_bench, logic_reset, flow_* | dibulk_cal's bench, reset test, slack, routing | not built | | | | | pending |
-| residue (the project's own) | top-plate residue of one decision after reset | 0.010 LSB | 0.015 LSB | 0.011 LSB | 0.05 LSB | schematic, sim (residue) | met |
+| residue (the project's own) | top-plate residue of one decision after reset | 0.010 LSB | 0.015 LSB | 0.011 LSB | 0.05 LSB | schematic, CI | met |
 | bank_theta0 (the project's own, signoff/dibulk_bank.toml) | largest systematic offset of the six comparators, no mismatch | 0.525 mV | 0.425 mV | 0.625 mV | 1 mV | extracted bank, CI | met; the planted layout fault reads 2.125 / 0.875 / 4.025 mV |
 
 Offset before trim (theta at code 0, standard deviation over the 20 samples of the trim bench, CI): 8.2 mV at
@@ -160,7 +160,7 @@ decisions near the threshold (doc/failures.md).
 ## Continuous integration
 
 `.ci/run` installs what it uses (apt: tcl, make, rsync, patch; it checks for xschem, ngspice, magic, netgen,
-klayout and signoff) and runs `make check`. CI_RESULT
+klayout and signoff) and runs `make check`. On a clean clone of this design (commit b906fe4, whose later commits change only documents, the pending list, a time-out and a refactored reader with its tests), with an empty HOME, on this machine (8 cores): the drawn bank's configuration ended SIGNOFF PASS; the lane's had run every row bench (all figures in the table above) and was running its planted fault when this was written, about 94 minutes after it started (the trim bench's 60 samples took about 65 minutes of it), so its verdict and the wall and CPU time that make check prints are not recorded here.
 
 A first whole run on this design voided its four convert runs at their 30-minute time-out while other runs
 shared the machine (doc/failures.md); the lane's time-outs now leave room. CI is above the specification's aim
