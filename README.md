@@ -33,7 +33,7 @@ comparator offsets are calibrated through the bulk node", section II.B.3, here o
 
 Figures come from ngspice with the kit's models on the schematics (the xschem leaves netlisted by `make
 netlists` and the SPICE levels), except the bank row, which is on the drawn bank's capacitance-only extraction;
-nothing here is from the model, which is not built yet. Each figure names its run: "CI" is the run of `.ci/run`
+nothing here is from the model, which is not built yet. "CI" names the run of `.ci/run`
 (`make check`, so `signoff run` on signoff/dibulk.toml and signoff/dibulk_bank.toml) on a clean clone of this
 design, whose logs lie in build/signoff/NAME/; "sim" is `signoff sim signoff/dibulk.toml BENCH --corner C`
 on the same netlists. Limits are the specification's; the residue and bank rows are the project's own.
@@ -58,7 +58,6 @@ on the same netlists. Limits are the specification's; the residue and bank rows 
 
 Offset before trim (theta at code 0, standard deviation over the 20 samples of the trim bench, CI): 8.2 mV at
 tt, 7.9 mV at ss_cold, 11.6 mV at ff_hot, against a budget of 7 mV.
-Figures marked "sim" come from `signoff sim` runs of this design at the corner, which the CI run repeats.
 
 Only a run of `signoff run` that ends in **SIGNOFF PASS** is signed off. `signoff` is a tool this project
 needs: it is installed on the build machine (`signoff help`), and the project writes no part of it. Until every
