@@ -35,8 +35,7 @@ Figures come from ngspice with the kit's models on the schematics (the xschem le
 netlists` and the SPICE levels), except the bank row, which is on the drawn bank's capacitance-only extraction;
 nothing here is from the model, which is not built yet. "CI" names the run of `.ci/run`
 (`make check`, so `signoff run` on signoff/dibulk.toml and signoff/dibulk_bank.toml) on a clean clone of this
-design, whose logs lie in build/signoff/NAME/; "sim" is `signoff sim signoff/dibulk.toml BENCH --corner C`
-on the same netlists. Limits are the specification's; the residue and bank rows are the project's own.
+design, whose logs lie in build/signoff/NAME/. Limits are the specification's; the residue and bank rows are the project's own.
 
 | row | figure | tt | ss_cold | ff_hot | limit | source, run | state |
 |---|---|---|---|---|---|---|---|
