@@ -158,7 +158,7 @@ decisions near the threshold (doc/failures.md).
 ## Continuous integration
 
 `.ci/run` installs what it uses (apt: tcl, make, rsync, patch; it checks for xschem, ngspice, magic, netgen,
-klayout and signoff) and runs `make check`. On a clean clone of this design (commit b906fe4, whose later commits change only documents, the pending list, a time-out and a refactored reader with its tests), with an empty HOME, on this machine (8 cores): the drawn bank's configuration ended SIGNOFF PASS; the lane's had run every row bench (all figures in the table above) and was running its planted fault when this was written, about 94 minutes after it started (the trim bench's 60 samples took about 65 minutes of it), so its verdict and the wall and CPU time that make check prints are not recorded here.
+klayout and signoff) and runs `make check`. On a clean clone of this design (commit b906fe4, whose later commits change only documents, the pending list, a time-out and a refactored reader with its tests), with an empty HOME, on this machine (8 cores): the drawn bank's configuration ended SIGNOFF PASS; the lane's had run every row bench (all figures in the table above) ended SIGNOFF FAIL only on two pending rows under which nothing failed (the trim residual and sleep, both met), since removed; make check printed wall 5825 s, CPU 625.4 min.
 
 A first whole run on this design voided its four convert runs at their 30-minute time-out while other runs
 shared the machine (doc/failures.md); the lane's time-outs now leave room. CI is above the specification's aim
