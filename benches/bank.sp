@@ -8,6 +8,9 @@
 * v(inp) - v(inn) above the threshold). The threshold theta0 is bisected over +-12.8 mV in 9 steps
 * (resolution 0.05 mV) for each of the six comparators.
 * Prints theta0_5 .. theta0_0 (mV) and theta0_max_mv, the largest |theta0|.
+* Then the decision time of each comparator at +3.5 mV and -3.5 mV (1/4 LSB), one run each after the
+* bisections: clkc falling through vdd/2 to outp (positive input) or outn (negative) rising through vdd/2,
+* on a 2 ps step. Prints t_dec_p5_ns, t_dec_n5_ns .. t_dec_p0_ns, t_dec_n0_ns and t_dec_max_ns, the slowest.
 .csparam vddc = {vdd}
 Vdd avdd 0 {vdd}
 Vip pin 0 0.6
@@ -80,6 +83,9 @@ Cq2 q2 0 2f
 Cq1 q1 0 2f
 Cq0 q0 0 2f
 .save v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
+.save v(clkc5) v(clkc4) v(clkc3) v(clkc2) v(clkc1) v(clkc0)
+.save v(outp5) v(outp4) v(outp3) v(outp2) v(outp1) v(outp0)
+.save v(outn5) v(outn4) v(outn3) v(outn2) v(outn1) v(outn0)
 .tran 10p 3n
 .control
 * shell variables carry the search across runs (each run starts a new plot); pp keeps "[pulse]" from
@@ -115,5 +121,33 @@ foreach k 5 4 3 2 1 0
   end
 end
 echo "theta0_max_mv = $worst"
+* decision times at +-3.5 mV (1/4 LSB), one comparator at a time
+let hv = $&vddc/2
+set hvs = "$&hv"
+set tworst = 0
+foreach k 5 4 3 2 1 0
+  alter @vck$k$pp = [ $&vddc 0 0.5n 50p 50p 10n 20n ]
+  foreach sg 1 -1
+    let vp = 0.6 + $sg*0.00175
+    let vn = 0.6 - $sg*0.00175
+    alter vip dc = $&vp
+    alter vin dc = $&vn
+    tran 2p 3n
+    if $sg > 0
+      meas tran td TRIG v(clkc$k) VAL=$hvs FALL=1 TARG v(outp$k) VAL=$hvs RISE=1
+      set pol = p
+    else
+      meas tran td TRIG v(clkc$k) VAL=$hvs FALL=1 TARG v(outn$k) VAL=$hvs RISE=1
+      set pol = n
+    end
+    let tdn = td*1e9
+    echo "t_dec_$pol{$k}_ns = $&tdn"
+    if tdn > $tworst
+      set tworst = "$&tdn"
+    end
+  end
+  alter @vck$k$pp = [ $&vddc $&vddc 0.5n 50p 50p 10n 20n ]
+end
+echo "t_dec_max_ns = $tworst"
 .endc
 .end

@@ -21,6 +21,9 @@
 *   tail_over_mv: the most that the tail rises above avdd over that cycle (both clock edges)
 *   fwd_bias_v: the most that the tail (the pair's source) rises above wl with wl at avdd - 0.28 V, over the
 *     bisection's decisions (evaluate phase only; the reset edge is in tail_over_mv)
+*   sr_q_end_v, sr_qb_min_v, sr_q_max_v, sr_outp_max_v: the SR latch against the losing side's plateau, in one
+*     decision 50 uV below theta0 (outn wins, q must stay 0): q at the end, the lowest qb and the highest q over
+*     the decision, and the highest level of the losing output outp (its plateau before outn wins)
 * The comparator's own netlist: the bank, not the comparator, is the configuration's drawn cell.
 .include $ROOT/build/xschem/dibulk_comparator.spice
 .param vd=0 wdl=0 wdr=0 ramp=0
@@ -182,5 +185,21 @@ let swr = ($th2 - $th0)/280
 echo "dtheta_dvwl = $&swl"
 echo "dtheta_dvwr = $&swr"
 echo "fwd_bias_v = $fbs"
+* ---- the SR latch against the losing side's plateau: one decision 50 uV below theta0 (q stays 0) ----
+alterparam wdl = 0
+alterparam wdr = 0
+let vlo = $th0/1e3 - 50e-6
+alterparam vd = $&vlo
+reset
+tran 5p 3.5n 0 5p
+meas tran qend find v(q) at=3.45n
+meas tran qbmin min v(qb) from=1n to=3.45n
+meas tran qmax max v(q) from=1n to=3.45n
+meas tran pmax max v(outp) from=1n to=3.45n
+echo "sr_q_end_v = $&qend"
+echo "sr_qb_min_v = $&qbmin"
+echo "sr_q_max_v = $&qmax"
+echo "sr_outp_max_v = $&pmax"
+destroy all
 .endc
 .end

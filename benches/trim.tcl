@@ -37,9 +37,9 @@ if {$mode ni {{} kick}} { fail "unknown argument '$mode' (none, or kick)" }
 # The kick of periodic decisions on a well against a tenth of a step, measured once a corner (trimkick bench,
 # schematic bank, nominal devices), decides whether decisions may follow the operating point directly:
 # corner -> cycles before a search step's decision and before a bisection's decision. A corner not in the
-# table keeps the first cut's 12 and 1. Measured on the lane's comparator (trimkick, schematic, 30 % track):
-# the kick moves theta by 0.34 (tt), 0.26 (ss_cold) and 0.57 (ff_hot) of a step, more than a tenth at every
-# corner, so no corner is in the table and every decision keeps its settle.
+# table keeps the first cut's 12 and 1. Measured on the lane's comparator (trimkick, schematic bank, 20 % track):
+# the kick moves theta by 0.35 (tt, 20 ps step), 0.23 (ss_cold) and 0.57 (ff_hot, both at the 40 ps step) of a
+# step, more than a tenth at every corner, so no corner is in the table and every decision keeps its settle.
 set settle_by_corner {}
 set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : {}}]
 if {[dict exists $settle_by_corner $corner]} {
@@ -53,7 +53,10 @@ set trimmed 0          ;# the comparator of the bank under trim (xc0)
 set period 10e-9       ;# 100 MHz
 set t_first 1e-9       ;# the first falling clk edge: the operating point is the reset state, 1 ns more of it
 set t_read 2e-9        ;# q is read 2 ns after a falling edge (a decision takes under 0.7 ns at ss_cold)
-set tstep 20e-12       ;# largest time step: the latch regenerates in about 100 ps, so a coarser step misreads decisions near the threshold
+# Largest time step. The latch regenerates in about 100 ps: at 0.1 ns a +4 mV input was misread. At 40 ps every
+# threshold of a nominal sample matched the 20 ps figure within one bisection step (49 uV; theta at 0, +15, -15
+# at tt, ss_cold and ff_hot, schematic bank), for 60 % of the CPU time; 60 and 80 ps moved them by up to 0.1 mV.
+set tstep 40e-12
 
 set taps [join [lmap k {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {set x tap$k}]]
 set wl {}; set wr {}; set clkc {}; set outp {}; set outn {}; set q {}; set qb {}

@@ -209,7 +209,9 @@ its output, not judged by CI. `make crossed` runs each block's shortest bench at
      - The CPU budget did not close: two wakeup runs, six 12-cycle settles in every trim sample.
      - high
      - Both wakeup releases in one run; the kick that periodic decisions leave on a well was measured
-       (0.67 mV, 0.34 of a step at tt, schematic, trimkick bench), so the settle is kept.
+       (trimkick bench, schematic bank, 20 % track: 0.35, 0.23 and 0.57 of a step at tt, ss_cold and
+       ff_hot), so the settle is kept; the trim bench steps at 40 ps, which moved no threshold by more than
+       one bisection step (49 uV) against 20 ps.
      - The trimkick bench (make blocks); the README's CPU table.
    * - R3.16
      - A pull-up on clkc in power-down would drive the gated rail backwards through the gated driver's PMOS.
@@ -235,3 +237,14 @@ its output, not judged by CI. `make crossed` runs each block's shortest bench at
      - medium
      - None yet; the replica's delay is to follow the transmission gates' supply dependence.
      - The DAC-step bench at the crossings (`make crossed`); signoff/pending (crossed-ff_lowv_hot-dacstep).
+
+Checks of the project's own
+---------------------------
+
+- The SR latch against the losing side's plateau. Before a decision both StrongARM outputs rise together to a
+  plateau, and the losing output's plateau pulls the latch's other side down (the sequencer bench showed qb
+  at about 1.63 V at ff_hot). The comparator bench decides once 50 uV below theta0, where the plateau lasts
+  longest, with q cleared, and prints the lowest qb and the highest q over the decision (schematic,
+  `signoff sim signoff/dibulk.toml comparator`): at tt qb 1.762 V of 1.8 V, q at most 1.8 mV (plateau
+  0.748 V); at ss_cold qb 1.688 V of 1.71 V, q at most 1.1 mV (0.771 V); at ff_hot qb 1.815 V of 1.89 V,
+  q at most 3.0 mV (0.713 V). q ends at 0 at each corner: the latch does not start to flip.

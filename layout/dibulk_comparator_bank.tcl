@@ -14,10 +14,14 @@
 #   well taps (wl, wr)           one strip under each block, the dummies tied to them in li
 #   tail xp xn tail (m2)         xn and xp run the same span between two tail tracks; every drain of the
 #                                pair drops past both, every source of M3/M4 climbs past both (equal metal)
-#   P row (avdd n-well)          Dp M3 MTl MTr M4 Dp: the tail switch MT in two halves mirrored about the axis
-#   substrate tap                avss rail, between the P row's well and the cross-coupling
-#   clk outn outp clk (m2)       the cross-coupling between two clock tracks (same neighbours for both)
-#   N row (substrate)            Dn MR3 MR2 M6 | M5 MR1 MR4 Dn (the outn half left, the outp half right)
+#   P row (avdd n-well)          Dp MTl M3 M4 MTr Dp: M3 and M4 side by side on the axis, the tail switch
+#                                MT in two halves outside them, mirrored about the axis
+#   cross-coupling               two short metal2 straps (outp over outn), each from its column's drain
+#                                to the other column's li gate strap; the clock bar across MT's gates
+#   N row (substrate)            Dn MR3 MR2 M6 | M5 MR1 MR4 Dn: M6 under M3 and M5 under M4, drain under
+#                                drain (two inverter columns, outp in and outn out at the left), the
+#                                resets outside, their gates on a li clock bar fed at +-Xt
+#   substrate tap                avss rail, shared with the SR latch's N row
 #   SR latch                     NOR latch, N above P, one gate column for each N and P pair, dummies at
 #                                both ends of both rows
 #   clr, avss, avdd (m2 rails)   the length of the bank
@@ -29,10 +33,9 @@ set lp_w 6;    set lp_l 0.35;  set lp_nf 2     ;# M3 M4 (pfet_01v8_lvt); two 3 u
 set ln_w 2;    set ln_l 0.15                   ;# M5 M6 (nfet_01v8_lvt)
 set rs_w 0.42; set rs_l 0.15                   ;# MR1..MR4 reset switches (nfet_01v8)
 set mt_w 4;    set mt_l 0.15                   ;# MT, the tail switch (pfet_01v8): two halves of mt_w/2
-                                               ;# mirrored about the axis, so that the tail sees the same
-                                               ;# metal from both sides of the pair; LVS merges the halves
-set xt 150                                     ;# MT halves' centres at +-xt (internal units): the clock's
-                                               ;# via stack fits between their drains
+                                               ;# mirrored about the axis, outside M3 and M4, so that the
+                                               ;# tail sees the same metal from both sides of the pair;
+                                               ;# LVS merges the halves
 set sp_w 1;    set sp_l 0.15                   ;# MLP1..MLP5, SR latch PMOS (pfet_01v8)
 set sn_w 0.42; set sn_l 0.15                   ;# MLN1..MLN5, SR latch NMOS (nfet_01v8)
 set ncomp 6                                    ;# comparators, xc5 (left) .. xc0 (right)
@@ -132,8 +135,8 @@ set gPd  [pf w $in_w l $in_l nf $in_nf topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
 set gLP  [pf w [expr {double($lp_w)/$lp_nf}] l $lp_l nf $lp_nf topc 0 botc 1 viagate 0 viasrc 0 viadrn 0]
 set gLPd [pf w [expr {double($lp_w)/$lp_nf}] l $lp_l nf 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0]
 set gMT  [dev sky130_fd_pr__pfet_01v8 w [expr {$mt_w/2.0}] l $mt_l nf 1 topc 0 botc 1]
-set gLN  [dev sky130_fd_pr__nfet_01v8_lvt w $ln_w l $ln_l nf 1 topc 1 botc 0 viasrc 0 viadrn 0]
-set gR   [dev sky130_fd_pr__nfet_01v8 w $rs_w l $rs_l nf 1 topc 1 botc 0]
+set gLN  [dev sky130_fd_pr__nfet_01v8_lvt w $ln_w l $ln_l nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
+set gR   [dev sky130_fd_pr__nfet_01v8 w $rs_w l $rs_l nf 1 topc 1 botc 0 viagate 0]
 set gRd  [dev sky130_fd_pr__nfet_01v8 w $rs_w l $rs_l nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
 set gSN  [dev sky130_fd_pr__nfet_01v8 w $sn_w l $sn_l nf 1 topc 0 botc 1 viagate 0]
 set gSP  [dev sky130_fd_pr__pfet_01v8 w $sp_w l $sp_l nf 1 topc 1 botc 0 viagate 0]
@@ -174,27 +177,32 @@ set yT0 [expr {$wbot - 24}]; set yTa [expr {$yT0 - 90}]; set yTb [expr {$yTa - 9
 set pwt [expr {min($yT0b - 30, $wbot - $nws)}]         ;# P-row n-well top
 set ptt [expr {$pwt - 36}]; set ptb [expr {$ptt - 90}]; set ptc [expr {($ptt + $ptb)/2}]
 set ypt [expr {$ptb - 54}]                             ;# P-row diffusion tops
-set Xm 800                                            ;# M3/M4 centres: room for the tail between them
-set Xpd 1150                                          ;# P-row dummies
+# The latch is drawn as two inverter columns about the axis: M3 over M6 (outp in, outn out) left, M4 over
+# M5 right, each drain straight under the other, so that outn and outp are a few um of metal each
+set Xm 190                                            ;# M3/M4 centres: their diffusions 0.27 um apart
+set Xn [expr {$Xm + 44}]                              ;# M5/M6 centres: the inner (drain) contact under the
+                                                      ;# drain of M3/M4, the outer one the source
+set Xg 300                                            ;# the gate strap of each column (li), outside its drain
+set Xt 480                                            ;# MT halves, outside M3 and M4 (diffusions 0.3 um apart)
+set Xpd 720                                           ;# P-row dummies, outside MT
 proc top_of {g} { return [lindex [bb $g] 3] }
 proc bot_of {g} { return [lindex [bb $g] 1] }
 set yLP [expr {$ypt - [top_of $gLP]}]
 set ysbm [lindex [sdy $gLP $yLP] 0]                   ;# bottom of M3/M4's contact stripes
+set yft [expr {$ysbm + 25}]                           ;# the feet of M3/M4's stripes (drain, outer source)
 set yLPd [expr {$ypt - [top_of $gLPd]}]
 set yMT [expr {$ypt - [top_of $gMT]}]
 set pwb [expr {min($yLP + $geom($gLP,nb), $yLPd + $geom($gLPd,nb), $yMT + $geom($gMT,nb))}]
-# MT's gates (at its bottom) and the clock's via stack on the bar that joins them, its metal1 pad flush with
-# the bar's top edge (a step of less than 0.14 um between pad and bar is a metal1 spacing error)
+# MT's gates (at its bottom), joined by a metal1 bar across the axis, where the clock arrives on metal3
 set yMTg [expr {$yMT + ([lindex [gcy $gMT 0] 0] + [lindex [gcy $gMT 0] 1])/2}]
 set yMTv [expr {$yMTg + 23 - 32}]
-# a substrate tap under the P row's well (0.34 um from it), with its avss rail
-set tpt [expr {$pwb - 68}]; set tpb [expr {$tpt - 90}]; set tpc [expr {($tpt + $tpb)/2}]
-# cross-coupling tracks between two clock tracks under the substrate tap: each output sees the clock on one side
-set dco 150                                           ;# outn to outp pitch: 0.61 um apart, less coupling
-set dck 150                                           ;# clock to output pitch: 0.58 um apart, a small kick
-set yCKa [expr {$tpb - 80}]; set yC1 [expr {$yCKa - $dck}]; set yC2 [expr {$yC1 - $dco}]; set yCK [expr {$yC2 - $dck}]
-# N row (gates up), its substrate tap, the SR latch (N above P, gate columns between)
-set ynt [expr {$yCK - 140}]
+# the cross-coupling under the P row: outp's strap (A) above outn's (B), metal2 at minimum width, 0.41 um
+# apart; each runs from its own column's drain to the other column's gate strap
+set yA [expr {$pwb - 60}]; set yB [expr {$yA - 110}]
+# N row (gates up), 0.34 um and more from the P row's well
+set ynt [expr {$yB - 130}]
+set yNg [expr {$ynt + 55}]                            ;# the N row's gate contacts (the clock's li bar)
+set yOD [expr {$ynt - 42}]                            ;# outn/outp along the N row's drains (metal1)
 set yLN [expr {$ynt - [top_of $gLN]}]; set yR [expr {$ynt - [top_of $gR]}]
 set ynb [expr {min($yLN + [bot_of $gLN], $yR + [bot_of $gR])}]
 set stt [expr {$ynb - 54}]; set stb [expr {$stt - 90}]; set stc [expr {($stt + $stb)/2}]
@@ -230,21 +238,21 @@ proc dummy_tie {g x y yto} {
 # metal1 drop from a contact at x (stripe bottom or top at y0) to a track at y1, with its via
 proc drop {x y0 y1} { vw m1 $x [expr {min($y0,$y1)}] [expr {max($y0,$y1)}] 46; via1 $x $y1 }
 
-# ---- the tail section, on the axis (drawn apart so that a new tail design redraws only this procedure).
-# MT in two halves mirrored about the axis: drains inside, each up on metal1 to the lower tail track; sources
-# outside, in li to the P row's n-tap (avdd); the two gates joined in metal1 under the row, where the clock
-# arrives up the axis on metal3.
+# ---- the tail section (drawn apart so that a new tail design redraws only this procedure). MT in two
+# halves mirrored about the axis, outside M3 and M4: drains outside, each up on metal1 to the lower tail
+# track; sources inside, in li to the P row's n-tap (avdd); the two gates joined by a metal1 bar under the
+# row, where the clock arrives up the axis on metal3.
 proc tail_section {c} {
-    global gMT yMT yMTg yMTv yT0b ptc xt
+    global gMT yMT yMTg yMTv yT0b ptc Xt
     foreach side {-1 1} h {l r} {
-        set x [expr {$side*$xt}]
+        set x [expr {$side*$Xt}]
         place $gMT $x $yMT xc${c}_MT$h
         set sx [sdx $gMT $x]; set sy [sdy $gMT $yMT]
-        if {$side < 0} { set d [lindex $sx 1]; set so [lindex $sx 0] } else { set d [lindex $sx 0]; set so [lindex $sx 1] }
+        if {$side < 0} { set d [lindex $sx 0]; set so [lindex $sx 1] } else { set d [lindex $sx 1]; set so [lindex $sx 0] }
         vw m1 $d [lindex $sy 1] $yT0b 46; via1 $d $yT0b
         p li [expr {$so-17}] [lindex $sy 1] [expr {$so+17}] $ptc
     }
-    hw m1 $yMTg [expr {-$xt}] $xt 46
+    hw m1 $yMTg [expr {-$Xt}] $Xt 46
     via1 0 $yMTv; via2 0 $yMTv
 }
 
@@ -252,7 +260,7 @@ proc tail_section {c} {
 proc comparator {c} {
     global gP gPd gLP gLPd gLN gR gRd gSN gSP pp hw wrh xDi xM1 xDo xh wtop brb brt nws
     global yS0 yINN yS1 yINP yS2 yWL yWR ytop ntt ntb ntc wbot yT0 yTa yTb yT0b
-    global pwt ptt ptb ptc ypt Xm Xpd yLP yLPd pwb tpb tpt tpc yCKa yC1 yC2 yCK ynt yLN yR stt stb stc
+    global pwt ptt ptb ptc ypt Xm Xpd yLP yLPd pwb ynt yLN yR stt stb stc
     global ysnt ySN yG1 yG2 yG3 yG4 ySP yspb sptt sptb sptc ybot geom
 
     # -- pair row: Dl M1A Dl | Dr M2A Dr M2B Dr | Dl M1B Dl (ABBA); wr in the middle, wl outside --
@@ -314,7 +322,7 @@ proc comparator {c} {
     # the two tail tracks join over the gaps between the wells, as far from the xn drops as from the xp drops
     foreach x [list [expr {-($wrh + $nws/2)}] [expr {$wrh + $nws/2}]] { vw m1 $x $yT0b $yT0 46; via1 $x $yT0; via1 $x $yT0b }
 
-    # -- P row: Dp M3 [tail] M4 Dp in the avdd well, tap strip above --
+    # -- P row: Dp MTl M3 M4 MTr Dp in the avdd well, tap strip above --
     place $gLPd [expr {-$Xpd}] $yLPd xc${c}_DPl; dummy_tie $gLPd [expr {-$Xpd}] $yLPd $ptc
     place $gLPd $Xpd $yLPd xc${c}_DPr; dummy_tie $gLPd $Xpd $yLPd $ptc
     place $gLP [expr {-$Xm}] $yLP xc${c}_M3
@@ -322,73 +330,84 @@ proc comparator {c} {
     tail_section $c
     p nwell [expr {-$Xpd - 250}] $pwb [expr {$Xpd + 250}] $pwt
     tap n [expr {-$Xpd - 200}] [expr {$Xpd + 200}] $ptb $ptt
-    tap p -600 600 $tpb $tpt
-    foreach x {-344 344} { mcon $x $tpc; via1 $x $tpc }
-    foreach x {-1300 -294 294 1300} { mcon $x $ptc; via1 $x $ptc }
+    foreach x {-860 -420 420 860} { mcon $x $ptc; via1 $x $ptc }
     set st [lindex [sdy $gLP $yLP] 1]; set sbm [lindex [sdy $gLP $yLP] 0]
     set gy [gcy $gLP $yLP]
-    foreach side {-1 1} t [list $yTb $yTa] o [list $yC1 $yC2] gt [list $yC2 $yC1] {
+    foreach side {-1 1} t [list $yTb $yTa] {
         set x [expr {$side*$Xm}]
         set sx [sdx $gLP $x]
-        # sources up to xn (M3) or xp (M4); the drain down to its output track
-        foreach k {0 end} { mcon [lindex $sx $k] [expr {$st - 25}]; vw m1 [lindex $sx $k] [expr {$st - 48}] $st 46; drop [lindex $sx $k] $st $t }
-        mcon [lindex $sx 1] [expr {$sbm + 25}]; vw m1 [lindex $sx 1] $sbm [expr {$sbm + 48}] 46
-        # the outer source's foot, where the reset of xn (M3) or xp (M4) arrives from below
-        mcon [lindex $sx [expr {$side < 0 ? 0 : "end"}]] [expr {$sbm + 25}]
-        # likewise every source drop of M3 and M4 reaches the upper track (Ta)
-        vw m1 [lindex $sx 0] $t $yTa 46; vw m1 [lindex $sx end] $t $yTa 46
-        drop [lindex $sx 1] $sbm $o
-        # gate contacts joined in li and taken out on the inner side to the other output's track, so that
-        # the output tracks end at the drains of M3 and M4
-        set gx [gcx $gLP $x]
-        set xg [expr {$side*($Xm - 160)}]
-        p li [expr {min([lindex $gx 0]-50,$xg)}] [lindex $gy 0] [expr {max([lindex $gx end]+50,$xg)}] [lindex $gy 1]
-        mcon $xg [expr {([lindex $gy 0]+[lindex $gy 1])/2}]
-        drop $xg [expr {([lindex $gy 0]+[lindex $gy 1])/2}] $gt
+        # sources up to xn (M3) or xp (M4) by one drop from the inner source, clear of the pair's drain
+        # drops above (at +-191 and +-349); the outer source joins it in metal1 across the top of the
+        # device. The drop reaches the upper track (Ta) on both sides, so that xn and xp carry the same metal
+        set xd [lindex $sx [expr {$side < 0 ? "end" : 0}]]
+        foreach k {0 end} {
+            set xs0 [lindex $sx $k]
+            mcon $xs0 [expr {$st - 25}]; vw m1 $xs0 [expr {$st - 48}] $st 46
+            hw m1 [expr {$st - 25}] [expr {min($xs0,$xd) - 23}] [expr {max($xs0,$xd) + 23}] 46
+            drop $xd [expr {$st - 48}] $t; vw m1 $xd $t $yTa 46
+        }
+        # the outer source's foot, where the reset of xn (M3) or xp (M4) arrives on metal2
+        set so [lindex $sx [expr {$side < 0 ? 0 : "end"}]]
+        mcon $so $::yft; via1 $so $::yft
+        # the drain (outn at M3, outp at M4) straight down to the drain of M6 or M5 at the N row
+        mcon [lindex $sx 1] $::yft
+        vw m1 [lindex $sx 1] $::yOD $::yft 46
+        # gate contacts joined in li out to the column's gate strap, which runs down in li to the gate of
+        # M6 (under M3) or M5 (under M4)
+        set gx [gcx $gLP $x]; set xs [expr {$side*$::Xg}]
+        p li [expr {min([lindex $gx 0],$xs) - 17}] [lindex $gy 0] [expr {max([lindex $gx end],$xs) + 17}] [lindex $gy 1]
+        vw li $xs [expr {$::yNg - 17}] [lindex $gy 1] 34
     }
-    # each output track runs from its own drain (M3 or M4) to the other side's gate drop, no farther;
-    # outn and outp are mirror images about the axis
-    global Wo
-    set xa [expr {$Xm + 32}]; set xb [expr {$Xm - 160 + 32}]
-    hw m2 $yC1 [expr {-$xa}] $xb $Wo
-    hw m2 $yC2 [expr {-$xb}] $xa $Wo
-    # the clock tracks reach the reset gates of MR3 and MR4 (at +-1050), both the same length
-    set xck 1082
-    hw m2 $yCKa [expr {-$xck}] $xck 40
-    hw m2 $yCK [expr {-$xck}] $xck 40
+    # the cross-coupling: outp (A) from M4's drain to the left gate strap, outn (B) from M3's drain to the
+    # right gate strap; metal2 at minimum width (they carry no dc current), mirror images but for their rows
+    global Wo Xm Xg yA yB
+    hw m2 $yA [expr {-$Xg}] $Xm $Wo; via1 $Xm $yA; via1 [expr {-$Xg}] $yA; mcon [expr {-$Xg}] $yA
+    hw m2 $yB [expr {-$Xm}] $Xg $Wo; via1 [expr {-$Xm}] $yB; via1 $Xg $yB; mcon $Xg $yB
 }
 
 # ---- the N row, its substrate tap, and the SR latch of comparator c ----
 proc comparator_lower {c} {
-    global gLN gR gRd gSN gSP gSNd gSPd yTa yTb yCKa yC1 yC2 yCK ynt yLN yR stt stb stc ysnt ySN yG1 yG2 yG3 yG4 ySP yspb
+    global gLN gR gRd gSN gSP gSNd gSPd yTa yTb ynt yLN yR stt stb stc ysnt ySN yG1 yG2 yG3 yG4 ySP yspb
     global sptt sptb sptc ybot xh geom
-    # N row, mirrored: Dn MR3 MR2 M6 | M5 MR1 MR4 Dn (M6 and MR2 drive outn, M5 and MR1 outp). Gates up to
-    # the tracks; each drain on the inner side, jogged inward past its gate contact and up; each source down
-    # to the substrate tap in li.
-    set ndev [list MR3 $gR -1050 xn MR2 $gR -550 $yC1 M6 $gLN -250 $yC1 \
-                   M5 $gLN 250 $yC2 MR1 $gR 550 $yC2 MR4 $gR 1050 xp]
-    set gate [dict create MR3 $yCK MR2 $yCK M6 $yC2 M5 $yC1 MR1 $yCK MR4 $yCK]
+    # N row, mirrored: Dn MR3 MR2 M6 | M5 MR1 MR4 Dn (M6 and MR2 drive outn, M5 and MR1 outp). Every
+    # drain on the inner side, every source outside and down to the substrate tap in li. M6 and M5 lie under
+    # M3 and M4, their drains under theirs; the drains of MR2 and MR1 join them in metal1 along the row, where
+    # outn and outp leave on metal3 for the SR latch; the drains of MR3 and MR4 climb in metal1 and reach
+    # the feet of M3's and M4's outer sources on metal2 (mirror images).
+    global Xn Xt yNg yOD yft yMTg
+    set ndev [list MR3 $gR -1044 xn MR2 $gR -744 on M6 $gLN [expr {-$Xn}] on \
+                   M5 $gLN $Xn op MR1 $gR 744 op MR4 $gR 1044 xp]
     foreach {n g x t} $ndev {
         if {$g eq $gLN} { set y $yLN } else { set y $yR }
         place $g $x $y xc${c}_$n
         set sx [sdx $g $x]; set sy [sdy $g $y]
-        if {$x < 0} { set d [lindex $sx 1]; set s [lindex $sx 0]; set j 60 } else { set d [lindex $sx 0]; set s [lindex $sx 1]; set j -60 }
-        set xj [expr {$d + $j}]
-        p m1 [expr {min($d,$xj)-23}] [expr {$ynt - 46}] [expr {max($d,$xj)+23}] $ynt
-        # M5 and M6: the drain's metal1 at the stripe's top only, below the gate contact's li
-        if {$g eq $gLN} { mcon $d [expr {$ynt - 40}] }
-        if {$t eq "xn" || $t eq "xp"} {
-            # the reset of xn or xp: up on metal3 (far from the output drops beside it) to the foot of the
-            # outer source stripe of M3 or M4 (mirror images), not over the P row to the tracks
-            vw m1 $xj [expr {$ynt - 46}] [expr {$ynt + 40}] 64
-            via1 $xj [expr {$ynt + 40}]; via2 $xj [expr {$ynt + 40}]
-            vw m3 $xj [expr {$ynt + 40}] [expr {$::ysbm + 40}] 60
-            via1 $xj [expr {$::ysbm + 40}]; via2 $xj [expr {$::ysbm + 40}]
-        } else {
-            drop $xj [expr {$ynt - 46}] $t
-        }
+        if {$x < 0} { set d [lindex $sx 1]; set s [lindex $sx 0] } else { set d [lindex $sx 0]; set s [lindex $sx 1] }
+        mcon $d $yOD
         p li [expr {$s-17}] $stc [expr {$s+17}] [lindex $sy 0]
-        drop $x [lindex [gcy $g $y] 1] [dict get $gate $n]
+        switch $n {
+            MR2 - MR1 {
+                # along the row to the drain of M6 or M5, and down on metal3 to the SR latch
+                hw m1 $yOD $d [expr {$x < 0 ? -$::Xm : $::Xm}] 46
+                via1 $d $yOD; via2 $d $yOD
+            }
+            MR3 - MR4 {
+                set so [expr {$x < 0 ? -$::Xm - 128 : $::Xm + 128}]
+                vw m1 $d $yOD $yft 46; via1 $d $yft
+                hw m2 $yft $d $so 40
+            }
+            M6 - M5 {
+                # the gate in li to the column's gate strap
+                set gx [lindex [gcx $g $x] 0]; set xs [expr {$x < 0 ? -$::Xg : $::Xg}]
+                p li [expr {min($gx,$xs) - 17}] [lindex [gcy $g $y] 0] [expr {max($gx,$xs) + 17}] [lindex [gcy $g $y] 1]
+            }
+        }
+    }
+    # the clock: from the bar across MT's gates down on metal1 at +-Xt (mirror images) to a li bar along
+    # the gates of MR2 and MR3 (MR1 and MR4)
+    foreach side {-1 1} {
+        set x [expr {$side*$Xt}]
+        vw m1 $x $yNg $yMTg 46; mcon $x $yNg
+        p li [expr {min($x,$side*1044) - 17}] [expr {$yNg - 17}] [expr {max($x,$side*1044) + 17}] [expr {$yNg + 17}]
     }
     foreach x {-1300 1300} {
         place $gRd $x $yR xc${c}_DN[expr {$x < 0 ? "l" : "r"}]
@@ -434,11 +453,10 @@ proc comparator_lower {c} {
     # cross-coupling: q to its column at 500, qb to its column at -300 (li jogs clear the metal1 of q and qb)
     via1 -256 $yG2; hw m2 $yG2 -256 560 40; p li 500 [expr {$yG2-25}] 560 [expr {$yG2+25}]; mcon 560 $yG2; via1 560 $yG2
     via1 456 $yG3; hw m2 $yG3 -360 456 40; p li -360 [expr {$yG3-25}] -300 [expr {$yG3+25}]; mcon -360 $yG3; via1 -360 $yG3
-    # outn and outp from their tracks down on metal3 to their columns (equal lengths)
-    foreach x {-700 700} t [list $yC1 $yC2] {
+    # outn and outp from the drains of MR2 and MR1 down on metal3 to their columns (mirror images)
+    foreach x {-700 700} {
         mcon $x $yG1; via1 $x $yG1; via2 $x $yG1
-        vw m3 $x $yG1 [expr {$yC1 + 30}] 60
-        via2 $x $t
+        vw m3 $x $yG1 $::yOD 60
     }
     # clr to its column
     mcon -500 $yG4; via1 -500 $yG4
@@ -446,7 +464,7 @@ proc comparator_lower {c} {
     tap n -1050 1050 $sptb $sptt
     foreach x {-200 200} { mcon $x $sptc; via1 $x $sptc }
     # the clock climbs the axis on metal3 from the bottom edge to both clock tracks and the tail's gates
-    vw m3 0 $ybot $::yMTv 60; via2 0 $yCK; via2 0 $yCKa
+    vw m3 0 $ybot $::yMTv 60
 }
 
 # ---- the bank: six comparators side by side, xc5 at the left ----
@@ -465,7 +483,6 @@ foreach y [list $yS0 $yINN $yS1 $yINP $yS2] { hw m2 $y $xl $xr 40 }
 hw m2 $ptc $xl $xr 60
 hw m2 $sptc $xl $xr 60
 hw m2 $stc $xl $xr 60
-hw m2 $tpc $xl $xr 60
 hw m2 $yG4 $xl $xr 40
 # fences between the comparators and at both ends of the bank, on avss: every comparator sees the same
 # neighbours at its two sides, the end ones too (their xn and xp tracks otherwise couple to a neighbour on
@@ -473,7 +490,7 @@ hw m2 $yG4 $xl $xr 40
 for {set i 0} {$i <= $ncomp} {incr i} {
     set x [expr {$i*$pitch - $pitch/2}]
     vw m3 $x $stc $yS2 60
-    foreach y [list $stc $tpc $yS0 $yS1 $yS2 $yT0 $yT0b] { via2 $x $y }
+    foreach y [list $stc $yS0 $yS1 $yS2 $yT0 $yT0b] { via2 $x $y }
     vw m1 $x [expr {$yT0b - 40}] [expr {$ydt + 100}] 46
     vw m2 $x [expr {$yT0b - 40}] [expr {$ydt + 100}] 40
     foreach y [list $yT0 $yT0b] { via1 $x $y }

@@ -98,7 +98,7 @@ bank's extraction. Each stands in `signoff/pending`, with every row that is not 
 | dibulk_sampler (x2) | xschem/dibulk_sampler.sch | 20 | bootstrapped bottom-plate switches (0.4 pF bootstrap MIM), lvt top-plate switch to vcm |
 | dibulk_cdac (x2) | xschem/dibulk_cdac.sch | 46 | 32 MIM units 2 x 2 um, each its own instance (16, 8, 4, 2, 1, dummy 1); lvt transmission gates to the references, PMOS wells on vrefp |
 | dibulk_comparator (x6) | xschem/dibulk_comparator.sch (+ .sym) | 23 | PMOS-input StrongARM, pfet_01v8_lvt pair in two wells (wl, wr), switch tail, NOR SR latch cleared in track |
-| dibulk_comparator_bank | spice/dibulk_comparator_bank.spice; layout/dibulk_comparator_bank.tcl | 138 | the six comparators on the shared top plates; drawn: ABBA pairs in separate wells, dummies, mirrored latch, shielded top plates, 117.7 x 28.5 um |
+| dibulk_comparator_bank | spice/dibulk_comparator_bank.spice; layout/dibulk_comparator_bank.tcl | 138 | the six comparators on the shared top plates; drawn: ABBA pairs in separate wells, dummies, latch mirrored about the pair's axis in two inverter columns, shielded top plates, 117.66 x 25.9 um |
 | dibulk_trim_string | xschem/dibulk_trim_string.sch | 1 | graded res_high_po string, tap 0 = avdd, tap 15 at 0.143 of avdd, about 24 uA, opened in power-down |
 | dibulk_trim_select (x6) | xschem/dibulk_trim_select.sch | 44 | 16:1 PMOS tree, sign steering to wl or wr, 0.5 pF well capacitors returned to avdd |
 | dibulk_trim_dac | spice/dibulk_trim_dac.spice | 265 | the string and six selectors |

@@ -96,6 +96,12 @@ with the kit's models at the corner named; "open" marks a failure whose fix is n
   +4 mV input read q = 0 at 0.1 ns and q = 1 at 10 ps. Fix: 20 ps, which gives the scratch bench's figures
   (range 29.7 mV); the cost rose to about 110 s of CPU a sample (budget 60 s) after the reset and read
   windows were shortened to 1 ns and 2 ns.
+- **The trim bench cost about 110 s of CPU a sample at tt with its 20 ps largest step** (budget 45 s a sample).
+  Cause: the step bound, not the latch, set most time points: the settle cycles and reset phases were stepped
+  at 20 ps too. Fix: a 40 ps largest step. Nominal samples of the trim bench (schematic bank) at 20 and 40 ps gave
+  the same thresholds within one bisection step (49 uV) at tt, ss_cold and ff_hot (theta at 0 equal; at +-15
+  at most 0.049 mV apart), and the sample took 64 s instead of 109 s of CPU at tt (four runs side by side); 60
+  and 80 ps moved thresholds by up to 0.1 mV. Still over budget: the search keeps its 12-cycle settles.
 
 ## Comparator bank layout (layout/dibulk_comparator_bank.tcl)
 
@@ -137,6 +143,24 @@ capacitance-only extraction, the bank bench) and scratch decks on its extraction
   (residue bench, 30 % track; limit 0.05), and the decision at +3/4 LSB was not made within 1 ns there. Fix of
   the bench: 1.5 ns to decide, and a residue read only from a decision that was made; the layout's residue is
   measured again when the lane simulates the extraction (open).
+- **The redrawn latch (two inverter columns, short minimum-width cross-coupling straps) still decides 22 % and
+  25 % slower than its schematic** (bank bench, worst of six comparators and both polarities at +-3.5 mV:
+  0.529 ns at tt and 0.814 ns at ss_cold extracted against 0.433 and 0.649 ns on the schematic; it was 0.566
+  and 0.871 ns; `signoff run signoff/dibulk_bank.toml`). outp/outn fell from 6.5 to 4.4 fF, the wiring from
+  458 to 415 fF and the area from 3333 to 3023 um2. Cause of the rest: on one comparator, removing every
+  extracted capacitance on outp/outn would save 0.107 ns, on xn/xp 0.05 ns, on the tail 0.02 ns, so the
+  outputs alone cannot close it; the SR latch's input columns sit 3.5 um off the axis. Next: each NOR of the
+  SR latch mirrored under the drains, narrower xn/xp/tail tracks, the latch NMOS in two fingers. Also, the
+  extraction simulates the dummies: 246 devices against 138 on the schematic. Open (signoff/pending,
+  bank-in-lane).
+- **xn, xp and tail shorted while redrawing.** Cause: the latch PMOS's outer source drops at +-1.59 um
+  overlapped the pair's drain drops at +-1.75 um. Fix: one drop a device from its inner source, the outer
+  source joined to it in metal 1 across the top of the device; this also cleared the metal 1 and metal 2
+  spacing errors that jogged drops had made (Magic and the kit's KLayout deck).
+- **The latch PMOS drains were open from outn/outp.** Cause: the drain drop stopped 0.01 um short of the
+  contact's metal 1 pad. Fix: the drop ends at the pad's centre (LVS).
+- **The bank bench printed empty decision times.** Cause: a vector is lost once a new transient plot starts,
+  and `if $pol eq p` does not compare strings in ngspice. Fix: a string variable for vdd/2 and a numeric sign.
 
 ## Sampler and DAC (dibulk_sampler, dibulk_cdac)
 
@@ -226,6 +250,21 @@ capacitance-only extraction, the bank bench) and scratch decks on its extraction
   besides the comparator (0.66 ns at 1/4 LSB on its schematic), the sequencer's part from the fired flag to
   the next comparator's clock is 0.97 ns there against 0.45 ns budgeted, part of it the wait for the bank's
   SR latch (q rises through three series 1 um PMOS). Open.
+- **dn rose past vdd/2 at ss_cold on an outp-won decision, 0.10 ns before qi rose** (scratch run of the
+  sequencer bench's circuit). Cause: qi, the register's NOT qb through two series 1.2 um PMOS, came 0.32 ns
+  after qb, and the driver's edge did not wait for it. Fix: a flag fp ("outp won") in the stage, set beside
+  the fired flag by the same sensing, from which the DAC driver takes dn, so the step no longer waits for
+  the SR latch.
+- **track_faults = 1 at tt and ss_cold in the sequencer bench.** Cause: clr fell 30 to 40 ps after clkc5;
+  both come one gate after the conversion enable, and clr carries about 30 fF. Fix: the phase generator's clr
+  pull-down 2 to 8 um.
+- **A 3 um replica detector started the next comparator earlier at ff_hot** (dacstep margin -0.031 ns).
+  Cause: a sharper detector trips sooner. Fix: kept at 2 um.
+- **The chain still reached only 4 of 6 stages at ss_cold after a third pass** (sequencer bench, schematic,
+  input 0.1 V: 1.78 ns a stage, was 1.86; tt 1.14 ns a stage, the last fired flag at 7.25 ns). Cause: one
+  stage at ss_cold is the comparator 0.60 ns, sensing 0.28 ns, the 16-unit step settling 0.45 ns after the
+  fired flag and the replica detector and start gate 0.45 ns, and the first comparator starts 1.17 ns after
+  clk_g falls: even a sequencer with no delay of its own would end near 7.0 ns.
 - **Open: one break-before-make overlap at ff_hot** (up0/dn0 when a stage fires right at clk_g's rise), and a
   comparator still running at the end of a conversion resets 0.35 to 0.5 ns after clk_g rises (sequencer
   bench).
