@@ -28,13 +28,12 @@ Vpt pt_s 0 PULSE({vdd} 0 0.5n {tedge} {tedge} 100n 200n)
 Rpt pt_s phi_top 50
 Vpi pi_s 0 0
 Rpi pi_s phi_in 50
-* the stage's flag fires at 1.5 ns; the decision is up (qb low, qi = NOT qb high); converting, not cal
+* the stage's flag fires at 1.5 ns; the decision is up (fp rises with fired); converting, not cal
 Vfd fd_s 0 PULSE(0 {vdd} 1.5n {tedge} {tedge} 100n 200n)
 Rfd fd_s fired 50
-Vqb qb_s 0 0
-Rqb qb_s qb 50
-Vqi qi_s 0 {vdd}
-Rqi qi_s qi 50
+* fp (the stage's "outp won" flag) rises with fired, as in the stage, where both are set from the same sensing
+Vfp fp_s 0 PULSE(0 {vdd} 1.5n {tedge} {tedge} 100n 200n)
+Rfp fp_s fp 50
 Vcma cma_s 0 {vdd}
 Rcma cma_s cmall 50
 Vcmb cmb_s 0 0
@@ -52,7 +51,8 @@ Rlo lo_s lo 50
 * the driver on the sequencer's rails
 Xhg avdd 0 pd vg dibulk_seq_header
 Xhd avdd 0 frz vdac dibulk_seq_header
-Xdr vg vdac 0 vrefp frz fired qi qb cmall cmallb calb cm5 up4 dn4 startb dibulk_seq_dacdrv
+* the 16-unit group: the replica MIM on avss (crb)
+Xdr avdd vg vdac 0 vrefp frz fired fp cmall cmallb calb 0 cm5 up4 dn4 startb rep dibulk_seq_dacdrv
 * next stage's start gate as the detector's load (sg = NOR(startb, fired) of a stage: about 4 fF)
 Cstb startb 0 4f
 * lane wire loads on the DAC controls
@@ -69,7 +69,7 @@ Xdn avdd 0 top_n bpn5 bpn4 bpn3 bpn2 bpn1 bpn0 vrefn vrefp vcm vrefp up4 lo lo l
 Xb avdd 0 top_n top_p avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd hi hi hi hi hi hi hi
 + op5 op4 op3 op2 op1 op0 on5 on4 on3 on2 on1 on0 q5 q4 q3 q2 q1 q0 qb5 qb4 qb3 qb2 qb1 qb0
 + dibulk_comparator_bank
-.save v(avdd) v(top_p) v(top_n) v(fired) v(up4) v(dn4) v(cm5) v(startb) v(bpp5) v(bpn5) v(xdr.rep)
+.save v(avdd) v(top_p) v(top_n) v(fired) v(up4) v(dn4) v(cm5) v(startb) v(bpp5) v(bpn5) v(rep)
 .tran 2p 4.5n
 .control
 run

@@ -1,9 +1,12 @@
 * dibulk_sequencer: phases, the asynchronous chain, the DAC drivers and the output register of the lane
 * over small xschem leaves:
 *   dibulk_seq_phases   always on (avdd): wake-up latches, phi_top, phi_in, cmall, cv, clr, frz, cm0
-*   dibulk_seq_stage    one a comparator: valid sensing, fired flag, start gate; clkc from an always-on NAND
-*   dibulk_seq_dacdrv   one a DAC group (bits 5..1): cm, up, dn, and the replica of the bottom-plate load that
-*                       starts the next comparator from the driver's own edge
+*   dibulk_seq_stage    one a comparator: valid sensing, fired flag, the flag fp (outp won), start gate; clkc from an
+*                       always-on NAND
+*   dibulk_seq_dacdrv   one a DAC group (bits 5..1): cm, up (from NOT fp, fpb on avdd), dn (from NOT fp), and the
+*                       replica that starts the next comparator from the driver's own edge: its MIM (plate crb) is
+*                       tied to avss for the 16-unit group and to the replica node (rep, no load) for the groups of
+*                       8, 4, 2 and 1 units, whose smaller steps settle sooner
 *   dibulk_seq_dff      one a bit: the output register on clk_g rising, held low in power-down
 *   dibulk_seq_header   high-Vt header with a clamp: vg (the logic, opened by pd) and vdac (the up/dn drivers,
 *                       opened by frz = pd OR cal)
@@ -21,20 +24,22 @@ xhdr avdd avss pd vg dibulk_seq_header
 xhdac avdd avss frz vdac dibulk_seq_header
 * phases (always on)
 xph avdd avss clk_g en pd cal phi_top phi_in cmall cmallb calb cm0 cvb cv clr frz dibulk_seq_phases
-* the chain: stage 5 starts from the phase generator (cvb), stage k-1 from driver k's replica (startb k-1)
-xst5 avdd vg avss cv clr outp5 outn5 cvb fired5 clkc5 dibulk_seq_stage
-xst4 avdd vg avss cv clr outp4 outn4 startb4 fired4 clkc4 dibulk_seq_stage
-xst3 avdd vg avss cv clr outp3 outn3 startb3 fired3 clkc3 dibulk_seq_stage
-xst2 avdd vg avss cv clr outp2 outn2 startb2 fired2 clkc2 dibulk_seq_stage
-xst1 avdd vg avss cv clr outp1 outn1 startb1 fired1 clkc1 dibulk_seq_stage
-xst0 avdd vg avss cv clr outp0 outn0 startb0 fired0 clkc0 dibulk_seq_stage
+* the chain: stage 5 starts from the phase generator (cvb, one gate after cmall), and its clock also waits for cv,
+* a gate later, so the first comparator starts after cm5 has risen; stage k-1 starts from driver k's replica
+* (startb k-1)
+xst5 avdd vg avss cv clr outp5 outn5 cvb fired5 clkc5 fp5 dibulk_seq_stage
+xst4 avdd vg avss cv clr outp4 outn4 startb4 fired4 clkc4 fp4 dibulk_seq_stage
+xst3 avdd vg avss cv clr outp3 outn3 startb3 fired3 clkc3 fp3 dibulk_seq_stage
+xst2 avdd vg avss cv clr outp2 outn2 startb2 fired2 clkc2 fp2 dibulk_seq_stage
+xst1 avdd vg avss cv clr outp1 outn1 startb1 fired1 clkc1 fp1 dibulk_seq_stage
+xst0 avdd vg avss cv clr outp0 outn0 startb0 fired0 clkc0 fp0 dibulk_seq_stage
 * DAC drivers: stage k moves group k (16, 8, 4, 2, 1 units for k = 5 .. 1) with up(k-1), dn(k-1)
-xdr5 vg vdac avss vrefp frz fired5 qi5 qb5 cmall cmallb calb cm5 up4 dn4 startb4 dibulk_seq_dacdrv
-xdr4 vg vdac avss vrefp frz fired4 qi4 qb4 cmall cmallb calb cm4 up3 dn3 startb3 dibulk_seq_dacdrv
-xdr3 vg vdac avss vrefp frz fired3 qi3 qb3 cmall cmallb calb cm3 up2 dn2 startb2 dibulk_seq_dacdrv
-xdr2 vg vdac avss vrefp frz fired2 qi2 qb2 cmall cmallb calb cm2 up1 dn1 startb1 dibulk_seq_dacdrv
-xdr1 vg vdac avss vrefp frz fired1 qi1 qb1 cmall cmallb calb cm1 up0 dn0 startb0 dibulk_seq_dacdrv
-* output register: D = qb, d = q; qi = NOT qb while converting, the DAC driver's fast inverse of qb
+xdr5 avdd vg vdac avss vrefp frz fired5 fp5 cmall cmallb calb avss cm5 up4 dn4 startb4 rep5 dibulk_seq_dacdrv
+xdr4 avdd vg vdac avss vrefp frz fired4 fp4 cmall cmallb calb rep4 cm4 up3 dn3 startb3 rep4 dibulk_seq_dacdrv
+xdr3 avdd vg vdac avss vrefp frz fired3 fp3 cmall cmallb calb rep3 cm3 up2 dn2 startb2 rep3 dibulk_seq_dacdrv
+xdr2 avdd vg vdac avss vrefp frz fired2 fp2 cmall cmallb calb rep2 cm2 up1 dn1 startb1 rep2 dibulk_seq_dacdrv
+xdr1 avdd vg vdac avss vrefp frz fired1 fp1 cmall cmallb calb rep1 cm1 up0 dn0 startb0 rep1 dibulk_seq_dacdrv
+* output register: D = qb, d = q (qi, NOT qb while converting, is the register's first stage only)
 xff5 vg avss pd clk_g qb5 d5 qi5 dibulk_seq_dff
 xff4 vg avss pd clk_g qb4 d4 qi4 dibulk_seq_dff
 xff3 vg avss pd clk_g qb3 d3 qi3 dibulk_seq_dff

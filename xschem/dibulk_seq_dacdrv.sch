@@ -6,7 +6,7 @@ S {}
 E {}
 T {dibulk_seq_dacdrv: the DAC driver of one group (both CDAC sides) and the start of the next stage.} -200 -420 0 0 0.3 0.3 {}
 T {When the stage fires, cm falls (the group leaves vcm), fdb falls (the driver edge) and up or dn rises after the SR latch holds the decision} -200 -390 0 0 0.3 0.3 {}
-T {(up from qb, dn from qi = NOT qb, the register first stage). up and dn sit on vdac, which frz (pd OR cal) cuts, so cal freezes the DAC.} -200 -360 0 0 0.3 0.3 {}
+T {(up from fpb = NOT fp, dn from NOT fp; fp is the stage flag set only when outp won, with fired, so neither waits for the SR latch). up and dn sit on vdac, which frz (pd OR cal) cuts.} -200 -360 0 0 0.3 0.3 {}
 T {The same fdb edge drives a replica of the group switch and bottom plate: an lvt PMOS from vrefp (as the transmission gate to 0.9 V, the} -200 -330 0 0 0.3 0.3 {}
 T {slow case) into a MIM unit; the next comparator starts when the replica passes the detector threshold, so the start follows the step} -200 -300 0 0 0.3 0.3 {}
 T {at every corner and never a free-running delay. Gated devices on vg; every stack two high.} -200 -270 0 0 0.3 0.3 {}
@@ -18,7 +18,7 @@ C {devices/lab_pin.sym} 470 -50 2 0 {name=l1 sig_type=std_logic lab=vg}
 T {MCP2 4/0.15: with MCP3: cm high while converting and not fired} 495 -75 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 450 50 0 0 {name=MCP3 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 470 50 2 0 {name=l2 sig_type=std_logic lab=vg}
-T {MCP3 4/0.15: fired releases cm} 495 25 0 0 0.2 0.2 {}
+T {MCP3 4/0.15: fired releases cm; at the output side, so cm falls ahead of up and dn (with cmallb there, cm overlapped dn at ss_cold)} 495 25 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 450 200 0 0 {name=MCN1 W=3.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 470 200 2 0 {name=l3 sig_type=std_logic lab=avss}
 T {MCN1 3.5/0.15: calb: cal holds cm high} 495 175 0 0 0.2 0.2 {}
@@ -63,12 +63,12 @@ T {MDPA 3/0.15: fdb rises at track start (cmall) into the up, dn, replica gates,
 C {sky130_fd_pr/pfet_01v8.sym} 1020 0 0 0 {name=MDPB W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 0 2 0 {name=l13 sig_type=std_logic lab=vg}
 T {MDPB 3/0.15: as MDPA} 1065 -25 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 160 0 0 {name=MDNA W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 160 0 0 {name=MDNA W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 160 2 0 {name=l14 sig_type=std_logic lab=avss}
-T {MDNA 2/0.15: driver edge: fdb falls about 30 ps after fired} 1065 135 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 260 0 0 {name=MDNB W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MDNA 3/0.15: driver edge: fdb falls one gate after fired (now that dn waits on fp, not on the latch)} 1065 135 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 260 0 0 {name=MDNB W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 260 2 0 {name=l15 sig_type=std_logic lab=avss}
-T {MDNB 2/0.15: foot of MD} 1065 235 0 0 0.2 0.2 {}
+T {MDNB 3/0.15: foot of MD} 1065 235 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l16 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 1040 -30 0 0 {name=l17 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 1040 290 0 0 {name=l18 sig_type=std_logic lab=avss}
@@ -89,15 +89,15 @@ N 850 160 880 160 {}
 C {devices/lab_pin.sym} 960 260 2 0 {name=l19 sig_type=std_logic lab=cmall}
 N 1040 80 1150 80 {}
 N 1150 80 1250 80 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1520 -200 0 0 {name=MUPA W=6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1520 -200 0 0 {name=MUPA W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1540 -200 2 0 {name=l20 sig_type=std_logic lab=vdac}
-T {MUPA 6/0.15: up rise into the group switch and local inverter, about 40 fF (2-stack)} 1565 -225 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1520 -100 0 0 {name=MUPB W=6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {MUPA 8/0.15: fpb: up rise into the group switch and local inverter, about 40 fF (2-stack)} 1565 -225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1520 -100 0 0 {name=MUPB W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1540 -100 2 0 {name=l21 sig_type=std_logic lab=vdac}
-T {MUPB 6/0.15: as MUPA} 1565 -125 0 0 0.2 0.2 {}
+T {MUPB 8/0.15: as MUPA} 1565 -125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1520 60 0 0 {name=MUNA W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1540 60 2 0 {name=l22 sig_type=std_logic lab=avss}
-T {MUNA 2/0.15: up falls at track start} 1565 35 0 0 0.2 0.2 {}
+T {MUNA 2/0.15: fpb: holds up low unless outp won} 1565 35 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1660 60 0 0 {name=MUNB W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 60 2 0 {name=l23 sig_type=std_logic lab=avss}
 T {MUNB 2/0.15: as MUNA} 1705 35 0 0 0.2 0.2 {}
@@ -120,19 +120,19 @@ N 1250 80 1250 220 {}
 N 1250 220 1470 220 {}
 N 1470 220 1470 120 {}
 N 1470 120 1470 120 {}
-C {devices/ipin.sym} 1300 60 0 0 {name=p2 lab=qb}
+C {devices/lab_pin.sym} 1300 60 0 0 {name=l50 sig_type=std_logic lab=fpb}
 N 1300 60 1440 60 {}
 N 1440 60 1440 60 {}
 N 1680 -20 1870 -20 {}
 N 1870 -20 2000 -20 {}
 C {devices/opin.sym} 2000 -20 0 0 {name=p3 lab=up}
-T {up needs no pull-down: in power-down qb is high (latch cleared), and in cal vdac is clamped to 0 V} 1700 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1520 400 0 0 {name=MNPA W=6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {up needs no pull-down: in power-down fpb is high (fp cleared, fpb on avdd), and in cal vdac is clamped to 0 V} 1700 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1520 400 0 0 {name=MNPA W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1540 400 2 0 {name=l27 sig_type=std_logic lab=vdac}
-T {MNPA 6/0.15: as MUPA, for dn} 1565 375 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1520 500 0 0 {name=MNPB W=6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {MNPA 8/0.15: as MUPA, for dn} 1565 375 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1520 500 0 0 {name=MNPB W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1540 500 2 0 {name=l28 sig_type=std_logic lab=vdac}
-T {MNPB 6/0.15: as MNPA} 1565 475 0 0 0.2 0.2 {}
+T {MNPB 8/0.15: as MNPA} 1565 475 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1520 660 0 0 {name=MNNA W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1540 660 2 0 {name=l29 sig_type=std_logic lab=avss}
 T {MNNA 2/0.15: dn falls at track start} 1565 635 0 0 0.2 0.2 {}
@@ -157,12 +157,26 @@ N 1640 720 1640 660 {}
 N 1250 220 1250 720 {}
 N 1250 720 1470 720 {}
 N 1470 720 1470 720 {}
-C {devices/ipin.sym} 1300 660 0 0 {name=p4 lab=qi}
+C {devices/ipin.sym} 1300 660 0 0 {name=p4 lab=fp}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 420 0 0 {name=MFBP W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 390 0 0 {name=l51 sig_type=std_logic lab=avdd}
+C {devices/lab_pin.sym} 1220 420 2 0 {name=l52 sig_type=std_logic lab=avdd}
+T {MFBP 2/0.15: fpb = NOT fp, on avdd: high in power-down (fp cleared), so MUNA holds up low there} 1000 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 540 0 0 {name=MFBN W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 540 2 0 {name=l53 sig_type=std_logic lab=avss}
+C {devices/lab_pin.sym} 1220 570 0 0 {name=l54 sig_type=std_logic lab=avss}
+T {MFBN 1/0.15: fpb falls one gate after fp, with fdb: up no longer waits for the SR latch (qb)} 1000 600 0 0 0.2 0.2 {}
+N 1220 450 1220 480 {lab=fpb}
+N 1220 480 1220 510 {}
+C {devices/lab_pin.sym} 1220 480 0 1 {name=l55 sig_type=std_logic lab=fpb}
+N 1180 420 1180 540 {}
+N 1180 540 1180 660 {}
+N 1180 660 1300 660 {}
 N 1300 660 1440 660 {}
 N 1440 660 1440 660 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1850 700 0 0 {name=MDD W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1870 700 2 0 {name=l34 sig_type=std_logic lab=avss}
-T {MDD 0.42/0.15: holds dn low when frz: in power-down qi and fdb are both low} 1895 675 0 0 0.2 0.2 {}
+T {MDD 0.42/0.15: holds dn low when frz: in power-down fp and fdb are both low} 1895 675 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1870 730 0 0 {name=l35 sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 1830 700 2 0 {name=l36 sig_type=std_logic lab=frz}
 N 1680 580 1870 580 {}
@@ -184,10 +198,12 @@ N 1280 1080 1280 1160 {}
 N 1320 1030 1320 1080 {}
 N 1320 1080 1320 1130 {}
 N 1320 1080 1500 1080 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1140 0 0 {name=CR W=1.4 L=1.4 MF=1 spiceprefix=X model=cap_mim_m3_1}
-T {CR 1.4x1.4 um: replica bottom plate: sets the start delay to the group settling at every corner} 1530 1115 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1140 0 0 {name=CR W=1.7 L=1.7 MF=1 spiceprefix=X model=cap_mim_m3_1}
+T {CR 1.7x1.7 um: the 16-unit group only: its plate crb is tied to avss there (start after the 16-unit step settles) and to rep for the smaller groups, which settle sooner (no MIM load: the replica is its PMOS into the detector gate)} 1530 1115 0 0 0.2 0.2 {}
 N 1500 1080 1500 1110 {}
-C {devices/lab_pin.sym} 1500 1170 0 0 {name=l41 sig_type=std_logic lab=avss}
+N 1500 1080 1500 1000 {}
+C {devices/opin.sym} 1500 1000 0 0 {name=p16 lab=rep}
+C {devices/iopin.sym} 1500 1170 1 0 {name=p15 lab=crb}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 1000 0 0 {name=MTP W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 1000 2 0 {name=l42 sig_type=std_logic lab=vg}
 T {MTP 0.42/1: weak: a ratioed detector, little current while the replica sits at 0.9 V} 1745 975 0 0 0.2 0.2 {}
@@ -203,6 +219,7 @@ N 1720 1030 1720 1080 {}
 N 1720 1080 1720 1130 {}
 N 1720 1080 2000 1080 {}
 C {devices/opin.sym} 2000 1080 0 0 {name=p6 lab=startb}
+C {devices/iopin.sym} -600 -240 0 0 {name=p17 lab=avdd}
 C {devices/iopin.sym} -600 -200 0 0 {name=p7 lab=vg}
 C {devices/iopin.sym} -600 -160 0 0 {name=p8 lab=vdac}
 C {devices/iopin.sym} -600 -120 0 0 {name=p9 lab=avss}

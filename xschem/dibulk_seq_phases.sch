@@ -179,12 +179,12 @@ N 1800 120 1900 120 {}
 N 1900 120 1900 260 {}
 N 1900 260 2060 260 {}
 C {devices/lab_pin.sym} 1980 160 2 0 {name=l43 sig_type=std_logic lab=cmall}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 2400 0 0 0 {name=MVP W=4 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2400 0 0 0 {name=MVP W=6 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 2420 0 2 0 {name=l44 sig_type=std_logic lab=avdd}
-T {MVP 4/0.15: cv into six NAND gates, about 50 fF; hvt: off in power-down} 2445 -25 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 160 0 0 {name=MVN W=6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MVP 6/0.15: cv into six NAND gates, about 60 fF: its rise starts the first comparator; hvt: off in power-down} 2445 -25 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 160 0 0 {name=MVN W=8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 160 2 0 {name=l45 sig_type=std_logic lab=avss}
-T {MVN 6/0.15: cv falls fast at track start} 2445 135 0 0 0.2 0.2 {}
+T {MVN 8/0.15: cv falls fast at track start} 2445 135 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2420 -30 0 0 {name=l46 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 2420 190 0 0 {name=l47 sig_type=std_logic lab=avss}
 N 2420 30 2420 80 {}
@@ -196,9 +196,9 @@ N 2300 80 2380 80 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 0 0 0 {name=MLP W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2720 0 2 0 {name=l48 sig_type=std_logic lab=avdd}
 T {MLP 3/0.15: clr rises two gates after cv, after the register has taken d, into six latches and flags (about 30 fF)} 2745 -25 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 160 0 0 {name=MLN W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 160 0 0 {name=MLN W=8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2720 160 2 0 {name=l49 sig_type=std_logic lab=avss}
-T {MLN 2/0.15: clr falls at the start} 2745 135 0 0 0.2 0.2 {}
+T {MLN 8/0.15: clr falls at the start, ahead of the first comparator clock (both one gate after cv)} 2745 135 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2720 -30 0 0 {name=l50 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 2720 190 0 0 {name=l51 sig_type=std_logic lab=avss}
 N 2720 30 2720 80 {}
@@ -299,10 +299,10 @@ N 1300 980 1300 1250 {}
 C {devices/opin.sym} 1300 1250 0 0 {name=p5 lab=phi_in}
 C {sky130_fd_pr/pfet_01v8.sym} 1620 800 0 0 {name=MCMPA W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1640 800 2 0 {name=l74 sig_type=std_logic lab=avdd}
-T {MCMPA 8/0.15: cmall rises once phi_in has fallen, into about 45 fF (five fdb gates, cvb, cmallb)} 1665 775 0 0 0.2 0.2 {}
+T {MCMPA 8/0.15: clk_g side at avdd, so the late input (phi_in, MCMPB) switches at the output: cmall rises once phi_in has fallen, into about 45 fF (five fdb gates, cvb, cmallb)} 1665 775 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1620 900 0 0 {name=MCMPB W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1640 900 2 0 {name=l75 sig_type=std_logic lab=avdd}
-T {MCMPB 8/0.15: as MCMPA} 1665 875 0 0 0.2 0.2 {}
+T {MCMPB 8/0.15: phi_in, at the output side} 1665 875 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1620 1060 0 0 {name=MCMNA W=6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1640 1060 2 0 {name=l76 sig_type=std_logic lab=avss}
 T {MCMNA 6/0.15: cmall falls within 50 ps of clk_g: ends every DAC move before phi_in} 1665 1035 0 0 0.2 0.2 {}
@@ -317,11 +317,11 @@ N 1640 930 1640 980 {}
 N 1640 980 1640 1030 {}
 N 1640 980 1780 980 {}
 N 1780 980 1780 1030 {}
-N 1600 800 1540 800 {}
-N 1540 800 1540 1060 {}
+N 1600 800 1570 800 {}
+N 1540 900 1540 1060 {}
 N 1540 1060 1600 1060 {}
-N 1600 900 1570 900 {}
-N 1570 900 1570 1120 {}
+N 1600 900 1540 900 {}
+N 1570 800 1570 1120 {}
 N 1570 1120 1740 1120 {}
 N 1740 1120 1740 1060 {}
 N 1300 980 1400 980 {}

@@ -4,17 +4,19 @@ K {}
 V {}
 S {}
 E {}
-T {dibulk_seq_stage: one stage of the asynchronous chain, drawn once and placed six times.} -200 -420 0 0 0.3 0.3 {}
-T {valid = outp OR outn, sensed by skewed inverters (threshold near 1.0 V, above the 0.8 V plateau both outputs share before a decision),} -200 -390 0 0 0.3 0.3 {}
-T {sets the fired flag; the flag is cleared by clr (track). sg = started AND NOT fired; the comparator clock clkc = NAND(cv, sg) is} -200 -360 0 0 0.3 0.3 {}
-T {an always-on gate (avdd): high in track and power-down (cv low), low from the start until the flag is set.} -200 -330 0 0 0.3 0.3 {}
-T {Gated devices sit on vg (the sequencer rail behind its header); every stack on the chain path is two high; each stage its own foot.} -200 -300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MSPP W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {dibulk_seq_stage: one stage of the asynchronous chain, drawn once and placed six times.} -200 -570 0 0 0.3 0.3 {}
+T {valid = outp OR outn, sensed by skewed inverters (threshold near 1.0 V, above the 0.8 V plateau both outputs share before a decision),} -200 -540 0 0 0.3 0.3 {}
+T {sets the fired flag; the flag is cleared by clr (track). sg = started AND NOT fired; the comparator clock clkc = NAND(cv, sg) is} -200 -510 0 0 0.3 0.3 {}
+T {an always-on gate (avdd): high in track and power-down (cv low), low from the start until the flag is set.} -200 -480 0 0 0.3 0.3 {}
+T {Gated devices sit on vg (the sequencer rail behind its header); every stack on the chain path is two high; each stage its own foot.} -200 -450 0 0 0.3 0.3 {}
+T {fp: a second flag, set only when outp won (from the same sensing as fired), held until clr; it drives dn off and (through fpb) up on at once, so the DAC driver need not} -200 -420 0 0 0.3 0.3 {}
+T {wait for the SR latch (q rises through three series PMOS) before the driver edge.} -200 -390 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MSPP W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -200 2 0 {name=l0 sig_type=std_logic lab=vg}
-T {MSPP 2/0.15: skewed high: threshold near 1.0 V} 45 -225 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -40 0 0 {name=MSPN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MSPP 4/0.15: skewed high with MSPN (same ratio): threshold near 1.0 V; wider for a faster opb} 45 -225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -40 0 0 {name=MSPN W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -40 2 0 {name=l1 sig_type=std_logic lab=avss}
-T {MSPN 0.42/0.15: weak pull-down keeps the threshold up} 45 -65 0 0 0.2 0.2 {}
+T {MSPN 0.84/0.15: weak pull-down keeps the threshold up; scaled with MSPP for the set load (MFP1, MPP)} 45 -65 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -230 0 0 {name=l2 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 20 -10 0 0 {name=l3 sig_type=std_logic lab=avss}
 N 20 -170 20 -120 {lab=opb}
@@ -23,12 +25,12 @@ N -20 -200 -20 -120 {}
 N -20 -120 -20 -40 {}
 N -160 -120 -20 -120 {}
 C {devices/ipin.sym} -160 -120 0 0 {name=p0 lab=outp}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MSNP W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MSNP W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 200 2 0 {name=l4 sig_type=std_logic lab=vg}
-T {MSNP 2/0.15: as MSPP, for outn} 45 175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 360 0 0 {name=MSNN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MSNP 4/0.15: as MSPP, for outn} 45 175 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 360 0 0 {name=MSNN W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 360 2 0 {name=l5 sig_type=std_logic lab=avss}
-T {MSNN 0.42/0.15: as MSPN} 45 335 0 0 0.2 0.2 {}
+T {MSNN 0.84/0.15: as MSPN} 45 335 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l6 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 20 390 0 0 {name=l7 sig_type=std_logic lab=avss}
 N 20 230 20 280 {lab=onb}
@@ -37,15 +39,18 @@ N -20 200 -20 280 {}
 N -20 280 -20 360 {}
 N -160 280 -20 280 {}
 C {devices/ipin.sym} -160 280 0 0 {name=p1 lab=outn}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -120 0 0 {name=MFP1 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -120 0 0 {name=MFP1 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -120 2 0 {name=l8 sig_type=std_logic lab=vg}
-T {MFP1 2/0.15: sets fired in about 30 ps into its gate load} 345 -145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 120 0 0 {name=MFP2 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {MFP1 4/0.15: sets fired into its gate load (start gate, cm and driver edge, about 20 fF) against the keeper} 345 -145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 120 0 0 {name=MFP2 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 120 2 0 {name=l9 sig_type=std_logic lab=vg}
-T {MFP2 2/0.15: as MFP1, for outn} 345 95 0 0 0.2 0.2 {}
+T {MFP2 4/0.15: as MFP1, for outn} 345 95 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 -150 0 0 {name=l10 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 320 90 0 0 {name=l11 sig_type=std_logic lab=vg}
-N 20 -120 280 -120 {}
+N 20 -120 200 -120 {}
+N 200 -120 280 -120 {}
+N 200 -120 200 -300 {}
+N 200 -300 280 -300 {}
 N 20 280 150 280 {}
 N 150 280 150 120 {}
 N 150 120 280 120 {}
@@ -67,12 +72,12 @@ C {devices/lab_pin.sym} 520 450 2 0 {name=l15 sig_type=std_logic lab=avss}
 T {MFK 0.42/0.5: weak keeper: holds fired low while started, lets go once sg falls} 545 425 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 520 480 0 0 {name=l16 sig_type=std_logic lab=avss}
 N 400 420 520 420 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -150 0 0 {name=MGP1 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -150 0 0 {name=MGP1 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -150 2 0 {name=l17 sig_type=std_logic lab=vg}
-T {MGP1 3/0.15: start edge: 2-stack pull-up of sg} 745 -175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -60 0 0 {name=MGP2 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {MGP1 4/0.15: start edge: 2-stack pull-up of sg} 745 -175 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -60 0 0 {name=MGP2 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -60 2 0 {name=l18 sig_type=std_logic lab=vg}
-T {MGP2 3/0.15: as MGP1} 745 -85 0 0 0.2 0.2 {}
+T {MGP2 4/0.15: as MGP1} 745 -85 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 90 0 0 {name=MGN1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 90 2 0 {name=l19 sig_type=std_logic lab=avss}
 T {MGN1 1/0.15: holds sg low until started} 745 65 0 0 0.2 0.2 {}
@@ -103,12 +108,12 @@ T {MKP1 3/0.15: always on (avdd): clkc high in track and power-down} 1145 -175 0
 C {sky130_fd_pr/pfet_01v8.sym} 1250 -150 0 0 {name=MKP2 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1270 -150 2 0 {name=l25 sig_type=std_logic lab=avdd}
 T {MKP2 3/0.15: resets the comparator: its clk load about 15 fF plus 6 fF of route} 1295 -175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1250 50 0 0 {name=MKN1 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1250 50 0 0 {name=MKN1 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1270 50 2 0 {name=l26 sig_type=std_logic lab=avss}
-T {MKN1 3/0.15: start: clkc falls in about 40 ps (2-stack)} 1295 25 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1250 150 0 0 {name=MKN2 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MKN1 4/0.15: start: clkc falls into the comparator clock (2-stack)} 1295 25 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1250 150 0 0 {name=MKN2 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1270 150 2 0 {name=l27 sig_type=std_logic lab=avss}
-T {MKN2 3/0.15: this stage its own foot} 1295 125 0 0 0.2 0.2 {}
+T {MKN2 4/0.15: this stage its own foot} 1295 125 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1120 -180 0 0 {name=l28 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 1270 -180 0 0 {name=l29 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 1270 180 0 0 {name=l30 sig_type=std_logic lab=avss}
@@ -139,3 +144,22 @@ C {devices/iopin.sym} -400 -160 0 0 {name=p6 lab=vg}
 C {devices/iopin.sym} -400 -120 0 0 {name=p7 lab=avss}
 C {devices/ipin.sym} -400 -80 0 0 {name=p8 lab=cv}
 C {devices/ipin.sym} -400 -40 0 0 {name=p9 lab=clr}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=MPP W=2.2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 -330 0 0 {name=l33 sig_type=std_logic lab=vg}
+C {devices/lab_pin.sym} 320 -300 2 0 {name=l34 sig_type=std_logic lab=vg}
+T {MPP 2.2/0.15: sets fp (outp won) beside fired, into the dn driver and the driver's fpb inverter (up); fp must rise with fired} 345 -355 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -240 0 0 {name=MPN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 480 -240 0 0 {name=l35 sig_type=std_logic lab=clr}
+C {devices/lab_pin.sym} 520 -240 2 0 {name=l36 sig_type=std_logic lab=avss}
+C {devices/lab_pin.sym} 520 -210 0 0 {name=l37 sig_type=std_logic lab=avss}
+T {MPN 0.42/0.15: clears fp in track, as MFN} 545 -225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 -240 0 0 {name=MPK W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 -240 2 0 {name=l38 sig_type=std_logic lab=avss}
+C {devices/lab_pin.sym} 980 -210 0 0 {name=l39 sig_type=std_logic lab=avss}
+T {MPK 0.42/0.5: keeper as MFK: holds fp low on the outputs' shared plateau} 1005 -225 0 0 0.2 0.2 {}
+N 320 -270 520 -270 {lab=fp}
+N 520 -270 980 -270 {}
+N 980 -270 1100 -270 {}
+C {devices/opin.sym} 1100 -270 0 0 {name=p10 lab=fp}
+N 880 20 880 -240 {}
+N 880 -240 940 -240 {}

@@ -41,6 +41,9 @@ T {fired} 95 12 0 1 0.2 0.2 {}
 B 5 137.5 57 142.5 62 {name=clkc dir=out}
 L 7 100 60 140 60 {}
 T {clkc} 95 52 0 1 0.2 0.2 {}
+B 5 137.5 97 142.5 102 {name=fp dir=out}
+L 7 100 100 140 100 {}
+T {fp} 95 92 0 1 0.2 0.2 {}
 T {@symname} -90 -50 0 0 0.25 0.25 {}
 T {@name} 0 360 0 0 0.2 0.2 {}
 T {chain stage: valid sensing, fired flag, comparator clock} -90 385 0 0 0.15 0.15 {}

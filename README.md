@@ -103,13 +103,13 @@ bank's extraction. Each stands in `signoff/pending`, with every row that is not 
 | dibulk_trim_select (x6) | xschem/dibulk_trim_select.sch | 44 | 16:1 PMOS tree, sign steering to wl or wr, 0.5 pF well capacitors returned to avdd |
 | dibulk_trim_dac | spice/dibulk_trim_dac.spice | 265 | the string and six selectors |
 | dibulk_bias | xschem/dibulk_bias.sch | 8 | power-down: clock-stopping NAND, string enable |
-| dibulk_seq_stage (x6) | xschem/dibulk_seq_stage.sch (+ .sym) | 16 | valid sensing, fired flag, start gate, comparator clock from an always-on NAND |
-| dibulk_seq_dacdrv (x5) | xschem/dibulk_seq_dacdrv.sch (+ .sym) | 23 | cm, up, dn drivers and the replica of the bottom-plate load that starts the next comparator |
+| dibulk_seq_stage (x6) | xschem/dibulk_seq_stage.sch (+ .sym) | 19 | valid sensing, fired flag and the "outp won" flag fp, start gate, comparator clock from an always-on NAND |
+| dibulk_seq_dacdrv (x5) | xschem/dibulk_seq_dacdrv.sch (+ .sym) | 25 | cm, up, dn drivers (up and dn from fp, not from the SR latch) and the replica of the bottom-plate load that starts the next comparator, its capacitor tied in for the 16-unit group only |
 | dibulk_seq_phases | xschem/dibulk_seq_phases.sch (+ .sym) | 54 | always on: wake-up latches, phi_top, phi_in, cm, clr, conversion enable |
 | dibulk_seq_dff (x6) | xschem/dibulk_seq_dff.sch (+ .sym) | 10 | output flip-flop on clk_g rising, held low in power-down |
 | dibulk_seq_header (x2) | xschem/dibulk_seq_header.sch (+ .sym) | 2 | high-Vt header with a clamp to avss when off |
-| dibulk_sequencer | spice/dibulk_sequencer.spice | 329 | the sequencer over its leaves, with estimated wire loads |
-| dibulk_lane | spice/dibulk_lane.spice | 872 | the lane (at most 900, DR8; counted by tests/netcount.test) |
+| dibulk_sequencer | spice/dibulk_sequencer.spice | 357 | the sequencer over its leaves, with estimated wire loads |
+| dibulk_lane | spice/dibulk_lane.spice | 900 | the lane (at most 900, DR8; counted by tests/netcount.test) |
 
 ### Interface notes
 

@@ -265,6 +265,37 @@ capacitance-only extraction, the bank bench) and scratch decks on its extraction
   stage at ss_cold is the comparator 0.60 ns, sensing 0.28 ns, the 16-unit step settling 0.45 ns after the
   fired flag and the replica detector and start gate 0.45 ns, and the first comparator starts 1.17 ns after
   clk_g falls: even a sequencer with no delay of its own would end near 7.0 ns.
+- **up waited on the SR latch** (sequencer bench at ss_cold: up rose 0.21 ns after the driver's edge, against
+  0.106 ns in the DAC-step bench). Cause: once dn came from fp, up still came from qb, which falls through the
+  latch's 0.42 um NMOS into about 15 fF; the DAC-step bench held qb low, so its settling figure was optimistic
+  for up decisions. Fix: up from fpb = NOT fp (an inverter on avdd, so fpb is high in power-down and up held
+  low), and the DAC-step bench drives fp with the fired flag as the stage does.
+- **A 1.5 um fp set device left up 0.24 ns late.** Cause: fp's load grew with the fpb inverter. Fix: 2.2 um.
+- **cm overlapped dn at ss_cold** (break-before-make overlap 0 to 1). Cause: the cm-all gate's clk_g PMOS
+  moved to its output side slowed cm's fall when a stage fires. Fix: the swap undone.
+- **The ff_hot start margin of the 16-unit step fell to -0.042 ns with the corrected DAC-step bench.** Fix: the
+  replica's capacitor 1.4 to 1.7 um square (-0.023 ns; the convert bench tolerated -0.029 ns with 0 missing
+  codes). A wider detector NMOS made the replica slower (its gate is most of the replica's load); a wider
+  replica PMOS tracked better but broke the ff_hot margin.
+- **Every stage waited for the 16-unit step's settling.** Cause: one replica load for all groups, while the 8,
+  4, 2 and 1-unit steps settle sooner (ss_cold: 0.47, 0.40, 0.34, 0.27 and 0.23 ns after the fired flag).
+  Fix: the replica's capacitor is tied in for the 16-unit group only (its lower plate is a port of the driver,
+  on avss there and on the replica node elsewhere, chosen by wiring at the SPICE level because xschem puts no
+  symbol parameter on a leaf's .subckt line). Sequencer bench (schematic, with the first comparator's start
+  as before, see the sine bench below): the last fired flag at 6.82 ns at tt (was 7.25) and 5.54 ns at ff_hot
+  (was 5.76); at ss_cold still 4 of 6 stages in some conversions (1.63 ns a stage).
+- **The sine bench's SNDR fell from 37.1 to 33.9 dB at tt (SFDR 43.3 dB) while the staircase still gave 0
+  missing codes** (schematic, with the first comparator started from cmallb and cv raised from clk_g). Cause,
+  from the top plates, cm5 and clkc5 of a scratch run of the sine bench's first 24 conversions: comparator 5's
+  clock fell 25 ps before cm5 crossed vdd/2, so the first decision integrated the top plates before they had
+  moved; two samples near zero (-41 mV and +31 mV) took the MSB of the wrong sign and read 32 and 31, 2.2 LSB
+  off. The staircase cannot show it: there the plates' value before the move has the sign of the value after
+  it, near-Nyquist inputs alternate. Fix: stage 5 starts from cvb again and its clock waits for cv, a gate
+  later, as before.
+- **The chain cannot reach all six stages at ss_cold with the sequencer alone (fourth pass).** Cause: six
+  decisions at 0.61 ns (3.66 ns), the steps' settling (about 1.7 ns), a first start no earlier than cm rises
+  (about 1.0 ns) and sensing (0.23 ns a stage) add up to about 7.2 ns with no time left for the replica
+  detectors and start gates. Next: a faster comparator at ss_cold or wider CDAC switches for the 16-unit group.
 - **Open: one break-before-make overlap at ff_hot** (up0/dn0 when a stage fires right at clk_g's rise), and a
   comparator still running at the end of a conversion resets 0.35 to 0.5 ns after clk_g rises (sequencer
   bench).
