@@ -1,14 +1,16 @@
 # dibulk lane: build and test entry points.
 #   make netlists   xschem leaves -> build/xschem/*.spice (never edited by hand)
 #   make test       the Tcl tests of the project's own measurements
-#   make convert    the lane's main job: the staircase at typical (signoff sim, the extracted bank)
+#   make convert    the lane's main job: the staircase at typical (signoff sim; the lane simulates the bank's schematic
+#                   until its layout key is set in signoff/dibulk.toml)
 #   make check      netlists, the drawn bank, Tcl tests, then signoff run on every configuration in signoff/
 #   make layout     the comparator bank drawn by layout/dibulk_comparator_bank.tcl -> build/layout/*.mag, and
 #                   its LVS schematic (the comparator and the bank level without their estimated wire loads)
 #   make blocks     the block benches that no locked row uses (comparator, dvth, dacstep, sequencer, trimkick)
 #                   at the three corners; signoff run leaves them out, so they are run here and read by hand
 #   make crossed    each block's shortest bench once at each crossed corner of tests/crossed.toml (outside
-#                   CI); the table is kept in doc/crossed_corners.md
+#                   CI), and the convert bench at ff_lowv_hot for that crossing's row; the table is kept in
+#                   doc/crossed_corners.md
 #   make plots      doc/bank_layout.png, the drawn bank (layout/plot_bank.tcl; needs xvfb-run and netpbm)
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
@@ -83,6 +85,8 @@ CROSSED := sf,fs,ff_lowv_hot,ss_cold_rclow,ff_hot_rchigh,ff_cold
 crossed: netlists layout
 	signoff sim tests/crossed.toml comparator dacstep sequencer residue sample sleep ramp --corner $(CROSSED) \
 	  --samples 0 --out build/crossed 2>&1 | tee build/crossed.log
+	signoff sim tests/crossed.toml convert --corner ff_lowv_hot --samples 0 --at fs_mhz=100 \
+	  --out build/crossed_convert 2>&1 | tee -a build/crossed.log
 
 plots: layout
 	xvfb-run -a magic -d XR -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \

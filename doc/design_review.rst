@@ -119,9 +119,11 @@ its output, not judged by CI. `make crossed` runs each block's shortest bench at
        keeper, a small start inverter, clkc through three series NMOS with a foot shared by six stages.
      - high
      - No stack on the chain's path more than two high, each stage its own foot, the start driver sized; the
-       track share down to 20 % (8.0 ns to convert).
-     - The convert rows at ss_cold: still open (53 codes missing, signoff/pending); the sequencer bench prints
-       the stages fired and the last fired flag against the window (make blocks).
+       track share down to 20 % (8.0 ns to convert); the DAC driver takes up and dn from the stage's flag fp,
+       not from the SR latch; the replica's load for the 16-unit group only.
+     - The convert rows at ss_cold: still open after four recorded attempts (48 codes missing, 3 LSB,
+       schematic, signoff/pending); the sequencer bench prints the stages fired and the last fired flag against
+       the window (make blocks: 6.82 / 5.54 ns at tt / ff_hot, 4 of 6 stages at ss_cold).
    * - R3.3
      - Trim range 21.3 to 22.2 mV at ff_hot and under 30 mV in some samples at tt; offset sigma 12.8 mV at
        ff_hot: the lvt pair decides at 0.8 to 1.05 V of overdrive, where theta moves 0.08 to 0.14 mV per mV of
@@ -138,8 +140,9 @@ its output, not judged by CI. `make crossed` runs each block's shortest bench at
      - high
      - Estimated loads from route lengths on the sequencer's long nets and the nets that cross it
        (spice/dibulk_sequencer.spice); the bank is drawn, and its extraction measured.
-     - The convert rows; the bank's own configuration (signoff/dibulk_bank.toml, extracted); the lane still
-       simulates the bank's schematic (signoff/pending, bank-in-lane).
+     - The convert rows; the bank's own configuration (signoff/dibulk_bank.toml, extracted; its bench prints
+       the decision time at +-3.5 mV: 0.529 / 0.814 ns extracted against 0.433 / 0.649 ns on the schematic at
+       tt / ss_cold); the lane still simulates the bank's schematic (signoff/pending, bank-in-lane).
    * - R3.5
      - After a comparator's reset the next one saw 1.6 mV (0.10 LSB) left on the top plates at ff_hot; the tail
        floats in reset and relaxes through the pair.
@@ -226,17 +229,22 @@ its output, not judged by CI. `make crossed` runs each block's shortest bench at
      - The target is the range itself, at least 33 mV for the worst of 20 samples: not reached (R3.3).
      - The trim_range row (signoff/pending).
    * - C.1
-     - Crossed corner sf (slow NMOS, fast PMOS, 1.8 V, 27 C): the chain fires only five of six stages in the
+     - Crossed corner sf (slow NMOS, fast PMOS, 1.8 V, 27 C): the chain fired only five of six stages in the
        8.0 ns conversion (1.32 ns a stage).
      - high
-     - None yet: the chain's speed is open at ss_cold too (R3.2).
-     - The sequencer bench at sf (`make crossed`, doc/crossed_corners.md); signoff/pending (crossed-sf-chain).
+     - The DAC driver takes up and dn from the stage's flag fp, not from the SR latch; the replica's load for
+       the 16-unit group only (R3.2): six of six stages, the last at 7.52 ns.
+     - The row crossed_sf_stages of tests/crossed.toml (sequencer bench at sf, `make crossed`); the convert
+       bench at sf: 0 missing codes, 0 LSB (schematic; doc/crossed_corners.md).
    * - C.2
-     - Crossed corner ff_lowv_hot (ff, 1.71 V, 85 C): the replica starts the next comparator 0.075 ns before
-       the 16-unit step has settled to 3.5 mV (0.003 ns at ff_hot_rchigh).
+     - Crossed corner ff_lowv_hot (ff, 1.71 V, 85 C): the replica started the next comparator 0.075 ns before
+       the 16-unit step had settled to 3.5 mV (0.003 ns at ff_hot_rchigh).
      - medium
-     - None yet; the replica's delay is to follow the transmission gates' supply dependence.
-     - The DAC-step bench at the crossings (`make crossed`); signoff/pending (crossed-ff_lowv_hot-dacstep).
+     - After the sequencer's change the start margin is -0.038 ns (+0.032 ns at ff_hot_rchigh), and the
+       staircase converts without a missing code there.
+     - The row crossed_ff_lowv_hot_codes of tests/crossed.toml (convert bench at ff_lowv_hot, which `make
+       crossed` runs; `signoff sim` of it there: 0 missing codes, 0 LSB, schematic); the DAC-step bench at the
+       crossings.
 
 Checks of the project's own
 ---------------------------

@@ -66,7 +66,8 @@ The lane converts at tt and ff_hot; at ss_cold the asynchronous chain does not r
 trim range is short at ff_hot (and by about 1 mV at tt) because the comparator's threshold moves too little
 with its well at a switch tail's overdrive; a current-limited tail that met the range made the lane too slow to
 convert (doc/failures.md, three recorded attempts). The bank is drawn and passes DRC, LVS and its offset row,
-but the lane still simulates its schematic: the extracted comparator decides about 30 % slower. doc/failures.md
+but the lane still simulates its schematic: the extracted comparator decides about 22 % slower at tt and 25 %
+slower at ss_cold (bank bench), and the extraction simulates 246 devices against 138. doc/failures.md
 holds every failure with its cause; doc/design_review.rst the review's findings and the run that covers each;
 doc/crossed_corners.md the blocks' benches at six crossed corners; doc/trim_dvth.md the body effect and the
 string's window.

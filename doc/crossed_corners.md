@@ -5,7 +5,12 @@ corners, on the schematics (the comparator bank by its LVS schematic). Run: `mak
 sim tests/crossed.toml comparator dacstep sequencer residue sample sleep ramp --corner
 sf,fs,ff_lowv_hot,ss_cold_rclow,ff_hot_rchigh,ff_cold --samples 0` (here with `-j 3 --out build/crossed`), on
 the design of 2026-12-20 with the 20 % track share; one run folder a run, in build/crossed/spec/BENCH/CORNER.
-The figures were copied from that run's output, labelled by reading each record. The lane's convert, sine,
+After the sequencer changed (the flag fp, a replica load for the 16-unit group only), the benches that
+simulate it were run again at the six crossings: `signoff sim tests/crossed.toml dacstep sequencer sleep
+--corner sf,fs,ff_lowv_hot,ss_cold_rclow,ff_hot_rchigh,ff_cold --samples 0 -j 5`, and the convert bench at sf
+and ff_lowv_hot (`signoff sim tests/crossed.toml convert --corner CORNER --samples 0 --at fs_mhz=100`); the
+sleep, DAC-step and sequencer rows below are from those runs, the others from the first. The figures were
+copied from the runs' output, labelled by reading each record. The lane's convert, sine,
 wakeup and trim benches are not run here (each is tens of CPU-minutes, or many samples).
 
 | corner | process | avdd | temp | res, cap |
@@ -37,24 +42,29 @@ locked ff_hot corner (1.40 uA in CI): the resistors' and capacitors' corner does
 | comparator.t_path_ns (1/4 + 3/4 + 4 x 7/4 LSB) | | 2.89 | 1.98 | 2.26 | 3.57 | 1.93 | 1.72 |
 | comparator.tail_over_mv | | 45.0 | 48.4 | 44.5 | 38.5 | 44.8 | 44.3 |
 | comparator.e_fj | 150 | 239 | 289 | 277 | 195 | 350 | 283 |
-| dacstep.t_settle_ns (16-unit step to 3.5 mV, both sides) | 0.30 | 0.381 | 0.368 | 0.372 | 0.579 | 0.312 | 0.291 |
-| dacstep.start_margin_ns (replica start less settling) | > 0 | +0.087 | +0.029 | **-0.075** | +0.024 | **-0.003** | +0.016 |
-| sequencer.stages_fired_min (of 6, input 0.1 V) | 6 | **5** | 6 | 6 | **4** | 6 | 6 |
-| sequencer.t_last_fired_ns (window 8.0 ns) | | 7.62 | 7.33 | 6.84 | 7.43 | 6.10 | 5.74 |
-| sequencer.bbm_overlaps | 0 | 1 | 1 | 1 | 1 | 1 | 1 |
+| dacstep.t_settle_ns (16-unit step to 3.5 mV, both sides) | 0.30 | 0.335 | 0.331 | 0.338 | 0.513 | 0.284 | 0.262 |
+| dacstep.start_margin_ns (replica start less settling) | > 0 | +0.160 | +0.076 | **-0.038** | +0.126 | +0.032 | +0.058 |
+| sequencer.stages_fired_min (of 6, input 0.1 V) | 6 | 6 | 6 | 6 | **4** | 6 | 6 |
+| sequencer.t_last_fired_ns (window 8.0 ns) | | 7.52 | 6.64 | 6.36 | 7.64 | 5.57 | 5.10 |
+| sequencer.bbm_overlaps | 0 | 1 | 1 | 1 | 0 | 1 | 1 |
 | sequencer.pd_faults, wake_faults | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
 
 ## What failed, and where it stands
 
-- **sf: the chain fires only five of six stages in the 8.0 ns conversion** (sequencer bench, 1.32 ns a stage):
-  the slow NMOS slow the sequencer's gates and the comparator's latch (0.54 ns at 1/4 LSB). The lane would lose
-  its last bit there, as at ss_cold (4 of 6 at ss_cold_rclow, the locked ss_cold's failure). Open, listed in
-  signoff/pending (crossed-sf-chain), with the chain's speed at ss_cold.
-- **ff_lowv_hot and ff_hot_rchigh: the replica starts the next comparator before the 16-unit step has settled
-  to 3.5 mV** (dacstep bench: -0.075 ns and -0.003 ns). At ff_lowv_hot the low supply slows the transmission
-  gates' step while the replica, charged from vrefp, is not slowed as much: the first comparison after the
-  step can see it short by up to a few mV, the failure mode of codes 16 and 47. Not yet run through the
-  convert bench at that crossing; listed in signoff/pending (crossed-ff_lowv_hot-dacstep).
+- **sf: the chain fired only five of six stages in the 8.0 ns conversion** (first run: sequencer bench, 1.32 ns
+  a stage): the slow NMOS slow the sequencer's gates and the comparator's latch (0.54 ns at 1/4 LSB). Mended by
+  the sequencer's change (the DAC driver takes up and dn from the flag fp instead of the SR latch; the replica's
+  load for the 16-unit group only): the sequencer bench now fires six of six, the last at 7.52 ns (1.18 ns a
+  stage), and the convert bench at sf gives 0 missing codes and 0 LSB (100 MS/s). Kept as a row of the
+  project's own in tests/crossed.toml, crossed_sf_stages (sequencer bench at sf, all six stages).
+- **ff_lowv_hot and ff_hot_rchigh: the replica started the next comparator before the 16-unit step had settled
+  to 3.5 mV** (first run, DAC-step bench: -0.075 ns and -0.003 ns). At ff_lowv_hot the low supply slows the
+  transmission gates' step while the replica, charged from vrefp, is not slowed as much. After the sequencer's
+  change the margins are -0.038 ns and +0.032 ns, and the convert bench at ff_lowv_hot gives 0 missing codes
+  and 0 LSB (100 MS/s): the first comparison after the step still decides right (at the locked ff_hot corner,
+  -0.023 ns, likewise). Kept as a row of the project's own in tests/crossed.toml, crossed_ff_lowv_hot_codes
+  (convert bench at ff_lowv_hot, which `make crossed` runs).
+- **ss_cold_rclow: four of six stages**, as at the locked ss_cold corner (convert rows pending there).
 - **Every crossing: one break-before-make overlap** (up0/dn0 when a stage fires right at clk_g's rise), the
   same as at the locked corners (doc/failures.md, Sequencer); open.
 - The comparator's decision at 1/4 LSB and its energy exceed their budgets at most crossings, as at the locked
