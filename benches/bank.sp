@@ -8,9 +8,10 @@
 * v(inp) - v(inn) above the threshold). The threshold theta0 is bisected over +-12.8 mV in 9 steps
 * (resolution 0.05 mV) for each of the six comparators.
 * Prints theta0_5 .. theta0_0 (mV) and theta0_max_mv, the largest |theta0|.
-* Then the decision time of each comparator at +3.5 mV and -3.5 mV (1/4 LSB), one run each after the
-* bisections: clkc falling through vdd/2 to outp (positive input) or outn (negative) rising through vdd/2,
-* on a 2 ps step. Prints t_dec_p5_ns, t_dec_n5_ns .. t_dec_p0_ns, t_dec_n0_ns and t_dec_max_ns, the slowest.
+* After each comparator's bisection, its decision time at 3.5 mV (1/4 LSB) above and below its own threshold,
+* one run each: clkc falling through vdd/2 to outp (above) or outn (below) rising through vdd/2, on a 2 ps step.
+* Taken from the comparator's threshold, so that an offset larger than 3.5 mV (a layout fault) still gives both
+* decisions. Prints t_dec_p5_ns, t_dec_n5_ns .. t_dec_p0_ns, t_dec_n0_ns and t_dec_max_ns, the slowest.
 .csparam vddc = {vdd}
 Vdd avdd 0 {vdd}
 Vip pin 0 0.6
@@ -92,6 +93,9 @@ Cq0 q0 0 2f
 * being read as an index of k
 set worst = 0
 set pp = "[pulse]"
+let hv = $&vddc/2
+set hvs = "$&hv"
+set tworst = 0
 foreach k 5 4 3 2 1 0
   * the active comparator's clock falls at 0.5 ns; the others stay flat at vdd
   alter @vck$k$pp = [ $&vddc 0 0.5n 50p 50p 10n 20n ]
@@ -104,7 +108,7 @@ foreach k 5 4 3 2 1 0
     let vn = 0.6 - vd/2
     alter vip dc = $&vp
     alter vin dc = $&vn
-    run
+    tran 10p 3n
     let qend = v(q$k)[length(v(q$k)) - 1]
     if qend > $&vddc/2
       set hi = "$vds"
@@ -112,24 +116,17 @@ foreach k 5 4 3 2 1 0
       set lo = "$vds"
     end
   end
-  alter @vck$k$pp = [ $&vddc $&vddc 0.5n 50p 50p 10n 20n ]
   let th = ($lo + $hi)/2*1000
   echo "theta0_$k = $&th"
   let ath = abs(th)
   if ath > $worst
     set worst = "$&ath"
   end
-end
-echo "theta0_max_mv = $worst"
-* decision times at +-3.5 mV (1/4 LSB), one comparator at a time
-let hv = $&vddc/2
-set hvs = "$&hv"
-set tworst = 0
-foreach k 5 4 3 2 1 0
-  alter @vck$k$pp = [ $&vddc 0 0.5n 50p 50p 10n 20n ]
+  * decision times at the threshold +- 3.5 mV (1/4 LSB), the same comparator's clock still active
   foreach sg 1 -1
-    let vp = 0.6 + $sg*0.00175
-    let vn = 0.6 - $sg*0.00175
+    let vd = ($lo + $hi)/2 + $sg*0.0035
+    let vp = 0.6 + vd/2
+    let vn = 0.6 - vd/2
     alter vip dc = $&vp
     alter vin dc = $&vn
     tran 2p 3n
@@ -148,6 +145,7 @@ foreach k 5 4 3 2 1 0
   end
   alter @vck$k$pp = [ $&vddc $&vddc 0.5n 50p 50p 10n 20n ]
 end
+echo "theta0_max_mv = $worst"
 echo "t_dec_max_ns = $tworst"
 .endc
 .end

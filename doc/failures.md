@@ -146,7 +146,8 @@ capacitance-only extraction, the bank bench) and scratch decks on its extraction
 - **The redrawn latch (two inverter columns, short minimum-width cross-coupling straps) still decides 22 % and
   25 % slower than its schematic** (bank bench, worst of six comparators and both polarities at +-3.5 mV:
   0.529 ns at tt and 0.814 ns at ss_cold extracted against 0.433 and 0.649 ns on the schematic; it was 0.566
-  and 0.871 ns; `signoff run signoff/dibulk_bank.toml`). outp/outn fell from 6.5 to 4.4 fF, the wiring from
+  and 0.871 ns; `signoff run signoff/dibulk_bank.toml`; at each threshold +- 3.5 mV, as the bench now
+  measures, 0.522 and 0.805 ns extracted against 0.434 and 0.649 ns, 20 % and 24 % slower). outp/outn fell from 6.5 to 4.4 fF, the wiring from
   458 to 415 fF and the area from 3333 to 3023 um2. Cause of the rest: on one comparator, removing every
   extracted capacitance on outp/outn would save 0.107 ns, on xn/xp 0.05 ns, on the tail 0.02 ns, so the
   outputs alone cannot close it; the SR latch's input columns sit 3.5 um off the axis. Next: each NOR of the
@@ -159,6 +160,12 @@ capacitance-only extraction, the bank bench) and scratch decks on its extraction
   spacing errors that jogged drops had made (Magic and the kit's KLayout deck).
 - **The latch PMOS drains were open from outn/outp.** Cause: the drain drop stopped 0.01 um short of the
   contact's metal 1 pad. Fix: the drop ends at the pad's centre (LVS).
+- **The planted layout fault voided two of three runs of the bank bench in CI instead of moving its row.**
+  Cause: the decision times were taken at an absolute +-3.5 mV, and with the fault's offset of about 5.8 mV one
+  of those decisions went the other way, so its measure found no edge and the run printed nothing more. Fix:
+  each comparator's decision times are taken at its own threshold +- 3.5 mV, right after its bisection; the
+  fault then read 5.775 / 2.625 / 9.825 mV at tt / ss_cold / ff_hot and the row caught it
+  (`signoff run signoff/dibulk_bank.toml`).
 - **The bank bench printed empty decision times.** Cause: a vector is lost once a new transient plot starts,
   and `if $pol eq p` does not compare strings in ngspice. Fix: a string variable for vdd/2 and a numeric sign.
 
