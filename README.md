@@ -40,20 +40,20 @@ design, whose logs lie in build/signoff/NAME/. Limits are the specification's; t
 | row | figure | tt | ss_cold | ff_hot | limit | source, run | state |
 |---|---|---|---|---|---|---|---|
 | convert_typical_codes, _error | missing codes / largest error, 128-cycle staircase, 100 MS/s | 0 / 0 LSB | | | 0 / 1 LSB | schematic, CI | met |
-| convert_codes, convert_error | the same at every corner | 0 / 0 LSB | 53 / 7 LSB | 0 / 0 LSB | 0 / 1 LSB | schematic, CI | open at ss_cold (pending) |
-| convert_125_error (stretch) | the staircase at 125 MS/s, typical | 48 codes missing, 3 LSB | | | 1 LSB | schematic, CI | printed, gates nothing |
-| trim_range | smaller correction of codes +-15, 20 mismatch samples | 28.2 to 29.3 mV | 38.3 to 39.9 mV | 20.7 to 22.0 mV | 30 mV | schematic bank, CI | open at tt and ff_hot (pending) |
-| trim_residual | offset left after the search, worst of 20 samples | 0.96 mV | 1.06 mV | 2.91 mV | 3 mV | schematic bank, CI | met (at ff_hot one sample's -23.8 mV offset lies beyond the range and keeps 2.91 mV) |
+| convert_codes, convert_error | the same at every corner | 0 / 0 LSB | 48 / 3 LSB | 0 / 0 LSB | 0 / 1 LSB | schematic, CI | open at ss_cold (pending, four recorded attempts) |
+| convert_125_error (stretch) | the staircase at 125 MS/s, typical | 1 LSB | | | 1 LSB | schematic, CI | met; printed, gates nothing |
+| trim_range | smaller correction of codes +-15, 20 mismatch samples | 28.2 to 29.3 mV | 38.2 to 39.9 mV | 20.7 to 21.9 mV | 30 mV | schematic bank, CI | open at tt and ff_hot (pending, three recorded attempts) |
+| trim_residual | offset left after the search, worst of 20 samples | 0.87 mV | 1.10 mV | 2.95 mV | 3 mV | schematic bank, CI | met (at ff_hot one sample's offset lies beyond the range and keeps 2.95 mV) |
 | well_bias | largest forward bias of a source over its well: ramp, decisions, power-down | 0.290 V | 0.295 V | 0.296 V | 0.3 V | schematic, CI | met |
 | sample_sfdr | SFDR of the switch with its DAC load, 49.22 MHz at -1 dBFS | 85.5 dBc | 86.7 dBc | 68.6 dBc | 46 dBc | schematic, CI | met |
 | wakeup | first code within 1 LSB and every well within half a step, later of a release in conversion and one in track | 146.7 ns | 176.7 ns | 116.7 ns | 200 ns | schematic, CI | met |
-| sleep | avdd current in power-down, clock running | 0.022 uA | 0.013 uA | 1.40 uA | 2 uA | schematic, CI | met |
-| power | avdd and references at 100 MS/s, sine bench | 0.878 mW | | | 1.0 mW | schematic, CI | met |
-| sine_sndr (stretch) | SNDR of the 128-sample coherent record, 49.22 MHz at -1 dBFS | 37.12 dB | | | (agreement with the model) | schematic, CI | printed |
+| sleep | avdd current in power-down, clock running | 0.023 uA | 0.013 uA | 1.40 uA | 2 uA | schematic, CI | met |
+| power | avdd and references at 100 MS/s, sine bench | 0.937 mW | | | 1.0 mW | schematic, CI | met |
+| sine_sndr (stretch) | SNDR of the 128-sample coherent record, 49.22 MHz at -1 dBFS | 37.29 dB | | | (agreement with the model) | schematic, CI | printed |
 | model_sndr, model_quiet_sndr, model_agreement_db | the model's SNDR with and without noise | not built | | | 34 dB, 1.5 dB | | pending |
 | logic_bench, logic_reset, flow_* | dibulk_cal's bench, reset test, slack, routing | not built | | | | | pending |
 | residue (the project's own) | top-plate residue of one decision after reset | 0.010 LSB | 0.015 LSB | 0.011 LSB | 0.05 LSB | schematic, CI | met |
-| bank_theta0 (the project's own, signoff/dibulk_bank.toml) | largest systematic offset of the six comparators, no mismatch | 0.525 mV | 0.425 mV | 0.625 mV | 1 mV | extracted bank, CI | met; the planted layout fault reads 2.125 / 0.875 / 4.025 mV |
+| bank_theta0 (the project's own, signoff/dibulk_bank.toml) | largest systematic offset of the six comparators, no mismatch | 0.575 mV | 0.625 mV | 0.325 mV | 1 mV | extracted bank, CI | met; the planted layout fault reads 5.775 / 2.625 / 9.825 mV |
 
 Offset before trim (theta at code 0, standard deviation over the 20 samples of the trim bench, CI): 8.2 mV at
 tt, 7.9 mV at ss_cold, 11.6 mV at ff_hot, against a budget of 7 mV.
@@ -66,7 +66,7 @@ The lane converts at tt and ff_hot; at ss_cold the asynchronous chain does not r
 trim range is short at ff_hot (and by about 1 mV at tt) because the comparator's threshold moves too little
 with its well at a switch tail's overdrive; a current-limited tail that met the range made the lane too slow to
 convert (doc/failures.md, three recorded attempts). The bank is drawn and passes DRC, LVS and its offset row,
-but the lane still simulates its schematic: the extracted comparator decides about 22 % slower at tt and 25 %
+but the lane still simulates its schematic: the extracted comparator decides about 20 % slower at tt and 24 %
 slower at ss_cold (bank bench), and the extraction simulates 246 devices against 138. doc/failures.md
 holds every failure with its cause; doc/design_review.rst the review's findings and the run that covers each;
 doc/crossed_corners.md the blocks' benches at six crossed corners; doc/trim_dvth.md the body effect and the
@@ -133,39 +133,41 @@ place at once:
 
 ## CPU time of each bench
 
-One ngspice run on one thread at tt, against the architecture's budget a run. "user" is the user time of `time
-signoff sim signoff/dibulk.toml BENCH --corner tt` on an otherwise idle machine; "wall" was taken while other
-runs shared the 8 cores, so it is an upper bound on the CPU time; the design each figure was taken on is named.
-The lane's convert and sine runs were not timed alone on this design: the figure is the first cut's.
+Each run is one ngspice process on one thread. The first column is the wall time of each run in the CI run
+named below (8 cores, up to eight runs at once, so it is an upper bound on the run's CPU time), read from the
+times of the files in its run folder; the second gives a figure taken alone or with fewer runs beside it,
+where one was taken on this design. Budgets are the architecture's, a run.
 
-| bench | CPU a run at tt | how it was taken | budget |
+| bench | wall a run in CI (runs) | other figure | budget |
 |---|---|---|---|
-| convert (lane, 131 conversions) | about 20 min | first cut's sequencer, ngspice CPU time | 25 min |
-| sine (lane, 131 conversions) | about 21 min | first cut's sequencer, ps | 25 min |
-| wakeup (lane, 622 ns, two releases) | 10.1 min | user, this design's comparator with the first cut's sequencer, 30 % track | 6 min |
-| sleep (lane in power-down, 400 ns) | under 2 min | wall, this design | 3 min |
-| sample (two samplers and DACs, bank as load) | under 2 min | wall, this design | 3 min |
-| ramp (bank, trim DAC, bias, six drivers, 2.4 us) | 3.3 min | user, 30 % track | 5 min |
-| residue (samplers, DACs, bank, 19 ns) | 28 s | user, ff_hot | (none set) |
-| trim (one sample: 51 decisions, six after a 12-cycle settle) | about 2.5 min | wall, schematic bank, one run beside three others; 6 to 9 min a sample in CI with eight runs sharing the machine | 45 s |
-| trim on the extracted bank | about 6.7 min | wall | 45 s |
-| trimkick (block bench, 80 decisions) | 9.5 min | user | (none set) |
-| bank (drawn bank's offset, six bisections) | about 1.3 min a corner | wall, 2 cores | (none set) |
+| convert (lane, 131 conversions) | 770 to 896 s (4: three corners and 125 MS/s) | 831 s wall at tt beside six other runs | 25 min |
+| sine (lane, 131 conversions) | 700 s (1, tt) | 800 s wall beside six other runs | 25 min |
+| wakeup (lane, 622 ns, two releases) | 365 to 374 s (3) | 530 s wall at ss_cold beside six other runs | 6 min |
+| sleep (lane in power-down, 400 ns) | 90 to 97 s (3) | | 3 min |
+| sample (two samplers and DACs, bank as load) | 70 to 73 s (3) | | 3 min |
+| ramp (bank, trim DAC, bias, six drivers, 1.5 us) | 88 to 99 s (3) | 79 s user at ff_hot beside three other runs | 5 min |
+| residue (samplers, DACs, bank, 19 ns) | 10 to 14 s (3) | | (none set) |
+| trim (one mismatch sample: 51 to 61 decisions, six after a 12-cycle settle, 40 ps step) | 50 to 111 s, mean 71 s (60) | 64 s user for a nominal sample at tt beside three other runs (109 s at a 20 ps step) | 45 s |
+| trim on the extracted bank | not run in CI | about 400 s wall at the earlier 20 ps step | 45 s |
+| bank (drawn bank's offset and decision times, signoff/dibulk_bank.toml) | 117 s for the three corners, as a check | | (none set) |
 
 The trim bench is over its budget: the kick of periodic decisions moves theta by more than a tenth of a step at
-every corner, so each search step keeps its 12-cycle settle, and the 20 ps largest step is needed to read
-decisions near the threshold (doc/failures.md).
+every corner (0.35, 0.23 and 0.57 of a step at tt, ss_cold and ff_hot, trimkick bench), so each search step keeps
+its 12-cycle settle; its largest step went from 20 to 40 ps, which moved no threshold of a nominal sample by more
+than one bisection step (doc/failures.md). The wakeup bench is over its budget too. The lane's convert runs and
+the first trim samples start together, but sine, wakeup and the short benches start only once the trim samples
+are done, about 15 minutes in.
 
 ## Continuous integration
 
 `.ci/run` installs what it uses (apt: tcl, make, rsync, patch; it checks for xschem, ngspice, magic, netgen,
-klayout and signoff) and runs `make check`. On a clean clone of this design (commit b906fe4, whose later commits change only documents, the pending list, a time-out and a refactored reader with its tests), with an empty HOME, on this machine (8 cores): the drawn bank's configuration ended SIGNOFF PASS; the lane's had run every row bench (all figures in the table above) ended SIGNOFF FAIL only on two pending rows under which nothing failed (the trim residual and sleep, both met), since removed; make check printed wall 5825 s, CPU 625.4 min.
-
-A first whole run on this design voided its four convert runs at their 30-minute time-out while other runs
-shared the machine (doc/failures.md); the lane's time-outs now leave room. CI is above the specification's aim
-of 30 minutes on 8 cores: the trim bench's 60 samples (each with six 12-cycle settles) and the lane's five
-runs set it, and the extracted bank would cost more. On a machine with 2 cores the same CI would take several
-hours, past CI's limit of 120 minutes: the trim bench's cost is the first to lower.
+klayout and signoff) and runs `make check`. On a clean clone of this design (commit 770a5f7, whose later
+commits change only documents), with an empty HOME and the shared lock beside it, on this machine (8 cores):
+the drawn bank's configuration ended SIGNOFF PASS; the lane's ended SIGNOFF OPEN, every item that failed being in
+signoff/pending; make check printed `wall 1810 s, CPU 174.4 min` and `86 passed, 0 failed`. That is within the
+specification's 240 CPU-minutes and 30 s over its aim of 30 minutes on 8 cores, with the lane simulating the
+bank's schematic; the extracted bank would cost more. On a machine with 2 cores the same CI would take about
+90 minutes or more (174 CPU-minutes), close to CI's limit of 120 minutes.
 
 ## Layout of the project
 
