@@ -165,7 +165,7 @@ klayout and signoff) and runs `make check`. On a clean clone of this design (com
 commits change only documents), with an empty HOME and the shared lock beside it, on this machine (8 cores):
 the drawn bank's configuration ended SIGNOFF PASS; the lane's ended SIGNOFF OPEN, every item that failed being in
 signoff/pending; make check printed `wall 1810 s, CPU 174.4 min` and `86 passed, 0 failed`. That is within the
-specification's 240 CPU-minutes and 30 s over its aim of 30 minutes on 8 cores, with the lane simulating the
+specification's 240 CPU-minutes and 10 s over its aim of 30 minutes on 8 cores, with the lane simulating the
 bank's schematic; the extracted bank would cost more. On a machine with 2 cores the same CI would take about
 90 minutes or more (174 CPU-minutes), close to CI's limit of 120 minutes.
 
