@@ -40,8 +40,8 @@ its output, not judged by CI. `make crossed` runs each block's shortest bench at
        that loads the DAC driver, starts the next stage after a delay matched to the DAC step, then resets
        the comparator. The SR latches clear to q = 0 during track.
      - The convert rows at typical (met, schematic); the sequencer bench (benches/sequencer.sp, make blocks):
-       fired flags in order 5..0, the last 6.18 ns after clk_g falls at tt and 5.04 ns at ff_hot; at ss_cold
-       the chain does not finish in 7 ns (open, signoff/pending).
+       fired flags in order 5..0, the last 6.82 ns after clk_g falls at tt and 5.54 ns at ff_hot; at ss_cold
+       four of six stages in the 8.0 ns conversion (open, signoff/pending).
    * - DR3
      - The bottom-plate switch to vrefp = 0.9 V has no overdrive at ss_cold as a plain NMOS or PMOS; the
        plates creep and the upper codes read 63.
@@ -56,9 +56,9 @@ its output, not judged by CI. `make crossed` runs each block's shortest bench at
        decisions need about 8.7 ns of 7.0 ns. 1/4 LSB at the comparator is 3.5 mV after attenuation.
      - high
      - Input pair in pfet_01v8_lvt (L = 0.35 um); the decision budgeted at ss_cold with 3.5 mV.
-     - The convert rows at ss_cold; the comparator bench benches/comparator.sp (make blocks): 0.431 ns at
-       tt, 0.675 ns at ss_cold, 0.350 ns at ff_hot for 3.5 mV, over the 0.4 ns budget at ss_cold (open,
-       doc/failures.md).
+     - The convert rows at ss_cold; the comparator bench benches/comparator.sp (make blocks): 0.441 ns at
+       tt, 0.662 ns at ss_cold, 0.369 ns at ff_hot for 3.5 mV, over the 0.4 ns budget at tt and ss_cold (open,
+       signoff/pending, comparator-budget).
    * - DR5
      - The calibration engine never saw pd: released while pd = 1 it counts a frozen register and ends at
        the extreme codes.
@@ -141,8 +141,8 @@ its output, not judged by CI. `make crossed` runs each block's shortest bench at
      - Estimated loads from route lengths on the sequencer's long nets and the nets that cross it
        (spice/dibulk_sequencer.spice); the bank is drawn, and its extraction measured.
      - The convert rows; the bank's own configuration (signoff/dibulk_bank.toml, extracted; its bench prints
-       the decision time at +-3.5 mV: 0.529 / 0.814 ns extracted against 0.433 / 0.649 ns on the schematic at
-       tt / ss_cold); the lane still simulates the bank's schematic (signoff/pending, bank-in-lane).
+       the decision time at each threshold +-3.5 mV: 0.522 / 0.805 ns extracted against 0.434 / 0.649 ns on
+       the schematic at tt / ss_cold, CI and `signoff sim ... --schematic`); the lane still simulates the bank's schematic (signoff/pending, bank-in-lane).
    * - R3.5
      - After a comparator's reset the next one saw 1.6 mV (0.10 LSB) left on the top plates at ff_hot; the tail
        floats in reset and relaxes through the pair.
@@ -181,7 +181,8 @@ its output, not judged by CI. `make crossed` runs each block's shortest bench at
      - medium
      - The comparator redrawn with wires and a symbol; the sequencer a SPICE level over five leaves with
        symbols. The sampler, CDAC, trim string, selector and bias are still label grids.
-     - Reading the sheets; the remaining leaves are redrawn with the datasheet (not yet built).
+     - Reading the sheets; the remaining leaves are redrawn with the datasheet (not yet built;
+       signoff/pending, leaf-redraw).
    * - R3.11
      - CI took 47 minutes on 8 cores; the trim bench about 110 s a sample.
      - high
@@ -195,8 +196,9 @@ its output, not judged by CI. `make crossed` runs each block's shortest bench at
      - 4.57 uA in power-down at ff_hot, 3.18 uA of it the sequencer's leakage.
      - medium
      - The sequencer behind high-Vt headers that pd opens, high-Vt PMOS on its always-on gates.
-     - The sleep row at every corner: 0.022 / 0.013 / 1.40 uA at tt / ss_cold / ff_hot (CI; limit 2 uA);
-       the architecture's budget of 1.0 uA is not reached: the bank and the trim DAC leak the rest.
+     - The sleep row at every corner: 0.023 / 0.013 / 1.40 uA at tt / ss_cold / ff_hot (CI; limit 2 uA);
+       the architecture's budget of 1.0 uA is not reached: the bank and the trim DAC leak the rest
+       (signoff/pending, sleep-budget).
    * - R3.13
      - The stage budget as six decisions at 3.5 mV did not close at ss_cold.
      - high

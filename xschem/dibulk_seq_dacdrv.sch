@@ -120,7 +120,6 @@ N 1250 80 1250 220 {}
 N 1250 220 1470 220 {}
 N 1470 220 1470 120 {}
 N 1470 120 1470 120 {}
-C {devices/lab_pin.sym} 1300 60 0 0 {name=l50 sig_type=std_logic lab=fpb}
 N 1300 60 1440 60 {}
 N 1440 60 1440 60 {}
 N 1680 -20 1870 -20 {}
@@ -168,7 +167,6 @@ C {devices/lab_pin.sym} 1220 570 0 0 {name=l54 sig_type=std_logic lab=avss}
 T {MFBN 1/0.15: fpb falls one gate after fp, with fdb: up no longer waits for the SR latch (qb)} 1000 600 0 0 0.2 0.2 {}
 N 1220 450 1220 480 {lab=fpb}
 N 1220 480 1220 510 {}
-C {devices/lab_pin.sym} 1220 480 0 1 {name=l55 sig_type=std_logic lab=fpb}
 N 1180 420 1180 540 {}
 N 1180 540 1180 660 {}
 N 1180 660 1300 660 {}
@@ -228,3 +226,5 @@ C {devices/ipin.sym} -600 -40 0 0 {name=p11 lab=frz}
 C {devices/ipin.sym} -600 0 0 0 {name=p12 lab=cmall}
 C {devices/ipin.sym} -600 40 0 0 {name=p13 lab=cmallb}
 C {devices/ipin.sym} -600 80 0 0 {name=p14 lab=calb}
+N 1220 480 1300 480 {lab=fpb}
+N 1300 480 1300 60 {lab=fpb}
