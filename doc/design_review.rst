@@ -189,8 +189,8 @@ its output, not judged by CI. `make crossed` runs each block's shortest bench at
      - make check runs both configurations side by side and prints its wall and CPU time; the trim bench's
        sixth step bisects from a narrow bracket and its largest step is 40 ps (was 20 ps). The 12-cycle settle
        is kept (R3.15).
-     - make check's closing lines and the README's CPU table: wall 1810 s and 174.4 CPU-minutes in CI on a
-       clean clone, with the lane on the bank's schematic (10 s over the aim of 30 minutes; the trim bench about
+     - make check's closing lines and the README's CPU table: wall 1895 s and 174.9 CPU-minutes in CI on a
+       clean clone, with the lane on the bank's schematic (95 s over the aim of 30 minutes; the trim bench about
        71 s a sample there, over its 45 s).
    * - R3.12
      - 4.57 uA in power-down at ff_hot, 3.18 uA of it the sequencer's leakage.

@@ -35,8 +35,8 @@ Figures come from ngspice with the kit's models on the schematics (the xschem le
 netlists` and the SPICE levels), except the bank row, which is on the drawn bank's capacitance-only extraction;
 nothing here is from the model, which is not built yet. "CI" names the run of `.ci/run`
 (`make check`, so `signoff run` on signoff/dibulk.toml and signoff/dibulk_bank.toml) on a clean clone of commit
-770a5f7 of this design (2026-12-20, wall 1810 s; later commits change only documents, the pending list and one
-schematic wire drawn in place of a label pair, with the same netlist but for an internal net's name), whose
+003fef9 of this design (2026-12-20, wall 1895 s; an earlier run on 770a5f7, before a schematic wire replaced a
+label pair with the same netlist, gave the same figures), whose
 logs lie in build/signoff/NAME/. The source column says which netlist each figure was simulated on: schematic,
 schematic bank (the trim rows, on the comparator bank's schematic) or extracted bank (the bank's own row).
 Limits are the specification's; the residue and bank rows are the project's own.
@@ -165,12 +165,11 @@ are done, about 15 minutes in.
 ## Continuous integration
 
 `.ci/run` installs what it uses (apt: tcl, make, rsync, patch; it checks for xschem, ngspice, magic, netgen,
-klayout and signoff) and runs `make check`. On a clean clone of this design (commit 770a5f7, whose later
-commits change only documents, the pending list and one wire of the DAC driver's schematic that replaces a
-pair of labels, netlisting the same circuit), with an empty HOME and the shared lock beside it, on this machine (8 cores):
+klayout and signoff) and runs `make check`. On a clean clone of this design (commit 003fef9, whose later
+commits change only documents), with an empty HOME and the shared lock beside it, on this machine (8 cores):
 the drawn bank's configuration ended SIGNOFF PASS; the lane's ended SIGNOFF OPEN, every item that failed being in
-signoff/pending; make check printed `wall 1810 s, CPU 174.4 min` and `86 passed, 0 failed`. That is within the
-specification's 240 CPU-minutes and 10 s over its aim of 30 minutes on 8 cores, with the lane simulating the
+signoff/pending; make check printed `wall 1895 s, CPU 174.9 min` and `86 passed, 0 failed` (on 770a5f7: 1810 s, 174.4
+min). That is within the specification's 240 CPU-minutes and 95 s over its aim of 30 minutes on 8 cores, with the lane simulating the
 bank's schematic; the extracted bank would cost more. On a machine with 2 cores the same CI would take about
 90 minutes or more (174 CPU-minutes), close to CI's limit of 120 minutes.
 
