@@ -137,8 +137,8 @@ place at once:
 
 ## CPU time of each bench
 
-Each run is one ngspice process on one thread. The first column is the wall time of each run in the CI run
-named below (8 cores, up to eight runs at once, so it is an upper bound on the run's CPU time), read from the
+Each run is one ngspice process on one thread. The first column is the wall time of each run in the CI run on commit 770a5f7
+(8 cores, up to eight runs at once, so it is an upper bound on the run's CPU time), read from the
 times of the files in its run folder; the second gives a figure taken alone or with fewer runs beside it,
 where one was taken on this design. Budgets are the architecture's, a run.
 
