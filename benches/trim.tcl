@@ -14,13 +14,22 @@
 # each, then the sixth step at v* + 1, whose two thresholds are bisected from a bracket around zero); the
 # residual |theta| at the result. Each decision is one transient from the operating point at its code and
 # input, so the wells start settled; well settling after a code change is the wake-up bench's, not this one's.
-# A decision follows the operating point directly (0 cycles before it) at a corner where the kick that
-# periodic decisions leave on a well moves theta by under a tenth of a step; elsewhere a search step waits 12
-# cycles and a bisection decision 1 cycle, as the first cut did. The kick is measured once a corner by the
-# same script with the argument `kick` (bench trimkick, make blocks) and recorded in the table below.
-# Prints: range_mv, residual_mv, trim_code, theta0_mv, theta_p15_mv, theta_m15_mv, decisions, settle_cycles.
+# Each bisection decision follows the operating point directly (0 cycles before it): the threshold of the
+# comparator with its well at its tap. A search step decides at zero input after 6 cycles of decisions at that
+# input, so the kick that periodic decisions leave on a well (two thirds of a step at tt) has built up as it
+# does while the calibration engine counts; 6 cycles are enough where theta after 6 cycles lies within a tenth
+# of a step of theta after 12. Both figures are measured once a corner by the same script with the argument
+# `kick` (bench trimkick, make blocks) and recorded below; a step whose threshold lies farther from zero than a
+# bound on that kick decides from the operating point instead.
+# A decision is read from the trimmed comparator's outputs outp and outn, one above 70 % of avdd and the other
+# below 30 %; the SR latch after them shows its cleared state (q = 0) until outp wins, so q alone cannot tell a
+# decision 0 from one not yet made. A decision not made at t_read is simulated again and read at t_late.
+# Prints: range_mv, residual_mv, trim_code, theta0_mv, theta_p15_mv, theta_m15_mv, decisions, late_reads
+# (decisions read again at t_late), settle_cycles.
 # With `kick`: kick_p15_mv, kick_m15_mv (theta after 12 cycles of decisions at the same input, less theta
-# from the operating point, at codes +15 and -15), step_mv (range over 15 codes) and kick_step_ratio.
+# from the operating point, at codes +15 and -15), step_mv (range over 15 codes), kick_step_ratio, and
+# settle_gap_step_ratio (theta after 12 cycles less theta after the search's settle cycles, the larger at
+# +-15, over a step).
 # One ngspice process in pipe mode serves the whole sample, so the models are read once and the mismatch
 # draw of the sample holds for every decision. Any ngspice error, a missing or garbled answer or an undecided
 # latch ends the run with exit status 1.
@@ -34,25 +43,33 @@ foreach v {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
 set root [file dirname $here]
 set mode [lindex $argv 0]
 if {$mode ni {{} kick}} { fail "unknown argument '$mode' (none, or kick)" }
-# The kick of periodic decisions on a well against a tenth of a step, measured once a corner (trimkick bench,
-# schematic bank, nominal devices), decides whether decisions may follow the operating point directly:
-# corner -> cycles before a search step's decision and before a bisection's decision. A corner not in the
-# table keeps the first cut's 12 and 1. Measured on the lane's comparator (trimkick, schematic bank, 20 % track):
-# the kick moves theta by 0.35 (tt, 20 ps step), 0.23 (ss_cold) and 0.57 (ff_hot, both at the 40 ps step) of a
-# step, more than a tenth at every corner, so no corner is in the table and every decision keeps its settle.
+# The kick of periodic decisions on a well, measured once a corner (trimkick bench, extracted bank, nominal
+# devices, 20 % track, 40 ps step): theta after 12 cycles of decisions less theta from the operating point,
+# at codes +15 / -15, against the step (range over 15 codes), and theta after 12 cycles less theta after 6:
+#   corner    kick at +15 / -15     step       kick / step   (12 - 6 cycles) / step
+#   tt        +0.80 / -1.36 mV      2.01 mV    0.68          0.031
+#   ss_cold   +0.55 / -0.92 mV      2.68 mV    0.34          0.058
+#   ff_hot    +0.95 / -1.33 mV      1.54 mV    0.86          0.041
+# It moves theta by more than a tenth of a step at every corner, so no corner decides its search steps from the
+# operating point (a corner that could would be listed here with the settle 0), and 6 cycles of decisions
+# bring theta within a tenth of a step of its value after 12. The largest kick, 1.36 mV, is under the bound of
+# 3 mV with which a search step first decides from the operating point at +-3 mV and waits its settle only
+# when the two decisions differ (::trimsearch::step_decision).
 set settle_by_corner {}
 set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : {}}]
 if {[dict exists $settle_by_corner $corner]} {
-    lassign [dict get $settle_by_corner $corner] ::trimsearch::settle_cycles ::trimsearch::point_cycles
-} else {
-    set ::trimsearch::settle_cycles 12; set ::trimsearch::point_cycles 1
+    set ::trimsearch::settle_cycles [dict get $settle_by_corner $corner]
 }
+set ::trimsearch::kick_bound 3e-3
 set vdd $env(SIGNOFF_VDD)
 set dir $env(SIGNOFF_DIR)
 set trimmed 0          ;# the comparator of the bank under trim (xc0)
 set period 10e-9       ;# 100 MHz
-set t_first 1e-9       ;# the first falling clk edge: the operating point is the reset state, 1 ns more of it
-set t_read 2e-9        ;# q is read 2 ns after a falling edge (a decision takes under 0.7 ns at ss_cold)
+set t_first 0.5e-9     ;# the first falling clk edge: the operating point is the reset state; clr falls 0.3 ns
+                       ;# before it
+set t_read 1.5e-9      ;# outp and outn are read 1.5 ns after a falling edge (a decision at +-3.5 mV takes 0.81 ns at
+                       ;# ss_cold on the extracted bank, bank bench)
+set t_late 6.5e-9      ;# and once more 6.5 ns after it when still undecided at 2 ns (the clock rises at 8 ns)
 # Largest time step. The latch regenerates in about 100 ps: at 0.1 ns a +4 mV input was misread. At 40 ps every
 # threshold of a nominal sample matched the 20 ps figure within one bisection step (49 uV; theta at 0, +15, -15
 # at tt, ss_cold and ff_hot, schematic bank), for 60 % of the CPU time; 60 and 80 ps moved them by up to 0.1 mV.
@@ -109,7 +126,7 @@ Cop outp$trimmed 0 5f
 Con outn$trimmed 0 5f
 Cq q$trimmed 0 5f
 Cqb qb$trimmed 0 5f
-.save v(q$trimmed)
+.save v(outp$trimmed) v(outn$trimmed)
 .end"
 close $deck
 
@@ -128,7 +145,7 @@ proc ask {} {
 }
 # One decision: code, differential input, cycles before it.
 proc ngdecide {code vdiff settle} {
-    global vdd period t_first t_read tstep code_now trimmed
+    global vdd period t_first t_read t_late code_now
     if {$code ne $code_now} {
         lassign [::trimsearch::bits $code] s m
         send "alter vs dc = [expr {$s * $vdd}]"
@@ -138,12 +155,30 @@ proc ngdecide {code vdiff settle} {
     send "alter vip dc = [expr {0.6 + $vdiff / 2.0}]"
     send "alter vin dc = [expr {0.6 - $vdiff / 2.0}]"
     set tq [expr {$t_first + $settle * $period + $t_read}]
-    send "tran $tstep [expr {$tq + 0.1e-9}]"
-    send "meas tran qv find v(q$trimmed) at=$tq"
-    send "echo TRIMQ[expr {$::n + 1}] \$&qv"
-    send "destroy all"
-    return [::trimsearch::level [ask] $vdd]
+    set l [::trimsearch::pair_level {*}[tranq $tq] $vdd]
+    if {$l eq "x"} {
+        # not decided at t_read (an input within tens of uV of the threshold, or a slow corner): the same
+        # decision is simulated again and read t_late after the edge, before the next reset
+        incr ::late
+        set l [::trimsearch::pair_level {*}[tranq [expr {$t_first + $settle * $period + $t_late}]] $vdd]
+        if {$l eq "x"} { error "comparator undecided [expr {$t_late * 1e9}] ns after the edge at code $code, vdiff $vdiff" }
+    }
+    return $l
 }
+# One transient from the operating point up to TQ; returns v(outp) and v(outn) of the trimmed comparator at TQ.
+proc tranq {tq} {
+    global tstep trimmed
+    send "tran $tstep [expr {$tq + 0.1e-9}]"
+    send "meas tran vp find v(outp$trimmed) at=$tq"
+    send "meas tran vn find v(outn$trimmed) at=$tq"
+    send "echo TRIMQ[expr {$::n + 1}] \$&vp"
+    set vp [ask]
+    send "echo TRIMQ[expr {$::n + 1}] \$&vn"
+    set vn [ask]
+    send "destroy all"
+    return [list $vp $vn]
+}
+set late 0
 set t0 [clock milliseconds]
 if {[catch {
     send "echo TRIMQ1 1"
@@ -155,6 +190,8 @@ if {[catch {
         set th0 [::trimsearch::theta ::ngdecide 0]
         set kp [::trimsearch::kick ::ngdecide 15 12]
         set kn [::trimsearch::kick ::ngdecide -15 12]
+        set kps [::trimsearch::kick ::ngdecide 15 $::trimsearch::settle_cycles]
+        set kns [::trimsearch::kick ::ngdecide -15 $::trimsearch::settle_cycles]
     } else {
         set r [::trimsearch::measure ::ngdecide]
     }
@@ -173,7 +210,10 @@ if {$mode eq "kick"} {
     puts "kick_m15_mv = [format %.4f [expr {1e3 * $kn}]]"
     puts "step_mv = [format %.4f $step]"
     puts "kick_step_ratio = [format %.4f [expr {$worst / $step}]]"
-    puts "decisions = [expr {$n - 1}]"
+    set gap [expr {1e3 * max(abs($kp - $kps), abs($kn - $kns))}]
+    puts "settle_gap_step_ratio = [format %.4f [expr {$gap / $step}]]"
+    puts "decisions = [expr {($n - 1) / 2 - $late}]"
+    puts "late_reads = $late"
     exit 0
 }
 puts "range_mv = [format %.3f [dict get $r range_mv]]"
@@ -182,6 +222,7 @@ puts "trim_code = [dict get $r code]"
 puts "theta0_mv = [format %.3f [dict get $r theta0_mv]]"
 puts "theta_p15_mv = [format %.3f [dict get $r thetap_mv]]"
 puts "theta_m15_mv = [format %.3f [dict get $r thetan_mv]]"
-puts "decisions = [expr {$n - 1}]"
+puts "decisions = [expr {($n - 1) / 2 - $late}]"
+puts "late_reads = $late"
 puts "settle_cycles = $::trimsearch::settle_cycles"
 puts "wall_s = [expr {([clock milliseconds] - $t0) / 1000.0}]"

@@ -134,9 +134,13 @@ test trimsearch-kick-2 {kick: a downward kick keeps its sign, -0.35 mV a cycle o
 } -result 1
 
 test trimsearch-kick-3 {kick: none reads 0 and the bisection's cycles are restored} -body {
+    set keep $::trimsearch::point_cycles
+    set ::trimsearch::point_cycles 3
     set k [::trimsearch::kick [list kicked 0.004 0.0] 0 12]
-    list [expr {abs($k) < 5e-5}] $::trimsearch::point_cycles
-} -result {1 1}
+    set after $::trimsearch::point_cycles
+    set ::trimsearch::point_cycles $keep
+    list [expr {abs($k) < 5e-5}] $after
+} -result {1 3}
 
 test trimsearch-search-8 {the sixth step's narrowed bisections give the same residual as whole-window ones} -body {
     set r [meas -0.0074 0.0025]
@@ -173,5 +177,76 @@ test trimsearch-level-1 {levels: 1 above 70%, 0 below 30%} -body {
 test trimsearch-level-2 {a level between 30% and 70% is undecided: error} -body {
     ::trimsearch::level 0.9 1.8
 } -returnCodes error -match glob -result {*undecided*}
+
+test trimsearch-level-3 {level_or_x: 1, 0 and x for a level between 30% and 70% (both sides of the middle)} -body {
+    list [::trimsearch::level_or_x 1.27 1.8] [::trimsearch::level_or_x 0.53 1.8] \
+        [::trimsearch::level_or_x 1.25 1.8] [::trimsearch::level_or_x 0.55 1.8]
+} -result {1 0 x x}
+
+test trimsearch-level-4 {level_or_x: a garbled voltage or a supply of zero is an error} -body {
+    list [catch {::trimsearch::level_or_x 1.2V 1.8}] [catch {::trimsearch::level_or_x 1.2 0}]
+} -result {1 1}
+
+test trimsearch-pair-1 {pair_level: outp high wins 1, outn high wins 0 (unequal values in both orders)} -body {
+    list [::trimsearch::pair_level 1.75 0.02 1.8] [::trimsearch::pair_level 0.02 1.75 1.8]
+} -result {1 0}
+
+test trimsearch-pair-2 {pair_level: both outputs still low (reset state), both high, or one mid-way is not a decision} -body {
+    list [::trimsearch::pair_level 0.01 0.01 1.8] [::trimsearch::pair_level 1.7 1.7 1.8] \
+        [::trimsearch::pair_level 0.9 0.01 1.8] [::trimsearch::pair_level 0.01 0.9 1.8]
+} -result {x x x x}
+
+test trimsearch-pair-3 {pair_level: a garbled voltage or a supply of zero is an error} -body {
+    list [catch {::trimsearch::pair_level 1.7 {} 1.8}] [catch {::trimsearch::pair_level 1.7 0.1 0}] \
+        [catch {::trimsearch::pair_level nan 0.1 1.8}]
+} -result {1 1 1}
+
+# A fake whose threshold moves by KICK once any cycles of decisions precede the read, and which counts its
+# decisions after settle cycles in ::settled.
+proc kickfake {theta0 step kick code vdiff settle} {
+    if {$settle > 0} { incr ::settled }
+    set th [expr {$theta0 + $code * $step + ($settle > 0 ? $kick : 0.0)}]
+    expr {$vdiff > $th ? 1 : 0}
+}
+proc steps_with {bound theta0 step kick} {
+    set keep $::trimsearch::kick_bound
+    set ::trimsearch::kick_bound $bound
+    set ::settled 0
+    set v [::trimsearch::five_steps [list kickfake $theta0 $step $kick]]
+    set ::trimsearch::kick_bound $keep
+    list $v $::settled
+}
+
+test trimsearch-bound-1 {kick bound: the five steps end where settling every step ends, at offsets near and far} -body {
+    set same 1
+    foreach theta0 {-0.0074 -0.0076 0.0013 0.0299 -0.0351 0.0101} {
+        foreach kick {-0.0012 0.0009} {
+            if {[lindex [steps_with 0.003 $theta0 0.002 $kick] 0] != [lindex [steps_with {} $theta0 0.002 $kick] 0]} {
+                set same 0
+            }
+        }
+    }
+    set same
+} -result 1
+
+test trimsearch-bound-2 {kick bound: a kick that carries theta across zero is followed (op +0.5 mV, settled -0.5 mV)} -body {
+    # theta0 = +0.5 mV at code 0 after the first four steps reach it: step 1 mV, so code 0 sits 0.5 mV above
+    # zero from the operating point and 0.5 mV below it once kicked by -1 mV: the step must keep bit 0's test
+    # (a bound of zero, which no kick respects, ends one code lower: the operating point's answer)
+    list [lindex [steps_with 0.003 0.0005 0.001 -0.001] 0] [lindex [steps_with {} 0.0005 0.001 -0.001] 0] \
+        [lindex [steps_with 0.0 0.0005 0.001 -0.001] 0]
+} -result {0 0 -1}
+
+test trimsearch-bound-3 {kick bound: only steps whose threshold lies within the bound of zero wait their settle} -body {
+    list [lindex [steps_with {} -0.0074 0.0025 0.0005] 1] [expr {[lindex [steps_with 0.003 -0.0074 0.0025 0.0005] 1] < 5}]
+} -result {5 1}
+
+test trimsearch-bound-4 {kick bound: decisions of swapped polarity at +-bound are an error} -body {
+    proc swappedk {code vdiff settle} { expr {$vdiff > 0.0 ? 0 : 1} }
+    set ::trimsearch::kick_bound 0.003
+    set err [catch {::trimsearch::five_steps swappedk} msg]
+    set ::trimsearch::kick_bound {}
+    list $err [string match *swapped* $msg]
+} -result {1 1}
 
 cleanupTests

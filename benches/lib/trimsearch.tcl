@@ -12,10 +12,13 @@
 # (-15..+15) and the differential input VDIFF (volts), lets SETTLE clock cycles pass and returns the decision
 # that follows them, 0 or 1. Anything else is an error, never a guess.
 namespace eval ::trimsearch {
-    variable settle_cycles 12   ;# cycles before the decision of a search step (the engine waits for the wells);
-                                ;# a bench sets 0 where the kick of periodic decisions on a well is measured
-                                ;# to move theta by under a tenth of a step (see kick below)
-    variable point_cycles 1     ;# cycles before a decision of the bisection (the code does not change there)
+    variable settle_cycles 6    ;# cycles of decisions before the decision of a search step: the kick that
+                                ;# periodic decisions leave on a well builds up over them (a bench may set
+                                ;# 0 where that kick moves theta by under a tenth of a step; see kick below)
+    variable point_cycles 0     ;# cycles before a decision of the bisection: 0, from the code's operating
+                                ;# point (the well settled at its tap, no kick)
+    variable kick_bound {}      ;# volts: a bound on that kick, where a bench has measured it (see step_decision);
+                                ;# empty: every search step waits its settle cycles
     variable window 0.100       ;# bisection window: theta within +-100 mV (offset plus the full range)
     variable steps 12           ;# bisection steps: 200 mV / 4096 = 49 uV resolution
     variable near 0.006         ;# half-window of the sixth step's bisections around zero: the five steps leave
@@ -67,6 +70,23 @@ proc ::trimsearch::theta {decide code {center {}} {half {}}} {
     return [expr {($lo + $hi) / 2.0}]
 }
 
+# One search step's decision at zero input, as the comparator makes it once the kick of periodic decisions has
+# built up on its well (SETTLE cycles of decisions at zero input before it). Where a bound on that kick is
+# given (kick_bound, volts, larger than any kick measured at the corner), the step first decides from the
+# operating point at +-kick_bound: when both decisions agree, the threshold lies more than the bound away from
+# zero, no kick can carry it across zero, and their common decision is the step's. Only a threshold within the
+# bound of zero costs the SETTLE cycles.
+proc ::trimsearch::step_decision {decide v settle} {
+    variable kick_bound
+    if {$kick_bound ne ""} {
+        set hi [decide $decide $v $kick_bound 0]
+        set lo [decide $decide $v [expr {-$kick_bound}] 0]
+        if {$hi == $lo} { return $hi }
+        if {!$hi} { error "comparator decides 1 at -[expr {$kick_bound * 1e3}] mV and 0 at +[expr {$kick_bound * 1e3}] mV at code $v (swapped polarity)" }
+    }
+    return [decide $decide $v 0.0 $settle]
+}
+
 # The five offset-binary steps: returns v* = c - 16 in -16..+15.
 proc ::trimsearch::five_steps {decide} {
     variable settle_cycles
@@ -75,7 +95,7 @@ proc ::trimsearch::five_steps {decide} {
         set test [expr {$c | (1 << $b)}]
         set v [expr {$test - 16}]
         if {$v < -15} { error "internal: tested code $v outside the port range" }
-        if {[decide $decide $v 0.0 $settle_cycles]} { set c $test }
+        if {[step_decision $decide $v $settle_cycles]} { set c $test }
     }
     return [expr {$c - 16}]
 }
@@ -167,10 +187,30 @@ proc ::trimsearch::read_answer {chan tag {logchan {}}} {
 # A logic level read from a node voltage: 1 above 70% of VDD, 0 below 30%; between them the decision is not
 # made (metastable or not latched): an error.
 proc ::trimsearch::level {v vdd} {
+    set l [level_or_x $v $vdd]
+    if {$l eq "x"} { error "undecided level [format %.3f $v] V against supply $vdd V" }
+    return $l
+}
+# The same reading, with "x" for a level between 30% and 70% of VDD (a latch still regenerating), so that a
+# bench may read again later; anything that is not a voltage against a positive supply is an error.
+proc ::trimsearch::level_or_x {v vdd} {
     if {![string is double -strict $v] || ![string is double -strict $vdd] || $vdd <= 0} {
         error "level: '$v' against supply '$vdd'"
     }
     if {$v > 0.7 * $vdd} { return 1 }
     if {$v < 0.3 * $vdd} { return 0 }
-    error "undecided level [format %.3f $v] V against supply $vdd V"
+    return x
+}
+# A comparator's decision read from its two outputs, which reset pulls to avss: 1 when outp is above 70% of VDD
+# and outn below 30%, 0 for the mirror image, "x" otherwise (both still low: not yet decided; or regenerating).
+# The SR latch after them is not read, since it shows its cleared state (q = 0) until outp wins, and so cannot
+# tell a decision 0 from one not yet made. Anything that is not a voltage against a positive supply is an error.
+proc ::trimsearch::pair_level {vp vn vdd} {
+    foreach v [list $vp $vn $vdd] {
+        if {![string is double -strict $v] || $v != $v} { error "pair level: '$vp', '$vn' against supply '$vdd'" }
+    }
+    if {$vdd <= 0} { error "pair level: supply '$vdd' is not positive" }
+    if {$vp > 0.7 * $vdd && $vn < 0.3 * $vdd} { return 1 }
+    if {$vn > 0.7 * $vdd && $vp < 0.3 * $vdd} { return 0 }
+    return x
 }
