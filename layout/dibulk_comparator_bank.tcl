@@ -12,19 +12,27 @@
 #   pair row                     Dl M1A Dl | Dr M2A Dr M2B Dr | Dl M1B Dl: ABBA, M1 in the wl well, M2 in
 #                                the wr well, a shorted dummy on each side of every input device
 #   well taps (wl, wr)           one strip under each block, the dummies tied to them in li
-#   tail xp xn tail (m2)         xn and xp run the same span between two tail tracks; every drain of the
-#                                pair drops past both, every source of M3/M4 climbs past both (equal metal)
-#   P row (avdd n-well)          Dp MTl M3 M4 MTr Dp: M3 and M4 side by side on the axis, the tail switch
-#                                MT in two halves outside them, mirrored about the axis
-#   cross-coupling               two short metal2 straps (outp over outn), each from its column's drain
-#                                to the other column's li gate strap; the clock bar across MT's gates
-#   N row (substrate)            Dn MR3 MR2 M6 | M5 MR1 MR4 Dn: M6 under M3 and M5 under M4, drain under
-#                                drain (two inverter columns, outp in and outn out at the left), the
-#                                resets outside, their gates on a li clock bar fed at +-Xt
-#   substrate tap                avss rail, shared with the SR latch's N row
-#   SR latch                     NOR latch, N above P, one gate column for each N and P pair, dummies at
-#                                both ends of both rows
+#   tail xp xn tail (m2)         xn and xp run the same span between two tail tracks (0.5 um from them,
+#                                0.3 um from each other); every drain of the pair drops past both, every
+#                                source of M3/M4 climbs past both (equal metal)
+#   P row (avdd n-well)          MTl Dp M3 M4 Dp MTr: M3 and M4 side by side on the axis, a dummy 0.5 um
+#                                outside each, the tail switch MT in two halves outermost, where the clock
+#                                climbs; the row's n-tap above it, its avdd rail on metal4
+#   cross-coupling               two short metal2 straps (outn over outp) between the gate contacts of the
+#                                P and N rows, each from its column's drain to the other column's li gate
+#                                strap, which lies inside the drains
+#   N row (substrate)            Dn MR3/MR2 M6 | M5 MR1/MR4 Dn: M6 under M3 and M5 under M4, drain under
+#                                drain (two inverter columns, outp in and outn out at the left), the resets
+#                                beside them one over the other, their gates on li bars fed at +-Xt
+#   substrate tap                avss rail, with the clock's bar over it on metal3
+#   SR latch                     NOR latch, N above P, one gate column for each N and P pair; the input
+#                                columns (outn, outp) innermost under the drops from M6 and M5, their PMOS
+#                                raised to meet their NMOS; dummies at both ends of both rows
 #   clr, avss, avdd (m2 rails)   the length of the bank
+#
+# Parasitics were cut where the extraction showed them to slow the decision: the clock climbs outside the
+# latch instead of along its axis, the outputs reach the SR latch straight down, short gate straps and a
+# compact P-N gap, the resets beside their nodes, narrow drops and tracks, the avdd rail away from the tail.
 
 # ---- sizes (um), from the comparator's schematic; dummies take their row's input device's size ----
 set in_w 2;    set in_l 0.5;   set in_nf 1     ;# M1A M1B M2A M2B (pfet_01v8_lvt), each half of a side
@@ -33,9 +41,9 @@ set lp_w 6;    set lp_l 0.35;  set lp_nf 2     ;# M3 M4 (pfet_01v8_lvt); two 3 u
 set ln_w 2;    set ln_l 0.15                   ;# M5 M6 (nfet_01v8_lvt)
 set rs_w 0.42; set rs_l 0.15                   ;# MR1..MR4 reset switches (nfet_01v8)
 set mt_w 4;    set mt_l 0.15                   ;# MT, the tail switch (pfet_01v8): two halves of mt_w/2
-                                               ;# mirrored about the axis, outside M3 and M4, so that the
-                                               ;# tail sees the same metal from both sides of the pair;
-                                               ;# LVS merges the halves
+                                               ;# mirrored about the axis, outside M3 and M4 and their
+                                               ;# dummies, so that the tail sees the same metal from both
+                                               ;# sides of the pair; LVS merges the halves
 set sp_w 1;    set sp_l 0.15                   ;# MLP1..MLP5, SR latch PMOS (pfet_01v8)
 set sn_w 0.42; set sn_l 0.15                   ;# MLN1..MLN5, SR latch NMOS (nfet_01v8)
 set ncomp 6                                    ;# comparators, xc5 (left) .. xc0 (right)
@@ -61,10 +69,21 @@ proc mcon {x y} {
     p mcon [expr {$x-17}] [expr {$y-17}] [expr {$x+17}] [expr {$y+17}]
     p m1 [expr {$x-29}] [expr {$y-23}] [expr {$x+29}] [expr {$y+23}]
 }
+# the same with its li pad lying along x (onto a gate contact's pad)
+proc mconh {x y} {
+    p li [expr {$x-25}] [expr {$y-17}] [expr {$x+25}] [expr {$y+17}]
+    p mcon [expr {$x-17}] [expr {$y-17}] [expr {$x+17}] [expr {$y+17}]
+    p m1 [expr {$x-29}] [expr {$y-23}] [expr {$x+29}] [expr {$y+23}]
+}
 proc via1 {x y} {
     p m1 [expr {$x-32}] [expr {$y-32}] [expr {$x+32}] [expr {$y+32}]
     p m2 [expr {$x-32}] [expr {$y-32}] [expr {$x+32}] [expr {$y+32}]
     p via1 [expr {$x-26}] [expr {$y-26}] [expr {$x+26}] [expr {$y+26}]
+}
+proc via3 {x y} {
+    p m3 [expr {$x-50}] [expr {$y-50}] [expr {$x+50}] [expr {$y+50}]
+    p m4 [expr {$x-38}] [expr {$y-38}] [expr {$x+38}] [expr {$y+38}]
+    p via3 [expr {$x-32}] [expr {$y-32}] [expr {$x+32}] [expr {$y+32}]
 }
 proc via2 {x y} {
     p m2 [expr {$x-37}] [expr {$y-37}] [expr {$x+37}] [expr {$y+37}]
@@ -136,7 +155,7 @@ set gLP  [pf w [expr {double($lp_w)/$lp_nf}] l $lp_l nf $lp_nf topc 0 botc 1 via
 set gLPd [pf w [expr {double($lp_w)/$lp_nf}] l $lp_l nf 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0]
 set gMT  [dev sky130_fd_pr__pfet_01v8 w [expr {$mt_w/2.0}] l $mt_l nf 1 topc 0 botc 1]
 set gLN  [dev sky130_fd_pr__nfet_01v8_lvt w $ln_w l $ln_l nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
-set gR   [dev sky130_fd_pr__nfet_01v8 w $rs_w l $rs_l nf 1 topc 1 botc 0 viagate 0]
+set gRb  [dev sky130_fd_pr__nfet_01v8 w $rs_w l $rs_l nf 1 topc 0 botc 1 viagate 0]
 set gRd  [dev sky130_fd_pr__nfet_01v8 w $rs_w l $rs_l nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
 set gSN  [dev sky130_fd_pr__nfet_01v8 w $sn_w l $sn_l nf 1 topc 0 botc 1 viagate 0]
 set gSP  [dev sky130_fd_pr__pfet_01v8 w $sp_w l $sp_l nf 1 topc 1 botc 0 viagate 0]
@@ -171,8 +190,9 @@ set Wo 28                                             ;# outn and outp tracks at
 # well taps under the pair row
 set ntt [expr {$ydb - 54}]; set ntb [expr {$ntt - 90}]; set ntc [expr {($ntt + $ntb)/2}]
 set wbot [expr {$ntb - 36}]
-# tracks between the pair and the P row: tail, xp, xn, tail
-set yT0 [expr {$wbot - 24}]; set yTa [expr {$yT0 - 90}]; set yTb [expr {$yTa - 90}]; set yT0b [expr {$yTb - 90}]
+# tracks between the pair and the P row: tail, xp, xn, tail; the tail 0.5 um from xp and xn (the tail's
+# coupling slows the decision, xp's and xn's to each other does not)
+set yT0 [expr {$wbot - 24}]; set yTa [expr {$yT0 - 130}]; set yTb [expr {$yTa - 90}]; set yT0b [expr {$yTb - 130}]
 # P row
 set pwt [expr {min($yT0b - 30, $wbot - $nws)}]         ;# P-row n-well top
 set ptt [expr {$pwt - 36}]; set ptb [expr {$ptt - 90}]; set ptc [expr {($ptt + $ptb)/2}]
@@ -180,11 +200,15 @@ set ypt [expr {$ptb - 54}]                             ;# P-row diffusion tops
 # The latch is drawn as two inverter columns about the axis: M3 over M6 (outp in, outn out) left, M4 over
 # M5 right, each drain straight under the other, so that outn and outp are a few um of metal each
 set Xm 190                                            ;# M3/M4 centres: their diffusions 0.27 um apart
-set Xn [expr {$Xm + 44}]                              ;# M5/M6 centres: the inner (drain) contact under the
-                                                      ;# drain of M3/M4, the outer one the source
-set Xg 300                                            ;# the gate strap of each column (li), outside its drain
-set Xt 480                                            ;# MT halves, outside M3 and M4 (diffusions 0.3 um apart)
-set Xpd 720                                           ;# P-row dummies, outside MT
+set Xn [expr {$Xm - 44}]                              ;# M5/M6 centres: the outer (drain) contact under the
+                                                      ;# drain of M3/M4, the inner one the source
+set Xg 90                                             ;# the gate strap of each column (li), inside its drain
+set Xpd 540                                           ;# P-row dummies, 0.5 um from M3 and M4
+set Xt 780                                            ;# MT halves, the outer devices of the P row, where the
+                                                      ;# clock climbs
+set Xr 352                                            ;# MR3 over MR2 (MR4 over MR1), next to M6 (M5), 0.3 um
+                                                      ;# apart: MR3's drain under M3's outer source
+set Xdn 960                                           ;# N-row dummies, outside the clock's climb
 proc top_of {g} { return [lindex [bb $g] 3] }
 proc bot_of {g} { return [lindex [bb $g] 1] }
 set yLP [expr {$ypt - [top_of $gLP]}]
@@ -193,19 +217,22 @@ set yft [expr {$ysbm + 25}]                           ;# the feet of M3/M4's str
 set yLPd [expr {$ypt - [top_of $gLPd]}]
 set yMT [expr {$ypt - [top_of $gMT]}]
 set pwb [expr {min($yLP + $geom($gLP,nb), $yLPd + $geom($gLPd,nb), $yMT + $geom($gMT,nb))}]
-# MT's gates (at its bottom), joined by a metal1 bar across the axis, where the clock arrives on metal3
+# MT's gates (at its bottom), where the clock arrives on metal3 at +-Xt
 set yMTg [expr {$yMT + ([lindex [gcy $gMT 0] 0] + [lindex [gcy $gMT 0] 1])/2}]
-set yMTv [expr {$yMTg + 23 - 32}]
-# the cross-coupling under the P row: outp's strap (A) above outn's (B), metal2 at minimum width, 0.41 um
-# apart; each runs from its own column's drain to the other column's gate strap
-set yA [expr {$pwb - 60}]; set yB [expr {$yA - 110}]
-# N row (gates up), 0.34 um and more from the P row's well
-set ynt [expr {$yB - 130}]
-set yNg [expr {$ynt + 55}]                            ;# the N row's gate contacts (the clock's li bar)
-set yOD [expr {$ynt - 42}]                            ;# outn/outp along the N row's drains (metal1)
-set yLN [expr {$ynt - [top_of $gLN]}]; set yR [expr {$ynt - [top_of $gR]}]
-set ynb [expr {min($yLN + [bot_of $gLN], $yR + [bot_of $gR])}]
-set stt [expr {$ynb - 54}]; set stb [expr {$stt - 90}]; set stc [expr {($stt + $stb)/2}]
+# the cross-coupling under the P row: outn's strap (A) at the level of the P row's gate contacts, outp's (B)
+# 0.37 um under it, metal2 at minimum width; each runs from its own column's drain to the other column's
+# gate strap
+set yA [expr {[lindex [gcy $gLP $yLP] 0] + 11}]; set yB [expr {$yA - 74}]
+# N row (gates up), 0.34 um and more from the P row's well; its gate contacts' poly 0.21 um under the P
+# row's (each poly pad reaches 0.08 um past its contact; the N row's contacts sit 0.36 um above its diffusion)
+set ynt [expr {min([lindex [gcy $gLP $yLP] 0] - 16 - 42 - 88, $pwb - 68)}]
+set yNg [expr {$ynt + 55}]                            ;# the gate contacts of M5 and M6
+set yOD [expr {$ynt - 42}]                            ;# where the drops from M3/M4 reach the drains of M6/M5
+set yLN [expr {$ynt - [top_of $gLN]}]; set yR [expr {$ynt - [top_of $gRb]}]
+set ynb [expr {$yLN + [bot_of $gLN]}]                 ;# the N row's bottom (M5, M6)
+set yRb [expr {$ynb - [bot_of $gRb]}]                 ;# MR2/MR1, bottom-aligned, their gates under them
+# the substrate tap, far enough under MR2/MR1's gate contacts for their poly, li and the clock's vias
+set stt [expr {$ynb - 140}]; set stb [expr {$stt - 90}]; set stc [expr {($stt + $stb)/2}]
 set ysnt [expr {$stb - 120}]
 set ySN [expr {$ysnt - [top_of $gSN]}]
 set snpad [lindex [gcy $gSN $ySN] 0]
@@ -236,14 +263,14 @@ proc dummy_tie {g x y yto} {
     }
 }
 # metal1 drop from a contact at x (stripe bottom or top at y0) to a track at y1, with its via
-proc drop {x y0 y1} { vw m1 $x [expr {min($y0,$y1)}] [expr {max($y0,$y1)}] 46; via1 $x $y1 }
+proc drop {x y0 y1} { vw m1 $x [expr {min($y0,$y1)}] [expr {max($y0,$y1)}] 28; via1 $x $y1 }
 
 # ---- the tail section (drawn apart so that a new tail design redraws only this procedure). MT in two
-# halves mirrored about the axis, outside M3 and M4: drains outside, each up on metal1 to the lower tail
-# track; sources inside, in li to the P row's n-tap (avdd); the two gates joined by a metal1 bar under the
-# row, where the clock arrives up the axis on metal3.
+# halves mirrored about the axis, the outer devices of the P row: drains outside, each up on metal1 to the
+# lower tail track; sources inside, in li to the P row's n-tap (avdd); each gate reached by the clock's
+# climb at +-Xt (comparator_lower), so that no clock metal crosses the latch.
 proc tail_section {c} {
-    global gMT yMT yMTg yMTv yT0b ptc Xt
+    global gMT yMT yMTg yT0b ptc Xt
     foreach side {-1 1} h {l r} {
         set x [expr {$side*$Xt}]
         place $gMT $x $yMT xc${c}_MT$h
@@ -252,15 +279,13 @@ proc tail_section {c} {
         vw m1 $d [lindex $sy 1] $yT0b 46; via1 $d $yT0b
         p li [expr {$so-17}] [lindex $sy 1] [expr {$so+17}] $ptc
     }
-    hw m1 $yMTg [expr {-$Xt}] $Xt 46
-    via1 0 $yMTv; via2 0 $yMTv
 }
 
 # ---- one comparator, c = its index (5 .. 0), drawn about x = 0 after xo is set ----
 proc comparator {c} {
-    global gP gPd gLP gLPd gLN gR gRd gSN gSP pp hw wrh xDi xM1 xDo xh wtop brb brt nws
+    global gP gPd gLP gLPd gLN gRd gSN gSP pp hw wrh xDi xM1 xDo xh wtop brb brt nws
     global yS0 yINN yS1 yINP yS2 yWL yWR ytop ntt ntb ntc wbot yT0 yTa yTb yT0b
-    global pwt ptt ptb ptc ypt Xm Xpd yLP yLPd pwb ynt yLN yR stt stb stc
+    global pwt ptt ptb ptc ypt Xm Xpd Xt yLP yLPd pwb ynt yLN yR stt stb stc
     global ysnt ySN yG1 yG2 yG3 yG4 ySP yspb sptt sptb sptc ybot geom
 
     # -- pair row: Dl M1A Dl | Dr M2A Dr M2B Dr | Dl M1B Dl (ABBA); wr in the middle, wl outside --
@@ -302,23 +327,23 @@ proc comparator {c} {
     foreach x [list [expr {-$xM1}] [expr {-$pp}]] t [list $yTb $yTa] di {1 0} {
         set sx [sdx $gP $x]
         drop [lindex $sx $di] $sb $t; drop [lindex $sx [expr {1-$di}]] $sb $yT0
-        vw m1 [lindex $sx $di] $yTb $t 46
+        vw m1 [lindex $sx $di] $yTb $t 28
         set sx [sdx $gP [expr {-$x}]]
         drop [lindex $sx [expr {1-$di}]] $sb $t; drop [lindex $sx $di] $sb $yT0
-        vw m1 [lindex $sx [expr {1-$di}]] $yTb $t 46
+        vw m1 [lindex $sx [expr {1-$di}]] $yTb $t 28
         # M1's sources reach down past xn's track too: the tail then lies along xn as it does along xp
         # (beside xp run the tail track above it and the tail drops from the middle of the row)
         if {$t == $yTb} {
-            vw m1 [lindex [sdx $gP $x] [expr {1-$di}]] $yTb $yT0 46
-            vw m1 [lindex $sx $di] $yTb $yT0 46
+            vw m1 [lindex [sdx $gP $x] [expr {1-$di}]] $yTb $yT0 28
+            vw m1 [lindex $sx $di] $yTb $yT0 28
         }
     }
     # xn (Tb) and xp (Ta) span the same length; the tail tracks on both sides of them
     set xe [expr {[lindex [sdx $gP $xM1] 1] + 32}]
-    hw m2 $yTa [expr {-$xe}] $xe 40
-    hw m2 $yTb [expr {-$xe}] $xe 40
-    hw m2 $yT0 [expr {-$xe - 40}] [expr {$xe + 40}] 40
-    hw m2 $yT0b [expr {-$xe - 40}] [expr {$xe + 40}] 40
+    hw m2 $yTa [expr {-$xe}] $xe 28
+    hw m2 $yTb [expr {-$xe}] $xe 28
+    hw m2 $yT0 [expr {-$xe - 40}] [expr {$xe + 40}] 28
+    hw m2 $yT0b [expr {-$xe - 40}] [expr {$xe + 40}] 28
     # the two tail tracks join over the gaps between the wells, as far from the xn drops as from the xp drops
     foreach x [list [expr {-($wrh + $nws/2)}] [expr {$wrh + $nws/2}]] { vw m1 $x $yT0b $yT0 46; via1 $x $yT0; via1 $x $yT0b }
 
@@ -328,9 +353,9 @@ proc comparator {c} {
     place $gLP [expr {-$Xm}] $yLP xc${c}_M3
     place $gLP $Xm $yLP xc${c}_M4
     tail_section $c
-    p nwell [expr {-$Xpd - 250}] $pwb [expr {$Xpd + 250}] $pwt
-    tap n [expr {-$Xpd - 200}] [expr {$Xpd + 200}] $ptb $ptt
-    foreach x {-860 -420 420 860} { mcon $x $ptc; via1 $x $ptc }
+    p nwell [expr {-$Xt - 250}] $pwb [expr {$Xt + 250}] $pwt
+    tap n [expr {-$Xt - 200}] [expr {$Xt + 200}] $ptb $ptt
+    foreach x {-940 -300 300 940} { mcon $x $ptc; via1 $x $ptc; via2 $x $ptc; via3 $x $ptc }
     set st [lindex [sdy $gLP $yLP] 1]; set sbm [lindex [sdy $gLP $yLP] 0]
     set gy [gcy $gLP $yLP]
     foreach side {-1 1} t [list $yTb $yTa] {
@@ -346,125 +371,157 @@ proc comparator {c} {
             hw m1 [expr {$st - 25}] [expr {min($xs0,$xd) - 23}] [expr {max($xs0,$xd) + 23}] 46
             drop $xd [expr {$st - 48}] $t; vw m1 $xd $t $yTa 46
         }
-        # the outer source's foot, where the reset of xn (M3) or xp (M4) arrives on metal2
+        # the outer source's foot, where the reset of xn (M3) or xp (M4) arrives on metal1 from under it
         set so [lindex $sx [expr {$side < 0 ? 0 : "end"}]]
-        mcon $so $::yft; via1 $so $::yft
+        mcon $so $::yft
         # the drain (outn at M3, outp at M4) straight down to the drain of M6 or M5 at the N row
         mcon [lindex $sx 1] $::yft
-        vw m1 [lindex $sx 1] $::yOD $::yft 46
-        # gate contacts joined in li out to the column's gate strap, which runs down in li to the gate of
-        # M6 (under M3) or M5 (under M4)
+        vw m1 [lindex $sx 1] $::yOD $::yft 28
+        # gate contacts joined in li to the column's gate strap (inside the drain), which runs down in li
+        # to the gate of M6 (under M3) or M5 (under M4)
         set gx [gcx $gLP $x]; set xs [expr {$side*$::Xg}]
         p li [expr {min([lindex $gx 0],$xs) - 17}] [lindex $gy 0] [expr {max([lindex $gx end],$xs) + 17}] [lindex $gy 1]
         vw li $xs [expr {$::yNg - 17}] [lindex $gy 1] 34
     }
-    # the cross-coupling: outp (A) from M4's drain to the left gate strap, outn (B) from M3's drain to the
+    # the cross-coupling: outp (B) from M4's drain to the left gate strap, outn (A) from M3's drain to the
     # right gate strap; metal2 at minimum width (they carry no dc current), mirror images but for their rows
+    # (outp's strap lies nearer the N row, outn's nearer the P row; in this order the bank's offset is least)
     global Wo Xm Xg yA yB
-    hw m2 $yA [expr {-$Xg}] $Xm $Wo; via1 $Xm $yA; via1 [expr {-$Xg}] $yA; mcon [expr {-$Xg}] $yA
-    hw m2 $yB [expr {-$Xm}] $Xg $Wo; via1 [expr {-$Xm}] $yB; via1 $Xg $yB; mcon $Xg $yB
+    hw m2 $yB [expr {-$Xg}] $Xm $Wo; via1 $Xm $yB; via1 [expr {-$Xg}] $yB; mcon [expr {-$Xg}] $yB
+    hw m2 $yA [expr {-$Xm}] $Xg $Wo; via1 [expr {-$Xm}] $yA; via1 $Xg $yA; mcon $Xg $yA
 }
 
 # ---- the N row, its substrate tap, and the SR latch of comparator c ----
 proc comparator_lower {c} {
-    global gLN gR gRd gSN gSP gSNd gSPd yTa yTb ynt yLN yR stt stb stc ysnt ySN yG1 yG2 yG3 yG4 ySP yspb
+    global gLN gRb gRd gSN gSP gSNd gSPd yTa yTb ynt yLN yR yRb stt stb stc ysnt ySN yG1 yG2 yG3 yG4 ySP yspb
     global sptt sptb sptc ybot xh geom
-    # N row, mirrored: Dn MR3 MR2 M6 | M5 MR1 MR4 Dn (M6 and MR2 drive outn, M5 and MR1 outp). Every
-    # drain on the inner side, every source outside and down to the substrate tap in li. M6 and M5 lie under
-    # M3 and M4, their drains under theirs; the drains of MR2 and MR1 join them in metal1 along the row, where
-    # outn and outp leave on metal3 for the SR latch; the drains of MR3 and MR4 climb in metal1 and reach
-    # the feet of M3's and M4's outer sources on metal2 (mirror images).
-    global Xn Xt yNg yOD yft yMTg
-    set ndev [list MR3 $gR -1044 xn MR2 $gR -744 on M6 $gLN [expr {-$Xn}] on \
-                   M5 $gLN $Xn op MR1 $gR 744 op MR4 $gR 1044 xp]
-    foreach {n g x t} $ndev {
-        if {$g eq $gLN} { set y $yLN } else { set y $yR }
-        place $g $x $y xc${c}_$n
-        set sx [sdx $g $x]; set sy [sdy $g $y]
-        if {$x < 0} { set d [lindex $sx 1]; set s [lindex $sx 0] } else { set d [lindex $sx 0]; set s [lindex $sx 1] }
+    # N row, mirrored: Dn MR3/MR2 M6 | M5 MR1/MR4 Dn. M6 and M5 lie under M3 and M4, their drains (outer)
+    # under theirs, their sources (inner) down to the substrate tap in li. Beside them the resets, one over
+    # the other: MR3 (MR4) at the top, its drain under the foot of M3's (M4's) outer source and up to it on
+    # metal1; MR2 (MR1) at the bottom, its drain joined to M6's (M5's) in li, where outn (outp) leaves for
+    # the SR latch, straight down. The resets' gates are contacted under them, so that the clock's li bars
+    # lie inside the row, away from the cross-coupling straps (a bar at the straps' level coupled the clock
+    # to outp more than to outn); their sources share a metal1 column, past both gates, down to the tap.
+    global Xn Xt Xr Xdn yNg yft yMTg Xm yOD
+    foreach side {-1 1} {
+        set xl [expr {$side*$Xn}]; set xr [expr {$side*$Xr}]
+        place $gLN $xl $yLN xc${c}_M[expr {$side < 0 ? 6 : 5}]
+        place $gRb $xr $yR xc${c}_MR[expr {$side < 0 ? 3 : 4}]
+        place $gRb $xr $yRb xc${c}_MR[expr {$side < 0 ? 2 : 1}]
+        set sx [sdx $gLN $xl]; set sy [sdy $gLN $yLN]
+        set d [lindex $sx [expr {$side < 0 ? 0 : 1}]]; set s [lindex $sx [expr {$side < 0 ? 1 : 0}]]
+        # M6/M5's drain takes the drop from M3/M4's drain at its top; its source goes down to the tap;
+        # its gate in li to the column's gate strap
         mcon $d $yOD
         p li [expr {$s-17}] $stc [expr {$s+17}] [lindex $sy 0]
-        switch $n {
-            MR2 - MR1 {
-                # along the row to the drain of M6 or M5, and down on metal3 to the SR latch
-                hw m1 $yOD $d [expr {$x < 0 ? -$::Xm : $::Xm}] 46
-                via1 $d $yOD; via2 $d $yOD
-            }
-            MR3 - MR4 {
-                set so [expr {$x < 0 ? -$::Xm - 128 : $::Xm + 128}]
-                vw m1 $d $yOD $yft 46; via1 $d $yft
-                hw m2 $yft $d $so 40
-            }
-            M6 - M5 {
-                # the gate in li to the column's gate strap
-                set gx [lindex [gcx $g $x] 0]; set xs [expr {$x < 0 ? -$::Xg : $::Xg}]
-                p li [expr {min($gx,$xs) - 17}] [lindex [gcy $g $y] 0] [expr {max($gx,$xs) + 17}] [lindex [gcy $g $y] 1]
-            }
-        }
+        set gx [lindex [gcx $gLN $xl] 0]; set xs [expr {$side*$::Xg}]
+        p li [expr {min($gx,$xs) - 17}] [lindex [gcy $gLN $yLN] 0] [expr {max($gx,$xs) + 17}] [lindex [gcy $gLN $yLN] 1]
+        # the resets: drains inner, sources outer
+        set rx [sdx $gRb $xr]
+        set rd [lindex $rx [expr {$side < 0 ? 1 : 0}]]; set rs [lindex $rx [expr {$side < 0 ? 0 : 1}]]
+        set ry [sdy $gRb $yR]; set rby [sdy $gRb $yRb]
+        # MR3's drain up to the foot of M3's outer source
+        vw m1 $rd [lindex $ry 0] $yft 28
+        # the sources joined on metal1, past both gates, and down to the tap (to its contact at +-560)
+        vw m1 $rs $stc [lindex $ry 0] 46; hw m1 $stc $rs [expr {$side*560}] 46
+        # MR2's drain to M6's in li, along the foot of M6's drain
+        set yj [expr {([lindex $rby 0] + [lindex $rby 1])/2}]
+        p li [expr {min($rd,$d) - 17}] [expr {$yj - 17}] [expr {max($rd,$d) + 17}] [expr {$yj + 17}]
+        # outn (M6) or outp (M5) down to the SR latch: from the foot of the drain's stripe straight down on
+        # metal1 at its minimum width, across the substrate tap (where the avss rail lies between it and
+        # the clock's bar) and over MLN1 or MLN4, to the gate contact of its column
+        set yb [expr {[lindex $sy 0] + 25}]
+        mcon $d $yb
+        set ysg [expr {([lindex [gcy $::gSNd $::ySN] 0] + [lindex [gcy $::gSNd $::ySN] 1])/2}]
+        vw m1 $d $ysg $yb 28
+        mconh $d $ysg
     }
-    # the clock: from the bar across MT's gates down on metal1 at +-Xt (mirror images) to a li bar along
-    # the gates of MR2 and MR3 (MR1 and MR4)
+    # the clock: up the axis on metal3 only as far as the substrate tap, along it on metal3 over the avss
+    # rail to +-Xt, and up on metal3 at +-Xt, outside the latch (mirror images), to the gate of each MT half;
+    # on the way li bars take it to the gates of MR3 and MR2 (MR4 and MR1)
+    vw m3 0 $ybot $stc 60
+    hw m3 $stc [expr {-$Xt - 30}] [expr {$Xt + 30}] 60
+    set ygb [expr {([lindex [gcy $gRb $yRb] 0] + [lindex [gcy $gRb $yRb] 1])/2}]
+    set ygt [expr {([lindex [gcy $gRb $yR] 0] + [lindex [gcy $gRb $yR] 1])/2}]
     foreach side {-1 1} {
         set x [expr {$side*$Xt}]
-        vw m1 $x $yNg $yMTg 46; mcon $x $yNg
-        p li [expr {min($x,$side*1044) - 17}] [expr {$yNg - 17}] [expr {max($x,$side*1044) + 17}] [expr {$yNg + 17}]
+        vw m3 $x $stc $yMTg 60
+        via1 $x $yMTg; via2 $x $yMTg
+        foreach yg [list $ygt $ygb] {
+            mcon $x $yg; via1 $x $yg; via2 $x $yg
+            p li [expr {min($x,$side*$Xr) - 17}] [expr {$yg - 17}] [expr {max($x,$side*$Xr) + 17}] [expr {$yg + 17}]
+        }
     }
-    foreach x {-1300 1300} {
+    foreach x [list [expr {-$Xdn}] $Xdn] {
         place $gRd $x $yR xc${c}_DN[expr {$x < 0 ? "l" : "r"}]
         dummy_tie $gRd $x $yR $stc
     }
     tap p -1400 1400 $stb $stt
-    foreach x {-1094 -150 150 1094} { mcon $x $stc; via1 $x $stc }
+    foreach x {-1094 -560 560 1094} { mcon $x $stc; via1 $x $stc }
 
     # SR latch, two NOR gates: q = NOR(outn, clr, qb), qb = NOR(outp, q). One gate column for each N and P
-    # pair, N above P with a li strap between the two gates: outn, clr, qb at the left (q's gate), q, outp
-    # at the right (qb's gate); outn and outp are mirror images about the axis.
-    set col [list -700 MLN1 MLP1 -500 MLN2 MLP2 -300 MLN3 MLP3 500 MLN5 MLP5 700 MLN4 MLP4]
+    # pair, N above P with a li strap between the two gates: outn, clr, qb from the axis out at the left
+    # (q's gate), outp, an empty column, q at the right (qb's gate); outn and outp, the innermost, under
+    # the drains of M6 and M5 (mirror images). q's column stands off from outp's, as qb's from outn's:
+    # the latch's switching outputs kick outp and outn alike (a column next to outp moved the offset).
+    # The input columns' PMOS (MLP1, MLP4) are raised under their NMOS, their n-well 0.34 um from it and
+    # their gate contacts 0.17 um apart, joined in poly and li: outn and outp end at one short gate column
+    # each.
+    set col [list -190 MLN1 MLP1 -390 MLN2 MLP2 -590 MLN3 MLP3 190 MLN4 MLP4 590 MLN5 MLP5]
     set npad [lindex [gcy $gSN $ySN] 1]; set spt [lindex [gcy $gSP $ySP] 0]
+    set ySPi [expr {$ySN + [lindex $geom($gSNd,gc) 0 1] - 34 - [lindex $geom($gSP,gc) 0 3]}]
     foreach {x nn pn} $col {
-        place $gSN $x $ySN xc${c}_$nn
-        place $gSP $x $ySP xc${c}_$pn
-        p li [expr {$x-17}] $spt [expr {$x+17}] $npad
+        if {$nn in {MLN1 MLN4}} {
+            place $gSNd $x $ySN xc${c}_$nn
+            place $gSP $x $ySPi xc${c}_$pn
+            p li [expr {$x-17}] [lindex [gcy $gSP $ySPi] 0] [expr {$x+17}] $npad
+            p poly [expr {$x-33}] [lindex [gcy $gSP $ySPi] 1] [expr {$x+33}] [lindex [gcy $gSNd $ySN] 0]
+        } else {
+            place $gSN $x $ySN xc${c}_$nn
+            place $gSP $x $ySP xc${c}_$pn
+            p li [expr {$x-17}] $spt [expr {$x+17}] $npad
+        }
     }
+    # the raised PMOS's n-well joins the row's
+    p nwell -320 [expr {$ySP + $geom($gSP,nt)}] 320 [expr {$ySPi + $geom($gSP,nt)}]
     # dummies at both ends of both SR rows: N tied to avss (up to the substrate tap), P to avdd (down)
-    foreach x {-900 900} {
+    foreach x {-790 790} {
         set sd [expr {$x < 0 ? "l" : "r"}]
         place $gSNd $x $ySN xc${c}_DSN$sd; dummy_tie $gSNd $x $ySN $stc
         place $gSPd $x $ySP xc${c}_DSP$sd; dummy_tie $gSPd $x $ySP $sptc
     }
     set nsy [sdy $gSN $ySN]; set psy [sdy $gSP $ySP]
     set nmid [expr {([lindex $nsy 0]+[lindex $nsy 1])/2}]
-    # N side: avss contacts up to the substrate tap in li; q and qb contacts joined in metal1 above the row
-    foreach x {-744 -456 -344 544 656} { p li [expr {$x-17}] [lindex $nsy 0] [expr {$x+17}] $stc }
-    p li -656 [expr {$nmid-17}] -544 [expr {$nmid+17}]
-    p li -456 [expr {$nmid-17}] -344 [expr {$nmid+17}]
-    p li 544 [expr {$nmid-17}] 656 [expr {$nmid+17}]
+    # N side: avss contacts up to the substrate tap in li; the q contacts joined in li and metal1 above the
+    # row, the qb contacts in li
+    foreach x {-546 -146 146 634} { p li [expr {$x-17}] [lindex $nsy 0] [expr {$x+17}] $stc }
+    p li -546 [expr {$nmid-17}] -434 [expr {$nmid+17}]
+    p li -346 [expr {$nmid-17}] -234 [expr {$nmid+17}]
+    p li 234 [expr {$nmid-17}] 546 [expr {$nmid+17}]
     set yj [expr {$ysnt + 51}]
-    foreach x {-656 -256 456 744} { vw m1 $x [lindex $nsy 1] [expr {$yj + 23}] 46 }
-    hw m1 $yj -679 -233 46
-    hw m1 $yj 433 767 46
+    foreach x {-634 -346} { vw m1 $x [lindex $nsy 1] [expr {$yj + 23}] 46 }
+    hw m1 $yj -657 -323 46
     # P side: the series chains avdd-MLP1-lq1-MLP2-lq2-MLP3-q and avdd-MLP4-lqb1-MLP5-qb, each device's
-    # inner contact joined to the next one's in li; the outer avdd contacts down to the tap
+    # outer contact joined to the next one's in li; the inner avdd contacts down to the tap
     set pmid [expr {([lindex $psy 0]+[lindex $psy 1])/2}]
-    foreach {x1 x2} {-656 -544 -456 -344 544 656} { p li $x1 [expr {$pmid-17}] $x2 [expr {$pmid+17}] }
-    foreach x {-744 744} { p li [expr {$x-17}] $sptc [expr {$x+17}] [lindex $psy 1] }
-    # q and qb from the N contacts down to the P contacts
-    foreach x {-256 456} { vw m1 $x [lindex $psy 1] [lindex $nsy 0] 46 }
-    # cross-coupling: q to its column at 500, qb to its column at -300 (li jogs clear the metal1 of q and qb)
-    via1 -256 $yG2; hw m2 $yG2 -256 560 40; p li 500 [expr {$yG2-25}] 560 [expr {$yG2+25}]; mcon 560 $yG2; via1 560 $yG2
-    via1 456 $yG3; hw m2 $yG3 -360 456 40; p li -360 [expr {$yG3-25}] -300 [expr {$yG3+25}]; mcon -360 $yG3; via1 -360 $yG3
-    # outn and outp from the drains of MR2 and MR1 down on metal3 to their columns (mirror images)
-    foreach x {-700 700} {
-        mcon $x $yG1; via1 $x $yG1; via2 $x $yG1
-        vw m3 $x $yG1 $::yOD 60
-    }
+    foreach {x1 x2} {-346 -234 -546 -434 234 546} { p li $x1 [expr {$pmid-17}] $x2 [expr {$pmid+17}] }
+    set psyi [sdy $gSP $ySPi]
+    foreach x {-234 234} { p li [expr {$x-17}] [expr {$pmid-17}] [expr {$x+17}] [lindex $psyi 0] }
+    foreach x {-146 146} { p li [expr {$x-17}] $sptc [expr {$x+17}] [lindex $psyi 1] }
+    # q from the N contacts straight down to the P contact; qb down from the N contacts, over to the P
+    # contact between the rows
+    vw m1 -634 [lindex $psy 1] [lindex $nsy 0] 46
+    vw m1 546 $yG1 [lindex $nsy 0] 46
+    hw m1 $yG1 523 657 46
+    vw m1 634 [lindex $psy 1] $yG1 46
+    # cross-coupling: q to its column at 590, qb to its column at -590 (li jogs clear the metal1 of q and qb)
+    via1 -634 $yG2; hw m2 $yG2 -634 720 40; p li 590 [expr {$yG2-25}] 720 [expr {$yG2+25}]; mcon 720 $yG2; via1 720 $yG2
+    via1 634 $yG3; hw m2 $yG3 -500 634 40; p li -590 [expr {$yG3-25}] -500 [expr {$yG3+25}]; mcon -500 $yG3; via1 -500 $yG3
     # clr to its column
-    mcon -500 $yG4; via1 -500 $yG4
-    p nwell -1100 [expr {$ybot}] 1100 [expr {[lindex $psy 1] + 100}]
+    mcon -390 $yG4; via1 -390 $yG4
+    p nwell -1100 [expr {$ybot}] 1100 [expr {$ySP + $geom($gSP,nt)}]
     tap n -1050 1050 $sptb $sptt
-    foreach x {-200 200} { mcon $x $sptc; via1 $x $sptc }
-    # the clock climbs the axis on metal3 from the bottom edge to both clock tracks and the tail's gates
-    vw m3 0 $ybot $::yMTv 60
+    foreach x {-260 260} { mcon $x $sptc; via1 $x $sptc }
 }
 
 # ---- the bank: six comparators side by side, xc5 at the left ----
@@ -480,7 +537,7 @@ set xo 0
 # top plates, each between two avss shields, the length of the bank (equal length, same neighbours)
 foreach y [list $yS0 $yINN $yS1 $yINP $yS2] { hw m2 $y $xl $xr 40 }
 # rails: avdd on the two n-taps, avss on the substrate tap; clr along the SR latches
-hw m2 $ptc $xl $xr 60
+hw m4 $ptc $xl $xr 60
 hw m2 $sptc $xl $xr 60
 hw m2 $stc $xl $xr 60
 hw m2 $yG4 $xl $xr 40
@@ -499,13 +556,14 @@ for {set i 0} {$i <= $ncomp} {incr i} {
 foreach x [list [expr {$xl + 100}] [expr {$xr - 100}]] {
     vw m3 $x $sptc $ptc 60
     foreach y [list $sptc $ptc] { via2 $x $y }
+    via3 $x $ptc
 }
 
 # ---- ports, labelled on metal in the top cell, numbered in the bank subcircuit's order ----
 set pins [dict create]
 dict set pins inp [list metal2 $xl $yINP]
 dict set pins inn [list metal2 $xl $yINN]
-dict set pins avdd [list metal2 $xl $ptc]
+dict set pins avdd [list metal4 $xl $ptc]
 dict set pins avss [list metal2 $xl $stc]
 dict set pins clr [list metal2 $xl $yG4]
 for {set i 0} {$i < $ncomp} {incr i} {
@@ -514,10 +572,10 @@ for {set i 0} {$i < $ncomp} {incr i} {
     dict set pins wl$c [list metal2 $x0 $yWL]
     dict set pins wr$c [list metal2 $x0 $yWR]
     dict set pins clkc$c [list metal3 $x0 [expr {$ybot + 40}]]
-    dict set pins outn$c [list metal3 [expr {$x0 - 700}] [expr {$yG1 + 120}]]
-    dict set pins outp$c [list metal3 [expr {$x0 + 700}] [expr {$yG1 + 120}]]
-    dict set pins q$c [list metal1 [expr {$x0 - 256}] [expr {($yG2 + $yG3)/2}]]
-    dict set pins qb$c [list metal1 [expr {$x0 + 456}] [expr {($yG2 + $yG3)/2}]]
+    dict set pins outn$c [list metal1 [expr {$x0 - 190}] [expr {$stb - 60}]]
+    dict set pins outp$c [list metal1 [expr {$x0 + 190}] [expr {$stb - 60}]]
+    dict set pins q$c [list metal1 [expr {$x0 - 634}] [expr {($yG2 + $yG3)/2}]]
+    dict set pins qb$c [list metal1 [expr {$x0 + 634}] [expr {($yG2 + $yG3)/2}]]
 }
 set order {avdd avss inp inn}
 foreach b {wl wr clkc} { for {set c [expr {$ncomp - 1}]} {$c >= 0} {incr c -1} { lappend order $b$c } }

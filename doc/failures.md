@@ -103,6 +103,25 @@ with the kit's models at the corner named; "open" marks a failure whose fix is n
   at most 0.049 mV apart), and the sample took 64 s instead of 109 s of CPU at tt (four runs side by side); 60
   and 80 ps moved thresholds by up to 0.1 mV. Still over budget: the search keeps its 12-cycle settles.
 
+- **On the extracted bank a trim sample cost 116 s of CPU at tt** (nominal sample, 40 ps step, 12-cycle
+  settles, one cycle before each bisection decision). Cause: the extraction simulates 246 devices in the bank
+  against 138 on the schematic (90 of them shorted dummies), and each of 51 decisions was a transient of 13 ns
+  or, for the five search steps, 123 ns. Fix, in three parts, each compared with the figures before it on
+  nominal samples at tt, ss_cold and ff_hot (extracted): (1) the kick of periodic decisions measured again on
+  the extracted bank (trimkick bench: 0.68 / 0.34 / 0.86 of a step at tt / ss_cold / ff_hot), with theta after
+  6 cycles within 0.06 of a step of theta after 12, so a search step waits 6 cycles; (2) a bisection decision
+  follows its code's operating point (0 cycles): one cycle before it left a partial kick that was no nearer the
+  settled threshold (tt, code 0: -0.51 mV from the operating point, -0.87 after one cycle, -0.31 settled);
+  (3) a search step first decides from the operating point at +-3 mV, more than twice the largest kick measured
+  (1.36 mV), and waits its settle only when the two decisions differ. Thresholds, range and residual equal to
+  the bisection's resolution across (3); 22 s of CPU a sample at each corner.
+- **Reading q 1.5 ns after the edge moved theta at code 0 by 2.3 mV at ss_cold** (trim bench, extracted bank,
+  33 of 51 decisions read again). Cause: the SR latch shows its cleared state, q = 0, until outp wins, so a
+  decision not yet made read as a 0; at 2 ns the same could happen to an input within tens of uV of the
+  threshold. Fix: the bench reads outp and outn, one high and the other low; a decision not made at 1.5 ns is
+  simulated again and read at 6.5 ns, and one still not made is an error. The thresholds came back to the 2 ns
+  figures at all three corners, with no decision read again.
+
 ## Comparator bank layout (layout/dibulk_comparator_bank.tcl)
 
 From the bank's own configuration (`signoff run signoff/dibulk_bank.toml`: Magic and KLayout DRC, netgen LVS,
@@ -168,6 +187,38 @@ capacitance-only extraction, the bank bench) and scratch decks on its extraction
   (`signoff run signoff/dibulk_bank.toml`).
 - **The bank bench printed empty decision times.** Cause: a vector is lost once a new transient plot starts,
   and `if $pol eq p` does not compare strings in ngspice. Fix: a string variable for vdd/2 and a numeric sign.
+
+- **The third drawing still decided 11.5 % (tt) and 12.8 % (ss_cold) slower than the schematic (open).** Where
+  the 20 to 24 % came from (scratch decks on comparator xc2 of the extraction): not the devices, whose junction
+  areas match the schematic's (only M3/M4 share one drain between their fingers); with every wiring
+  capacitance of one comparator removed it decides in 0.41 / 0.60 ns at tt / ss_cold, faster than the
+  schematic. Per node: outp/outn 4.46 fF each (1.66 to avss, 0.95 between them, 0.48 to the clock; removing it
+  saves 0.067 / 0.10 ns), xn/xp 6.8 fF each (0.04 / 0.08 ns), tail 9.55 fF (0.015 / 0.027 ns); a fF to the
+  clock cost about four times a fF to ground. Fix: the clock climbs outside the latch to each half of the tail
+  switch (no bar across M3/M4; 0.11 fF to outp/outn instead of 0.48), the P and N rows 1 um closer with the gate
+  straps inside the drains (cross-coupling straps 1.4 um instead of 2.45), M5/M6 flipped with the resets
+  beside them reaching xn/xp straight up in metal 1, the SR latch's input columns innermost under the output
+  drops, minimum-width drops and tracks, the P row's avdd rail on metal 4. outp 3.2 fF, xn 5.5 fF, tail
+  7.8 fF, wiring 409.6 fF, area 3018.6 um2; decisions 0.4835 / 0.7312 ns at tt / ss_cold against 0.4335 /
+  0.6485 ns on the schematic (bank bench, worst of six at each threshold +-3.5 mV, `signoff run
+  signoff/dibulk_bank.toml`). What remains is mostly the outputs' and xn/xp's capacitance to ground, about
+  1.5 fF a node.
+- **Redrawing the latch for speed moved the systematic offset to -1.8 mV at tt, then to +1.8 mV at ff_hot**
+  (scratch decks on the extraction). Cause: the offset is a balance of mirror asymmetries, each worth 1 to
+  2 mV: outp's strap nearer the N row than outn's (0.08 fF more to avss), the clock's li bars at the straps'
+  level (0.011 fF more clock on outp, 1.1 mV at ff_hot), q's column next to outp's input column (0.037 against
+  0.004 fF). Fix: the straps ordered outn above outp, the resets' gates contacted under them so that the clock
+  bars lie inside the N row, q's column one column out: 0.175 / 0.475 / 0.375 mV at tt / ss_cold / ff_hot.
+- **A via3 drawn at its cut size left the clock open in LVS** while Magic's own extraction connected it.
+  Cause: Magic's via3 type is drawn 0.32 um square, and no cut reached the GDS; metal 3 pads were also under
+  0.24 um2. Fix: 0.32 um via3, 0.5 um metal 3 pads.
+- **DRC errors while redrawing:** poly.2 (P and N gate pads once the gap closed; the N row lowered), licon.2
+  (the SR latch's input gate contacts; 0.17 um apart, joined in poly), licon.14 / psdm.5a (MR2's gate contact
+  near the substrate tap; the tap lowered), met3.2 (an SR output drop on metal 3 against the clock bar; moved to
+  metal 1 under the avss rail).
+- **The planted layout fault no longer applied to the redrawn script.** Fix: the same slip drawn again, a
+  metal 2 clock stub over outp's drain on one side of the axis only; it moves the offset to 2.375 / 0.975 /
+  3.975 mV at tt / ss_cold / ff_hot and the row catches it at tt and ff_hot.
 
 ## Sampler and DAC (dibulk_sampler, dibulk_cdac)
 
