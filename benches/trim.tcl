@@ -47,14 +47,15 @@ if {$mode ni {{} kick}} { fail "unknown argument '$mode' (none, or kick)" }
 # devices, 20 % track, 40 ps step): theta after 12 cycles of decisions less theta from the operating point,
 # at codes +15 / -15, against the step (range over 15 codes), and theta after 12 cycles less theta after 6:
 #   corner    kick at +15 / -15     step       kick / step   (12 - 6 cycles) / step
-#   tt        +0.80 / -1.36 mV      2.01 mV    0.68          0.031
-#   ss_cold   +0.55 / -0.92 mV      2.68 mV    0.34          0.058
-#   ff_hot    +0.95 / -1.33 mV      1.54 mV    0.86          0.041
+#   tt        +0.58 / -1.58 mV      1.97 mV    0.80          0.032
+#   ss_cold   +0.42 / -1.08 mV      2.66 mV    0.41          0.071
+#   ff_hot    +0.77 / -1.42 mV      1.49 mV    0.95          0.000
 # It moves theta by more than a tenth of a step at every corner, so no corner decides its search steps from the
 # operating point (a corner that could would be listed here with the settle 0), and 6 cycles of decisions
-# bring theta within a tenth of a step of its value after 12. The largest kick, 1.36 mV, is under the bound of
-# 3 mV with which a search step first decides from the operating point at +-3 mV and waits its settle only
-# when the two decisions differ (::trimsearch::step_decision).
+# bring theta within a tenth of a step of its value after 12. The largest kick, 1.58 mV, is about half the
+# bound of 3 mV with which a search step first decides from the operating point at +-3 mV and waits its settle
+# only when the two decisions differ (::trimsearch::step_decision); a bound of 4 mV cost one more settled step
+# and 6 s more of CPU for a nominal sample at tt, with the same figures.
 set settle_by_corner {}
 set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : {}}]
 if {[dict exists $settle_by_corner $corner]} {

@@ -114,7 +114,10 @@ with the kit's models at the corner named; "open" marks a failure whose fix is n
   settled threshold (tt, code 0: -0.51 mV from the operating point, -0.87 after one cycle, -0.31 settled);
   (3) a search step first decides from the operating point at +-3 mV, more than twice the largest kick measured
   (1.36 mV), and waits its settle only when the two decisions differ. Thresholds, range and residual equal to
-  the bisection's resolution across (3); 22 s of CPU a sample at each corner.
+  the bisection's resolution across (3); 22 s of CPU a sample at each corner. On the redrawn bank the kick grew
+  to 0.80 / 0.41 / 0.95 of a step (largest 1.58 mV, trimkick bench), still about half the 3 mV bound. The
+  figures above were timed while other runs shared the machine; alone, a nominal sample at tt took 36 s of CPU
+  (with KLU), and the same run took from 24 to 42 s at different hours on this machine.
 - **Reading q 1.5 ns after the edge moved theta at code 0 by 2.3 mV at ss_cold** (trim bench, extracted bank,
   33 of 51 decisions read again). Cause: the SR latch shows its cleared state, q = 0, until outp wins, so a
   decision not yet made read as a 0; at 2 ns the same could happen to an input within tens of uV of the
