@@ -30,7 +30,7 @@ its output, not judged by CI. `make crossed` runs each block's shortest bench at
        (1.71 V). dVth/dVwell measured on the chosen lvt input device at three corners and the string's
        segments graded to even the step. A sixth search step compares v* and v* + 1.
      - The trim bench (range_mv, residual_mv) at tt, ss_cold and ff_hot, 20 mismatch samples each, on the
-       bank's schematic until the bank is drawn; benches/dvth.sp with its table in doc/trim_dvth.md. The
+       drawn bank's extraction (CI: residual at most 1.05 / 1.24 / 0.91 mV); benches/dvth.sp with its table in doc/trim_dvth.md. The
        logic bench's case with theta 0.9 step below a code: not yet built (the calibration engine).
    * - DR2
      - valid taken as q or qb of the NOR SR latch is 1 in both hold states, so every stage starts at once
@@ -40,8 +40,9 @@ its output, not judged by CI. `make crossed` runs each block's shortest bench at
        that loads the DAC driver, starts the next stage after a delay matched to the DAC step, then resets
        the comparator. The SR latches clear to q = 0 during track.
      - The convert rows at typical (met, schematic); the sequencer bench (benches/sequencer.sp, make blocks):
-       fired flags in order 5..0, the last 6.82 ns after clk_g falls at tt and 5.54 ns at ff_hot; at ss_cold
-       four of six stages in the 8.0 ns conversion (open, signoff/pending).
+       fired flags in order 5..0, the last 7.07 ns after clk_g falls at tt and 5.74 ns at ff_hot; at ss_cold
+       four of six stages in the 8.0 ns conversion (open, signoff/pending); extracted bank, `signoff sim
+       sequencer` at each corner (6.82 and 5.54 ns on the bank's schematic).
    * - DR3
      - The bottom-plate switch to vrefp = 0.9 V has no overdrive at ss_cold as a plain NMOS or PMOS; the
        plates creep and the upper codes read 63.
@@ -123,7 +124,8 @@ its output, not judged by CI. `make crossed` runs each block's shortest bench at
        not from the SR latch; the replica's load for the 16-unit group only.
      - The convert rows at ss_cold: still open after four recorded attempts (48 codes missing, 3 LSB,
        schematic, signoff/pending); the sequencer bench prints the stages fired and the last fired flag against
-       the window (make blocks: 6.82 / 5.54 ns at tt / ff_hot, 4 of 6 stages at ss_cold).
+       the window (make blocks, extracted bank: 7.07 / 5.74 ns at tt / ff_hot, 4 of 6 stages at ss_cold,
+       1.70 ns a stage there).
    * - R3.3
      - Trim range 21.3 to 22.2 mV at ff_hot and under 30 mV in some samples at tt; offset sigma 12.8 mV at
        ff_hot: the lvt pair decides at 0.8 to 1.05 V of overdrive, where theta moves 0.08 to 0.14 mV per mV of
@@ -140,25 +142,27 @@ its output, not judged by CI. `make crossed` runs each block's shortest bench at
      - high
      - Estimated loads from route lengths on the sequencer's long nets and the nets that cross it
        (spice/dibulk_sequencer.spice); the bank is drawn, and its extraction measured.
-     - The convert rows; the bank's own configuration (signoff/dibulk_bank.toml, extracted; its bench prints
-       the decision time at each threshold +-3.5 mV: 0.522 / 0.805 ns extracted against 0.434 / 0.649 ns on
-       the schematic at tt / ss_cold, CI and `signoff sim ... --schematic`); the lane still simulates the bank's schematic (signoff/pending, bank-in-lane).
+     - The convert rows, on the drawn bank's extraction; the bank's own configuration
+       (signoff/dibulk_bank.toml, extracted; its bench prints the decision time at each threshold +-3.5 mV:
+       0.4835 / 0.7312 ns extracted against 0.4335 / 0.6485 ns on the schematic at tt / ss_cold, CI and
+       `signoff sim ... --schematic`). Every lane bench and the trim rows simulate the extraction.
    * - R3.5
      - After a comparator's reset the next one saw 1.6 mV (0.10 LSB) left on the top plates at ff_hot; the tail
        floats in reset and relaxes through the pair.
      - medium
      - The residue is measured and held to 1/20 LSB by a row of the project's own; the tail is not yet defined
-       in reset (the switch tail is kept, see R3.3).
-     - The residue row (benches/residue.sp) at every corner: 0.010 / 0.015 / 0.011 LSB at tt / ss_cold /
-       ff_hot on the schematic (signoff sim residue).
+       in reset (the switch tail is kept, see R3.3; signoff/pending, tail-in-reset).
+     - The residue row (benches/residue.sp) at every corner: 0.018 / 0.023 / 0.028 LSB at tt / ss_cold /
+       ff_hot on the extracted bank (CI; 0.010 / 0.015 / 0.011 LSB on the schematic).
    * - R3.6
      - The ramp bench clocked all six comparators from one slow inverter and left them active in power-down;
        the lane's faster edges couple more overshoot into the tail.
      - medium
      - Each comparator clocked through a driver like the sequencer's, held in reset in power-down
        (benches/clkc_driver.inc); the string's window narrowed by 3 % for the measured overshoot.
-     - The well_bias row at every corner: 0.290 / 0.295 / 0.296 V on the schematic (limit 0.3 V; it read
-       0.3005 and 0.3029 V at ss_cold and ff_hot before the window was narrowed).
+     - The well_bias row at every corner: 0.287 / 0.277 / 0.280 V on the extracted bank (CI; limit 0.3 V;
+       0.290 / 0.295 / 0.296 V on the schematic, and 0.3005 and 0.3029 V at ss_cold and ff_hot before the
+       window was narrowed).
    * - R3.7
      - In power-down the output register's last stage had both devices off, so d floated by leakage.
      - medium
@@ -189,14 +193,15 @@ its output, not judged by CI. `make crossed` runs each block's shortest bench at
      - make check runs both configurations side by side and prints its wall and CPU time; the trim bench's
        sixth step bisects from a narrow bracket and its largest step is 40 ps (was 20 ps). The 12-cycle settle
        is kept (R3.15).
-     - make check's closing lines and the README's CPU table: wall 1895 s and 174.9 CPU-minutes in CI on a
-       clean clone, with the lane on the bank's schematic (95 s over the aim of 30 minutes; the trim bench about
-       71 s a sample there, over its 45 s).
+     - make check's closing lines and the README's CPU table: wall 1655 s and 144.2 CPU-minutes in CI on a
+       clean clone, with the lane and the trim rows on the drawn bank's extraction (ngspice's KLU solver; the
+       trim bench 36 s of CPU for a nominal sample at tt alone, 39 s of wall time a sample in CI).
    * - R3.12
      - 4.57 uA in power-down at ff_hot, 3.18 uA of it the sequencer's leakage.
      - medium
      - The sequencer behind high-Vt headers that pd opens, high-Vt PMOS on its always-on gates.
-     - The sleep row at every corner: 0.023 / 0.013 / 1.40 uA at tt / ss_cold / ff_hot (CI; limit 2 uA);
+     - The sleep row at every corner: 0.023 / 0.013 / 1.48 uA at tt / ss_cold / ff_hot (CI, extracted bank;
+       limit 2 uA);
        the architecture's budget of 1.0 uA is not reached: the bank and the trim DAC leak the rest
        (signoff/pending, sleep-budget).
    * - R3.13
@@ -216,10 +221,13 @@ its output, not judged by CI. `make crossed` runs each block's shortest bench at
    * - R3.15
      - The CPU budget did not close: two wakeup runs, six 12-cycle settles in every trim sample.
      - high
-     - Both wakeup releases in one run; the kick that periodic decisions leave on a well was measured
-       (trimkick bench, schematic bank, 20 % track: 0.35, 0.23 and 0.57 of a step at tt, ss_cold and
-       ff_hot), so the settle is kept; the trim bench steps at 40 ps, which moved no threshold by more than
-       one bisection step (49 uV) against 20 ps.
+     - Both wakeup releases in one run; the kick that periodic decisions leave on a well was measured on the
+       extracted bank (trimkick bench, 20 % track: 0.80, 0.41 and 0.95 of a step at tt, ss_cold and ff_hot,
+       at most 1.58 mV), so a search step whose threshold lies within 3 mV of zero waits 6 cycles of
+       decisions (theta within 0.07 of a step of its value after 12); every other step, and every bisection
+       decision, follows its code's operating point. The trim bench steps at 40 ps, which moved no threshold
+       by more than one bisection step (49 uV) against 20 ps. The ripple stays over the architecture's 0.1
+       step (signoff/pending, well-kick).
      - The trimkick bench (make blocks); the README's CPU table.
    * - R3.16
      - A pull-up on clkc in power-down would drive the gated rail backwards through the gated driver's PMOS.

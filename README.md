@@ -32,35 +32,37 @@ comparator offsets are calibrated through the bulk node", section II.B.3, here o
 ## Results
 
 Figures come from ngspice with the kit's models on the schematics (the xschem leaves netlisted by `make
-netlists` and the SPICE levels), except the bank row, which is on the drawn bank's capacitance-only extraction;
-nothing here is from the model, which is not built yet. "CI" names the run of `.ci/run`
-(`make check`, so `signoff run` on signoff/dibulk.toml and signoff/dibulk_bank.toml) on a clean clone of commit
-003fef9 of this design (2026-12-20, wall 1895 s; an earlier run on 770a5f7, before a schematic wire replaced a
-label pair with the same netlist, gave the same figures), whose
-logs lie in build/signoff/NAME/. The source column says which netlist each figure was simulated on: schematic,
-schematic bank (the trim rows, on the comparator bank's schematic) or extracted bank (the bank's own row).
-Limits are the specification's; the residue and bank rows are the project's own.
+netlists` and the SPICE levels) with the comparator bank replaced by its drawn layout's capacitance-only
+extraction; nothing here is from the model, which is not built yet. "CI" names the run of `.ci/run` (`make
+check`, so `signoff run` on signoff/dibulk.toml and signoff/dibulk_bank.toml) on a clean clone of commit
+d60f5f5 of this design (2026-12-20, wall 1655 s, 144.2 CPU-minutes), whose logs lie in build/signoff/NAME/.
+The source column says which netlist each figure was simulated on: "extracted bank" is the lane's schematic
+with the drawn bank's extraction in it (every lane bench and the trim rows), "schematic" a figure from an
+earlier run on the bank's schematic, given for comparison. Limits are the specification's; the residue and
+bank rows are the project's own.
 
 | row | figure | tt | ss_cold | ff_hot | limit | source, run | state |
 |---|---|---|---|---|---|---|---|
-| convert_typical_codes, _error | missing codes / largest error, 128-cycle staircase, 100 MS/s | 0 / 0 LSB | | | 0 / 1 LSB | schematic, CI | met |
-| convert_codes, convert_error | the same at every corner | 0 / 0 LSB | 48 / 3 LSB | 0 / 0 LSB | 0 / 1 LSB | schematic, CI | open at ss_cold (pending, four recorded attempts) |
-| convert_125_error (stretch) | the staircase at 125 MS/s, typical | 1 LSB | | | 1 LSB | schematic, CI | met; printed, gates nothing |
-| trim_range | smaller correction of codes +-15, 20 mismatch samples | 28.2 to 29.3 mV | 38.2 to 39.9 mV | 20.7 to 21.9 mV | 30 mV | schematic bank, CI | open at tt and ff_hot (pending, three recorded attempts) |
-| trim_residual | offset left after the search, worst of 20 samples | 0.87 mV | 1.10 mV | 2.95 mV | 3 mV | schematic bank, CI | met (at ff_hot one sample's offset lies beyond the range and keeps 2.95 mV) |
-| well_bias | largest forward bias of a source over its well: ramp, decisions, power-down | 0.290 V | 0.295 V | 0.296 V | 0.3 V | schematic, CI | met |
-| sample_sfdr | SFDR of the switch with its DAC load, 49.22 MHz at -1 dBFS | 85.5 dBc | 86.7 dBc | 68.6 dBc | 46 dBc | schematic, CI | met |
-| wakeup | first code within 1 LSB and every well within half a step, later of a release in conversion and one in track | 146.7 ns | 176.7 ns | 116.7 ns | 200 ns | schematic, CI | met |
-| sleep | avdd current in power-down, clock running | 0.023 uA | 0.013 uA | 1.40 uA | 2 uA | schematic, CI | met |
-| power | avdd and references at 100 MS/s, sine bench | 0.937 mW | | | 1.0 mW | schematic, CI | met |
-| sine_sndr (stretch) | SNDR of the 128-sample coherent record, 49.22 MHz at -1 dBFS | 37.29 dB | | | (agreement with the model) | schematic, CI | printed |
+| convert_typical_codes, _error | missing codes / largest error, 128-cycle staircase, 100 MS/s | 0 / 0 LSB | | | 0 / 1 LSB | extracted bank, CI | met |
+| convert_codes, convert_error | the same at every corner | 0 / 0 LSB | 48 / 3 LSB | 0 / 0 LSB | 0 / 1 LSB | extracted bank, CI | open at ss_cold (pending, four recorded attempts) |
+| convert_125_error (stretch) | the staircase at 125 MS/s, typical | 1 LSB (32 codes missing) | | | 1 LSB | extracted bank, CI | met; printed, gates nothing |
+| trim_range | smaller correction of codes +-15, 20 mismatch samples | 28.7 to 29.9 mV | 38.9 to 40.5 mV | 21.6 to 22.7 mV | 30 mV | extracted bank, CI | open at tt and ff_hot (pending, three recorded attempts) |
+| trim_residual | offset left after the search, worst of 20 samples | 1.05 mV | 1.24 mV | 0.91 mV | 3 mV | extracted bank, CI | met |
+| well_bias | largest forward bias of a source over its well: ramp, decisions, power-down | 0.287 V | 0.277 V | 0.280 V | 0.3 V | extracted bank, CI | met |
+| sample_sfdr | SFDR of the switch with its DAC load, 49.22 MHz at -1 dBFS | 89.7 dBc | 88.0 dBc | 68.8 dBc | 46 dBc | extracted bank (as load), CI | met |
+| wakeup | first code within 1 LSB and every well within half a step, later of a release in conversion and one in track | 146.7 ns | 176.7 ns | 120.5 ns | 200 ns | extracted bank, CI | met |
+| sleep | avdd current in power-down, clock running | 0.023 uA | 0.013 uA | 1.48 uA | 2 uA | extracted bank, CI | met |
+| power | avdd and references at 100 MS/s, sine bench | 0.972 mW | | | 1.0 mW | extracted bank, CI | met (0.937 mW on the bank's schematic) |
+| sine_sndr (stretch) | SNDR of the 128-sample coherent record, 49.22 MHz at -1 dBFS | 36.96 dB | | | (agreement with the model) | extracted bank, CI | printed (37.29 dB on the bank's schematic) |
 | model_sndr, model_quiet_sndr, model_agreement_db | the model's SNDR with and without noise | not built | | | 34 dB, 1.5 dB | | pending |
 | logic_bench, logic_reset, flow_* | dibulk_cal's bench, reset test, slack, routing | not built | | | | | pending |
-| residue (the project's own) | top-plate residue of one decision after reset | 0.010 LSB | 0.015 LSB | 0.011 LSB | 0.05 LSB | schematic, CI | met |
-| bank_theta0 (the project's own, signoff/dibulk_bank.toml) | largest systematic offset of the six comparators, no mismatch | 0.575 mV | 0.625 mV | 0.325 mV | 1 mV | extracted bank, CI | met; the planted layout fault reads 5.775 / 2.625 / 9.825 mV |
+| residue (the project's own) | top-plate residue of one decision after reset | 0.018 LSB | 0.023 LSB | 0.028 LSB | 0.05 LSB | extracted bank, CI | met |
+| bank_theta0 (the project's own, signoff/dibulk_bank.toml) | largest systematic offset of the six comparators, no mismatch | 0.175 mV | 0.475 mV | 0.375 mV | 1 mV | extracted bank, CI | met; the planted layout fault reads 2.375 / 0.975 / 3.975 mV |
 
-Offset before trim (theta at code 0, standard deviation over the 20 samples of the trim bench, CI): 8.2 mV at
-tt, 7.9 mV at ss_cold, 11.6 mV at ff_hot, against a budget of 7 mV.
+Offset before trim (theta at code 0, standard deviation over the 20 samples of the trim bench, CI, extracted
+bank): 6.7 mV at tt, 7.7 mV at ss_cold, 8.2 mV at ff_hot, against a budget of 7 mV. The bank bench's decision
+time at each comparator's threshold +-3.5 mV (CI): 0.484 / 0.731 / 0.411 ns at tt / ss_cold / ff_hot, against
+0.434 / 0.649 ns on the bank's schematic at tt / ss_cold.
 
 Only a run of `signoff run` that ends in **SIGNOFF PASS** is signed off. `signoff` is a tool this project
 needs: it is installed on the build machine (`signoff help`), and the project writes no part of it. Until every
@@ -69,12 +71,12 @@ row is met and every part is built, its verdict is SIGNOFF OPEN, with each open 
 The lane converts at tt and ff_hot; at ss_cold the asynchronous chain does not reach the last bits in 8 ns. The
 trim range is short at ff_hot (and by about 1 mV at tt) because the comparator's threshold moves too little
 with its well at a switch tail's overdrive; a current-limited tail that met the range made the lane too slow to
-convert (doc/failures.md, three recorded attempts). The bank is drawn and passes DRC, LVS and its offset row,
-but the lane still simulates its schematic: the extracted comparator decides about 20 % slower at tt and 24 %
-slower at ss_cold (bank bench), and the extraction simulates 246 devices against 138. doc/failures.md
-holds every failure with its cause; doc/design_review.rst the review's findings and the run that covers each;
-doc/crossed_corners.md the blocks' benches at six crossed corners; doc/trim_dvth.md the body effect and the
-string's window.
+convert (doc/failures.md, three recorded attempts). The bank is drawn, passes DRC, LVS and its offset row, and
+every lane bench and the trim rows simulate its extraction: the extracted comparator decides 11 % (tt) and 13 %
+(ss_cold) more slowly than its schematic, and at 125 MS/s the staircase then misses 32 codes at tt (largest
+error 1 LSB). doc/failures.md holds every failure with its cause; doc/design_review.rst the review's findings
+and the run that covers each; doc/crossed_corners.md the blocks' benches at six crossed corners (run on the
+bank's schematic); doc/trim_dvth.md the body effect and the string's window.
 
 ## Commands
 
@@ -95,15 +97,15 @@ where redrawn) and SPICE levels (spice/), with the logic the lane needs to conve
 at transistor level); the comparator bank drawn in Magic Tcl (layout/), with its own configuration of kind
 analog (signoff/dibulk_bank.toml: DRC, LVS, extraction, its offset row and a planted layout fault); a bench for
 every transistor row of the specification (benches/). Not built yet: the real-number model, the calibration
-engine dibulk_cal with its bench and flow, and the datasheet; the lane's benches do not yet simulate the drawn
-bank's extraction. Each stands in `signoff/pending`, with every row that is not met yet and its reason.
+engine dibulk_cal with its bench and flow, and the datasheet. Each stands in `signoff/pending`, with every row
+that is not met yet and its reason. Every lane bench and the trim rows simulate the drawn bank's extraction.
 
 | block | file | MOSFETs | what it is |
 |---|---|---|---|
 | dibulk_sampler (x2) | xschem/dibulk_sampler.sch | 20 | bootstrapped bottom-plate switches (0.4 pF bootstrap MIM), lvt top-plate switch to vcm |
 | dibulk_cdac (x2) | xschem/dibulk_cdac.sch | 46 | 32 MIM units 2 x 2 um, each its own instance (16, 8, 4, 2, 1, dummy 1); lvt transmission gates to the references, PMOS wells on vrefp |
 | dibulk_comparator (x6) | xschem/dibulk_comparator.sch (+ .sym) | 23 | PMOS-input StrongARM, pfet_01v8_lvt pair in two wells (wl, wr), switch tail, NOR SR latch cleared in track |
-| dibulk_comparator_bank | spice/dibulk_comparator_bank.spice; layout/dibulk_comparator_bank.tcl | 138 | the six comparators on the shared top plates; drawn: ABBA pairs in separate wells, dummies, latch mirrored about the pair's axis in two inverter columns, shielded top plates, 117.66 x 25.9 um |
+| dibulk_comparator_bank | spice/dibulk_comparator_bank.spice; layout/dibulk_comparator_bank.tcl | 138 (246 extracted, with the dummies) | the six comparators on the shared top plates; drawn: ABBA pairs in separate wells, dummies, latch mirrored about the pair's axis in two inverter columns with the clock outside it, shielded top plates, 117.66 x 25.87 um (3018.6 um2) |
 | dibulk_trim_string | xschem/dibulk_trim_string.sch | 1 | graded res_high_po string, tap 0 = avdd, tap 15 at 0.143 of avdd, about 24 uA, opened in power-down |
 | dibulk_trim_select (x6) | xschem/dibulk_trim_select.sch | 44 | 16:1 PMOS tree, sign steering to wl or wr, 0.5 pF well capacitors returned to avdd |
 | dibulk_trim_dac | spice/dibulk_trim_dac.spice | 265 | the string and six selectors |
@@ -114,7 +116,7 @@ bank's extraction. Each stands in `signoff/pending`, with every row that is not 
 | dibulk_seq_dff (x6) | xschem/dibulk_seq_dff.sch (+ .sym) | 10 | output flip-flop on clk_g rising, held low in power-down |
 | dibulk_seq_header (x2) | xschem/dibulk_seq_header.sch (+ .sym) | 2 | high-Vt header with a clamp to avss when off |
 | dibulk_sequencer | spice/dibulk_sequencer.spice | 357 | the sequencer over its leaves, with estimated wire loads |
-| dibulk_lane | spice/dibulk_lane.spice | 900 | the lane (at most 900, DR8; counted by tests/netcount.test) |
+| dibulk_lane | spice/dibulk_lane.spice | 900 | the lane (at most 900, DR8; counted by tests/netcount.test on the schematics; the bank's extraction adds its 108 dummies, shorted devices) |
 
 ### Interface notes
 
@@ -137,41 +139,42 @@ place at once:
 
 ## CPU time of each bench
 
-Each run is one ngspice process on one thread. The first column is the wall time of each run in the CI run on commit 770a5f7
-(8 cores, up to eight runs at once, so it is an upper bound on the run's CPU time), read from the
-times of the files in its run folder; the second gives a figure taken alone or with fewer runs beside it,
-where one was taken on this design. Budgets are the architecture's, a run.
+Each run is one ngspice process on one thread, with ngspice's KLU solver (signoff/dibulk.toml). The first
+column is the wall time of each run in CI on commit d60f5f5 (8 cores, up to eight runs at once, so it is an
+upper bound on the run's CPU time), read from the times of the files in its run folder; the second gives a
+figure taken alone or with fewer runs beside it. Every run simulates the drawn bank's extraction. Budgets are
+the architecture's, a run.
 
 | bench | wall a run in CI (runs) | other figure | budget |
 |---|---|---|---|
-| convert (lane, 131 conversions) | 770 to 896 s (4: three corners and 125 MS/s) | 831 s wall at tt beside six other runs | 25 min |
-| sine (lane, 131 conversions) | 700 s (1, tt) | 800 s wall beside six other runs | 25 min |
-| wakeup (lane, 622 ns, two releases) | 365 to 374 s (3) | 530 s wall at ss_cold beside six other runs | 6 min |
-| sleep (lane in power-down, 400 ns) | 90 to 97 s (3) | | 3 min |
-| sample (two samplers and DACs, bank as load) | 70 to 73 s (3) | | 3 min |
-| ramp (bank, trim DAC, bias, six drivers, 1.5 us) | 88 to 99 s (3) | 79 s user at ff_hot beside three other runs | 5 min |
-| residue (samplers, DACs, bank, 19 ns) | 10 to 14 s (3) | | (none set) |
-| trim (one mismatch sample: 51 to 61 decisions, six after a 12-cycle settle, 40 ps step) | 50 to 111 s, mean 71 s (60) | 64 s user for a nominal sample at tt beside three other runs (109 s at a 20 ps step) | 45 s |
-| trim on the extracted bank | not run in CI | about 400 s wall at the earlier 20 ps step | 45 s |
-| bank (drawn bank's offset and decision times, signoff/dibulk_bank.toml) | 117 s for the three corners, as a check | | (none set) |
+| convert (lane, 131 conversions) | 764 to 942 s (4: three corners and 125 MS/s) | | 25 min |
+| sine (lane, 131 conversions) | 723 s (1, tt) | 860 s user at tt beside one other run (1182 s without KLU) | 25 min |
+| wakeup (lane, 622 ns, two releases) | 345 to 379 s (3) | | 6 min |
+| sleep (lane in power-down, 400 ns) | 93 to 98 s (3) | | 3 min |
+| sample (two samplers and DACs, bank as load) | 80 to 90 s (3) | | 3 min |
+| ramp (bank, trim DAC, bias, six drivers, 1.5 us) | 77 to 93 s (3) | | 5 min |
+| residue (samplers, DACs, bank, 19 ns) | 16 to 21 s (3) | | (none set) |
+| trim (one mismatch sample: 58 to 69 decisions, 40 ps step) | 25 to 62 s, mean 39 s (60) | 36 s user for a nominal sample at tt alone (24 s at another hour) | 45 s |
+| bank (drawn bank's offset and decision times, signoff/dibulk_bank.toml) | 166 s for the three corners, as a check | | (none set) |
 
-The trim bench is over its budget: the kick of periodic decisions moves theta by more than a tenth of a step at
-every corner (0.35, 0.23 and 0.57 of a step at tt, ss_cold and ff_hot, trimkick bench), so each search step keeps
-its 12-cycle settle; its largest step went from 20 to 40 ps, which moved no threshold of a nominal sample by more
-than one bisection step (doc/failures.md). The wakeup bench is over its budget too. The lane's convert runs and
-the first trim samples start together, but sine, wakeup and the short benches start only once the trim samples
-are done, about 15 minutes in.
+A trim sample bisects each threshold from its code's operating point; a search step decides from the operating
+point at +-3 mV first and waits 6 cycles of periodic decisions (the kick they leave on a well, 0.80 / 0.41 / 0.95
+of a step at tt / ss_cold / ff_hot, has built up by then) only when the threshold lies within 3 mV of zero
+(doc/failures.md, Trim DAC). The wakeup bench is slightly over its budget in CI (signoff/pending). The lane's
+convert runs and the first trim samples start together; sine, wakeup and the short benches start once the trim
+samples are done, and the lane's sine run, which starts about 14 minutes in, ends the run.
 
 ## Continuous integration
 
 `.ci/run` installs what it uses (apt: tcl, make, rsync, patch; it checks for xschem, ngspice, magic, netgen,
-klayout and signoff) and runs `make check`. On a clean clone of this design (commit 003fef9, whose later
-commits change only documents), with an empty HOME and the shared lock beside it, on this machine (8 cores):
-the drawn bank's configuration ended SIGNOFF PASS; the lane's ended SIGNOFF OPEN, every item that failed being in
-signoff/pending; make check printed `wall 1895 s, CPU 174.9 min` and `86 passed, 0 failed` (on 770a5f7: 1810 s, 174.4
-min). That is within the specification's 240 CPU-minutes and 95 s over its aim of 30 minutes on 8 cores, with the lane simulating the
-bank's schematic; the extracted bank would cost more. On a machine with 2 cores the same CI would take about
-90 minutes or more (174 CPU-minutes), close to CI's limit of 120 minutes.
+klayout and signoff) and runs `make check`. On a clean clone of this design (commit d60f5f5), with an empty
+HOME and the shared lock beside it, on this machine (8 cores), with no other work beside it: the drawn bank's
+configuration ended SIGNOFF PASS; the lane's ended SIGNOFF OPEN, every item that failed being in
+signoff/pending; make check printed `wall 1655 s, CPU 144.2 min` and `95 passed, 0 failed`. That is within the
+specification's 30 minutes on 8 cores and 240 CPU-minutes. An earlier run with the same benches while a layout
+run and scratch decks shared the machine took 3008 s and 222.8 CPU-minutes, so the wall time depends on the
+machine being free. On a machine with 2 cores the same CI would take about 75 minutes or more (144
+CPU-minutes), within CI's limit of 120 minutes.
 
 ## Layout of the project
 

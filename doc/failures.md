@@ -159,8 +159,8 @@ capacitance-only extraction, the bank bench) and scratch decks on its extraction
   the time to 0.576 and 0.915 ns. With every extracted capacitance on outp/outn removed, tt would still be
   0.472 ns: what remains is the drops from the P and N rows, the SR latch's input climb and the device cells'
   own coupling, which a compact latch (P and N rows close together, cross-coupled in li, the SR latch beside
-  the outputs) would cut. Until then the lane's benches and the trim rows simulate the bank's schematic
-  (signoff/pending, bank-in-lane); an extracted trim sample also costs about 400 s of CPU against about 120 s.
+  the outputs) would cut. Until the third drawing (below) the lane's benches and the trim rows simulated the
+  bank's schematic; an extracted trim sample also cost about 400 s of CPU against about 120 s.
 - **The top-plate residue of a decision rose from 0.015 to 0.053 LSB at ss_cold on the first extraction**
   (residue bench, 30 % track; limit 0.05), and the decision at +3/4 LSB was not made within 1 ns there. Fix of
   the bench: 1.5 ns to decide, and a residue read only from a decision that was made; the layout's residue is
@@ -174,8 +174,8 @@ capacitance-only extraction, the bank bench) and scratch decks on its extraction
   extracted capacitance on outp/outn would save 0.107 ns, on xn/xp 0.05 ns, on the tail 0.02 ns, so the
   outputs alone cannot close it; the SR latch's input columns sit 3.5 um off the axis. Next: each NOR of the
   SR latch mirrored under the drains, narrower xn/xp/tail tracks, the latch NMOS in two fingers. Also, the
-  extraction simulates the dummies: 246 devices against 138 on the schematic. Open (signoff/pending,
-  bank-in-lane).
+  extraction simulates the dummies: 246 devices against 138 on the schematic. The lane kept the bank's
+  schematic until the third drawing (below).
 - **xn, xp and tail shorted while redrawing.** Cause: the latch PMOS's outer source drops at +-1.59 um
   overlapped the pair's drain drops at +-1.75 um. Fix: one drop a device from its inner source, the outer
   source joined to it in metal 1 across the top of the device; this also cleared the metal 1 and metal 2
@@ -382,6 +382,23 @@ capacitance-only extraction, the bank bench) and scratch decks on its extraction
   branch: the sequencer leaks 3.18 uA, the trim DAC 0.75 uA, the bank 0.30 uA, the bias 0.17 uA, the
   samplers 0.16 uA, the DACs under 0.001 uA. Fix planned by the architecture and not built yet: the sequencer
   behind a high-Vt header that pd opens, with its outputs held at defined levels in power-down (open).
+
+- **With the drawn bank's extraction in the lane, the lane's runs cost about twice their schematic time in a
+  CI run shared with other work** (first CI run with the extraction: convert 1519 to 1765 s, sine about 20
+  minutes, wakeup 707 to 786 s of wall time; make check 3008 s and 222.8 CPU-minutes, while a layout run and
+  scratch decks shared the machine). Cause, from a 15-conversion cut of the sine deck at tt run side by side:
+  the extraction alone costs 15 % (82.5 s schematic, 94.8 s extracted, 83.4 s with the 90 shorted dummies
+  left out of the same extraction; all at 3704 time points), and the rest was the machine's load. Fix: ngspice's
+  KLU solver for the lane's configuration (the sine bench at tt gave the same 128 codes and the same power in
+  860 s instead of 1182 s of CPU), the trim bench's cheaper search (Trim DAC, above) and no other work beside
+  CI: make check then took 1655 s and 144.2 CPU-minutes.
+- **On the extracted bank the 125 MS/s staircase misses 32 codes at tt** (largest error 1 LSB, so the stretch
+  row, which judges the error, is still met; CI). At 125 MS/s the conversion has 6.4 ns, and the extracted
+  comparators decide 11 % more slowly than their schematic; how many codes the schematic bank missed there was
+  not recorded (its largest error was also 1 LSB). Open; it gates nothing.
+- **The top-plate residue of a decision grew from 0.010 / 0.015 / 0.011 to 0.018 / 0.023 / 0.028 LSB** at tt /
+  ss_cold / ff_hot with the extracted bank (residue row, CI; limit 0.05 LSB): the extraction's coupling of the
+  pair's drains and tail to the inputs. Met.
 
 - **The first whole run of `make check` on this design voided all four convert runs** at their 30-minute
   time-out: while it ran, the crossed-corner runs and a scratch sine run shared the 8 cores with its own
