@@ -69,3 +69,13 @@ locked ff_hot corner (1.40 uA in CI): the resistors' and capacitors' corner does
   same as at the locked corners (doc/failures.md, Sequencer); open.
 - The comparator's decision at 1/4 LSB and its energy exceed their budgets at most crossings, as at the locked
   corners (doc/failures.md, Comparator).
+
+## The two kept rows on the drawn bank's extraction
+
+tests/crossed.toml includes signoff/dibulk.toml, so once the bank's [[cell]] took its layout key, `make
+crossed` simulates the drawn bank's extraction. Both rows kept above were run again on it (the redrawn bank of
+2026-12-20): `signoff sim tests/crossed.toml sequencer --corner sf --samples 0` gave six of six stages, the last
+fired flag 7.83 ns into the 8.0 ns conversion (1.23 ns a stage; 7.52 ns on the bank's schematic), and
+`signoff sim tests/crossed.toml convert --corner ff_lowv_hot --samples 0 --at fs_mhz=100` 0 missing codes and
+0 LSB. Both rows are met; the other figures above are from the bank's schematic and were not run again.
+
