@@ -88,8 +88,9 @@ its output, not judged by CI. `make crossed` runs each block's shortest bench at
        the search costs minutes; CI would take 45 to 80 minutes.
      - high
      - Three corners; the lane at most 900 MOSFETs (a Tcl test counts them from the built netlists);
-       convert and sine budgeted at 25 minutes; the trim bench takes one decision a search step after a
-       12-cycle settle; planted faults aim at short benches.
+       convert and sine budgeted at 25 minutes; the trim bench takes one decision a search step, after 6
+       cycles of decisions only where the threshold lies within 3 mV of zero (R3.15); planted faults aim at
+       short benches.
      - tests/netcount.test (lane-budget); the CPU table and CI's duration in the README.
    * - DR9
      - Five offset-binary steps give 32 results for 31 port values; -16 becomes sign 1, magnitude 0.
@@ -191,11 +192,11 @@ its output, not judged by CI. `make crossed` runs each block's shortest bench at
      - CI took 47 minutes on 8 cores; the trim bench about 110 s a sample.
      - high
      - make check runs both configurations side by side and prints its wall and CPU time; the trim bench's
-       sixth step bisects from a narrow bracket and its largest step is 40 ps (was 20 ps). The 12-cycle settle
-       is kept (R3.15).
-     - make check's closing lines and the README's CPU table: wall 1655 s and 144.2 CPU-minutes in CI on a
+       sixth step bisects from a narrow bracket and its largest step is 40 ps (was 20 ps); the settle of a
+       search step is measured and kept only near zero (R3.15); the lane's runs use ngspice's KLU solver.
+     - make check's closing lines and the README's CPU table: wall 1475 s and 130.3 CPU-minutes in CI on a
        clean clone, with the lane and the trim rows on the drawn bank's extraction (ngspice's KLU solver; the
-       trim bench 36 s of CPU for a nominal sample at tt alone, 39 s of wall time a sample in CI).
+       trim bench 36 s of CPU for a nominal sample at tt alone, 38 s of wall time a sample in CI).
    * - R3.12
      - 4.57 uA in power-down at ff_hot, 3.18 uA of it the sequencer's leakage.
      - medium

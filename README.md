@@ -35,7 +35,8 @@ Figures come from ngspice with the kit's models on the schematics (the xschem le
 netlists` and the SPICE levels) with the comparator bank replaced by its drawn layout's capacitance-only
 extraction; nothing here is from the model, which is not built yet. "CI" names the run of `.ci/run` (`make
 check`, so `signoff run` on signoff/dibulk.toml and signoff/dibulk_bank.toml) on a clean clone of commit
-d60f5f5 of this design (2026-12-20, wall 1655 s, 144.2 CPU-minutes), whose logs lie in build/signoff/NAME/.
+0b05c45 of this design (2026-12-20, wall 1475 s, 130.3 CPU-minutes; a run on d60f5f5, whose later commits
+changed only documents, gave the same figures), whose logs lie in build/signoff/NAME/.
 The source column says which netlist each figure was simulated on: "extracted bank" is the lane's schematic
 with the drawn bank's extraction in it (every lane bench and the trim rows), "schematic" a figure from an
 earlier run on the bank's schematic, given for comparison. Limits are the specification's; the residue and
@@ -75,13 +76,14 @@ convert (doc/failures.md, three recorded attempts). The bank is drawn, passes DR
 every lane bench and the trim rows simulate its extraction: the extracted comparator decides 11 % (tt) and 13 %
 (ss_cold) more slowly than its schematic, and at 125 MS/s the staircase then misses 32 codes at tt (largest
 error 1 LSB). doc/failures.md holds every failure with its cause; doc/design_review.rst the review's findings
-and the run that covers each; doc/crossed_corners.md the blocks' benches at six crossed corners (run on the
-bank's schematic); doc/trim_dvth.md the body effect and the string's window.
+and the run that covers each; doc/crossed_corners.md the blocks' benches at six crossed corners (on the bank's
+schematic; its two kept rows also on the extraction); doc/trim_dvth.md the body effect and the string's window.
 
 ## Commands
 
-- The lane's main job, the 128-cycle staircase at the typical corner (transistors; two runs, the 100 MS/s
-  row and the 125 MS/s stretch row, about 20 CPU minutes each, side by side): `make convert`
+- The lane's main job, the 128-cycle staircase at the typical corner (transistors, the drawn bank's
+  extraction; two runs, the 100 MS/s row and the 125 MS/s stretch row, about 13 to 16 minutes each in CI,
+  side by side): `make convert`
 - The tests, as CI runs them (netlists from the xschem sources, the bank's layout from its Magic Tcl script,
   the Tcl tests, then `signoff run` on every configuration in signoff/): `make check`
 - Outside CI: `make blocks` (the block benches at the three corners), `make crossed` (six crossed corners),
@@ -140,41 +142,42 @@ place at once:
 ## CPU time of each bench
 
 Each run is one ngspice process on one thread, with ngspice's KLU solver (signoff/dibulk.toml). The first
-column is the wall time of each run in CI on commit d60f5f5 (8 cores, up to eight runs at once, so it is an
+column is the wall time of each run in CI on commit 0b05c45 (8 cores, up to eight runs at once, so it is an
 upper bound on the run's CPU time), read from the times of the files in its run folder; the second gives a
 figure taken alone or with fewer runs beside it. Every run simulates the drawn bank's extraction. Budgets are
 the architecture's, a run.
 
 | bench | wall a run in CI (runs) | other figure | budget |
 |---|---|---|---|
-| convert (lane, 131 conversions) | 764 to 942 s (4: three corners and 125 MS/s) | | 25 min |
-| sine (lane, 131 conversions) | 723 s (1, tt) | 860 s user at tt beside one other run (1182 s without KLU) | 25 min |
-| wakeup (lane, 622 ns, two releases) | 345 to 379 s (3) | | 6 min |
-| sleep (lane in power-down, 400 ns) | 93 to 98 s (3) | | 3 min |
-| sample (two samplers and DACs, bank as load) | 80 to 90 s (3) | | 3 min |
-| ramp (bank, trim DAC, bias, six drivers, 1.5 us) | 77 to 93 s (3) | | 5 min |
-| residue (samplers, DACs, bank, 19 ns) | 16 to 21 s (3) | | (none set) |
-| trim (one mismatch sample: 58 to 69 decisions, 40 ps step) | 25 to 62 s, mean 39 s (60) | 36 s user for a nominal sample at tt alone (24 s at another hour) | 45 s |
+| convert (lane, 131 conversions) | 704 to 854 s (4: three corners and 125 MS/s) | | 25 min |
+| sine (lane, 131 conversions) | 600 s (1, tt) | 860 s user at tt beside other runs (1182 s without KLU) | 25 min |
+| wakeup (lane, 622 ns, two releases) | 325 to 337 s (3) | 345 to 379 s in the CI run on d60f5f5 | 6 min |
+| sleep (lane in power-down, 400 ns) | 93 to 99 s (3) | | 3 min |
+| sample (two samplers and DACs, bank as load) | 62 to 83 s (3) | | 3 min |
+| ramp (bank, trim DAC, bias, six drivers, 1.5 us) | 51 to 65 s (3) | | 5 min |
+| residue (samplers, DACs, bank, 19 ns) | 16 to 19 s (3) | | (none set) |
+| trim (one mismatch sample: 58 to 69 decisions, 40 ps step) | 21 to 58 s, mean 38 s (60) | 36 s user for a nominal sample at tt alone (24 s at another hour) | 45 s |
 | bank (drawn bank's offset and decision times, signoff/dibulk_bank.toml) | 166 s for the three corners, as a check | | (none set) |
 
 A trim sample bisects each threshold from its code's operating point; a search step decides from the operating
 point at +-3 mV first and waits 6 cycles of periodic decisions (the kick they leave on a well, 0.80 / 0.41 / 0.95
 of a step at tt / ss_cold / ff_hot, has built up by then) only when the threshold lies within 3 mV of zero
-(doc/failures.md, Trim DAC). The wakeup bench is slightly over its budget in CI (signoff/pending). The lane's
+(doc/failures.md, Trim DAC). The wakeup bench met its budget in the last CI run but not in the one before
+(signoff/pending). The lane's
 convert runs and the first trim samples start together; sine, wakeup and the short benches start once the trim
-samples are done, and the lane's sine run, which starts about 14 minutes in, ends the run.
+samples are done, and the lane's sine run, which starts about 13 minutes in, ends the run.
 
 ## Continuous integration
 
 `.ci/run` installs what it uses (apt: tcl, make, rsync, patch; it checks for xschem, ngspice, magic, netgen,
-klayout and signoff) and runs `make check`. On a clean clone of this design (commit d60f5f5), with an empty
+klayout and signoff) and runs `make check`. On a clean clone of this design (commit 0b05c45), with an empty
 HOME and the shared lock beside it, on this machine (8 cores), with no other work beside it: the drawn bank's
 configuration ended SIGNOFF PASS; the lane's ended SIGNOFF OPEN, every item that failed being in
-signoff/pending; make check printed `wall 1655 s, CPU 144.2 min` and `95 passed, 0 failed`. That is within the
-specification's 30 minutes on 8 cores and 240 CPU-minutes. An earlier run with the same benches while a layout
-run and scratch decks shared the machine took 3008 s and 222.8 CPU-minutes, so the wall time depends on the
-machine being free. On a machine with 2 cores the same CI would take about 75 minutes or more (144
-CPU-minutes), within CI's limit of 120 minutes.
+signoff/pending; make check printed `wall 1475 s, CPU 130.3 min` and `95 passed, 0 failed` (on d60f5f5: 1655 s,
+144.2 min). That is within the specification's 30 minutes on 8 cores and 240 CPU-minutes. An earlier run with
+the same benches while a layout run and scratch decks shared the machine took 3008 s and 222.8 CPU-minutes, so
+the wall time depends on the machine being free. On a machine with 2 cores the same CI would take about 65
+minutes or more (130 CPU-minutes), within CI's limit of 120 minutes.
 
 ## Layout of the project
 

@@ -391,7 +391,7 @@ capacitance-only extraction, the bank bench) and scratch decks on its extraction
   left out of the same extraction; all at 3704 time points), and the rest was the machine's load. Fix: ngspice's
   KLU solver for the lane's configuration (the sine bench at tt gave the same 128 codes and the same power in
   860 s instead of 1182 s of CPU), the trim bench's cheaper search (Trim DAC, above) and no other work beside
-  CI: make check then took 1655 s and 144.2 CPU-minutes.
+  CI: make check then took 1655 s and 144.2 CPU-minutes, and 1475 s and 130.3 CPU-minutes in the next run.
 - **On the extracted bank the 125 MS/s staircase misses 32 codes at tt** (largest error 1 LSB, so the stretch
   row, which judges the error, is still met; CI). At 125 MS/s the conversion has 6.4 ns, and the extracted
   comparators decide 11 % more slowly than their schematic; how many codes the schematic bank missed there was
