@@ -118,6 +118,9 @@ with the kit's models at the corner named; "open" marks a failure whose fix is n
   to 0.80 / 0.41 / 0.95 of a step (largest 1.58 mV, trimkick bench), still about half the 3 mV bound. The
   figures above were timed while other runs shared the machine; alone, a nominal sample at tt took 36 s of CPU
   (with KLU), and the same run took from 24 to 36 s at different hours on this machine.
+- **The first trim sample at ss_cold on the extracted bank stopped with an undecided level** (q at 1.188 V of
+  1.71 V, 2 ns after the edge, a bisection decision one cycle after the operating point). Cause: an input within
+  tens of uV of the threshold regenerates for longer than 2 ns at ss_cold. Fix: the late read below.
 - **Reading q 1.5 ns after the edge moved theta at code 0 by 2.3 mV at ss_cold** (trim bench, extracted bank,
   33 of 51 decisions read again). Cause: the SR latch shows its cleared state, q = 0, until outp wins, so a
   decision not yet made read as a 0; at 2 ns the same could happen to an input within tens of uV of the
