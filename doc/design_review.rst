@@ -249,7 +249,8 @@ its output, not judged by CI. `make crossed` runs each block's shortest bench at
      - The DAC driver takes up and dn from the stage's flag fp, not from the SR latch; the replica's load for
        the 16-unit group only (R3.2): six of six stages, the last at 7.52 ns.
      - The row crossed_sf_stages of tests/crossed.toml (sequencer bench at sf, `make crossed`); the convert
-       bench at sf: 0 missing codes, 0 LSB (schematic; doc/crossed_corners.md).
+       bench at sf: 0 missing codes, 0 LSB (schematic; doc/crossed_corners.md). On the extracted bank
+       (`signoff sim tests/crossed.toml sequencer --corner sf`): six of six stages, the last at 7.83 ns.
    * - C.2
      - Crossed corner ff_lowv_hot (ff, 1.71 V, 85 C): the replica started the next comparator 0.075 ns before
        the 16-unit step had settled to 3.5 mV (0.003 ns at ff_hot_rchigh).
@@ -257,8 +258,22 @@ its output, not judged by CI. `make crossed` runs each block's shortest bench at
      - After the sequencer's change the start margin is -0.038 ns (+0.032 ns at ff_hot_rchigh), and the
        staircase converts without a missing code there.
      - The row crossed_ff_lowv_hot_codes of tests/crossed.toml (convert bench at ff_lowv_hot, which `make
-       crossed` runs; `signoff sim` of it there: 0 missing codes, 0 LSB, schematic); the DAC-step bench at the
-       crossings.
+       crossed` runs; `signoff sim` of it there: 0 missing codes, 0 LSB, on the schematic and again on the
+       extracted bank); the DAC-step bench at the crossings.
+   * - C.3
+     - Crossed corner ss_cold_rclow (ss, 1.71 V, -40 C, resistors and capacitors low): four of six stages, as
+       at the locked ss_cold corner.
+     - high
+     - None beyond ss_cold's (R3.2); open with the convert rows at ss_cold.
+     - The sequencer bench at ss_cold_rclow (`make crossed`, doc/crossed_corners.md); the convert rows at
+       ss_cold (signoff/pending).
+   * - C.4
+     - Every crossing, as every locked corner but ss_cold: one break-before-make overlap of up0 and dn0 when a
+       stage fires right at clk_g's rise.
+     - medium
+     - Not mended (doc/failures.md, Sequencer).
+     - The sequencer bench's bbm_overlaps at each corner and crossing (make blocks, make crossed);
+       signoff/pending, sequencer-bbm.
 
 Checks of the project's own
 ---------------------------
@@ -270,3 +285,13 @@ Checks of the project's own
   `signoff sim signoff/dibulk.toml comparator`): at tt qb 1.762 V of 1.8 V, q at most 1.8 mV (plateau
   0.748 V); at ss_cold qb 1.688 V of 1.71 V, q at most 1.1 mV (0.771 V); at ff_hot qb 1.815 V of 1.89 V,
   q at most 3.0 mV (0.713 V). q ends at 0 at each corner: the latch does not start to flip.
+- The trim bench's reading of a decision and its search. A decision is read from the comparator's own outputs
+  (one above 70 % of avdd, the other below 30 %), since the SR latch shows q = 0 until outp wins; one not made
+  1.5 ns after the edge is simulated again and read at 6.5 ns, and one still not made is an error
+  (benches/lib/trimsearch.tcl, pair_level; tests/trimsearch.test: both orders, both outputs low, garbled
+  input). A search step decides from the operating point at +-3 mV and waits its 6 cycles only when the two
+  decisions differ; tests/trimsearch.test checks that this ends where settling every step ends, that a kick
+  which carries a threshold across zero is followed, and that a bound of zero is not. Nominal samples of the
+  trim bench at tt, ss_cold and ff_hot gave the same thresholds with and without the bound (the extracted bank
+  before its last redraw,
+  `signoff sim ... trim --samples 0`), and the trimkick bench records the kick it bounds (benches/trim.tcl).
