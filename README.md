@@ -151,7 +151,7 @@ the architecture's, a run.
 |---|---|---|---|
 | convert (lane, 131 conversions) | 704 to 854 s (4: three corners and 125 MS/s) | | 25 min |
 | sine (lane, 131 conversions) | 600 s (1, tt) | 860 s user at tt beside other runs (1182 s without KLU) | 25 min |
-| wakeup (lane, 622 ns, two releases) | 325 to 337 s (3) | 345 to 379 s in the CI run on d60f5f5 | 6 min |
+| wakeup (lane, 622 ns, two releases) | 325 to 337 s (3) | 237 to 285 s in the CI run on 6546809, 345 to 379 s in the one on d60f5f5 | 6 min |
 | sleep (lane in power-down, 400 ns) | 93 to 99 s (3) | | 3 min |
 | sample (two samplers and DACs, bank as load) | 62 to 83 s (3) | | 3 min |
 | ramp (bank, trim DAC, bias, six drivers, 1.5 us) | 51 to 65 s (3) | | 5 min |
@@ -162,8 +162,8 @@ the architecture's, a run.
 A trim sample bisects each threshold from its code's operating point; a search step decides from the operating
 point at +-3 mV first and waits 6 cycles of periodic decisions (the kick they leave on a well, 0.80 / 0.41 / 0.95
 of a step at tt / ss_cold / ff_hot, has built up by then) only when the threshold lies within 3 mV of zero
-(doc/failures.md, Trim DAC). The wakeup bench met its budget in the last CI run but not in the one before
-(signoff/pending). The lane's
+(doc/failures.md, Trim DAC). The wakeup bench met its budget in the last two CI runs and missed it by up to
+19 s in the one on d60f5f5. The lane's
 convert runs and the first trim samples start together; sine, wakeup and the short benches start once the trim
 samples are done, and the lane's sine run, which starts about 13 minutes in, ends the run.
 
@@ -174,7 +174,9 @@ klayout and signoff) and runs `make check`. On a clean clone of this design (com
 HOME and the shared lock beside it, on this machine (8 cores), with no other work beside it: the drawn bank's
 configuration ended SIGNOFF PASS; the lane's ended SIGNOFF OPEN, every item that failed being in
 signoff/pending; make check printed `wall 1475 s, CPU 130.3 min` and `95 passed, 0 failed` (on d60f5f5: 1655 s,
-144.2 min). That is within the specification's 30 minutes on 8 cores and 240 CPU-minutes. An earlier run with
+144.2 min). Run once more on commit 6546809, exactly as `d=$(mktemp -d); git clone . "$d/dibulk" && cd
+"$d/dibulk" && bash .ci/run`, with an empty HOME and no shared lock beside the clone (so signoff's lock check
+compared nothing and said so, N/A): the same figures, `wall 1436 s, CPU 120.0 min`, `95 passed, 0 failed`. That is within the specification's 30 minutes on 8 cores and 240 CPU-minutes. An earlier run with
 the same benches while a layout run and scratch decks shared the machine took 3008 s and 222.8 CPU-minutes, so
 the wall time depends on the machine being free. On a machine with 2 cores the same CI would take about 65
 minutes or more (130 CPU-minutes), within CI's limit of 120 minutes.
