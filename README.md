@@ -36,7 +36,7 @@ simulations. Limits are the specification's; failing rows are shown as failing a
 
 | row | tt | ss_cold | ff_hot | limit | source, run | state |
 |---|---|---|---|---|---|---|
-| missing codes / largest error, 128-cycle staircase, 100 MS/s | 0 / 0 LSB | 48 / 3 LSB | 0 / 0 LSB | 0 / 1 LSB | extracted bank, CI | fails at ss_cold |
+| missing codes / largest error, 128-cycle staircase, 100 MS/s | 0 / 0 LSB | 48 / 3 LSB | 0 / 0 LSB | 0 / 1 LSB | extracted bank, CI | fails at ss_cold, and at tt on 1.71 V (32 / 1 LSB at -40 C, 31 / 1 LSB at 85 C; extracted bank, make crossed) |
 | the same, the model's own staircase | 0 / 0 LSB | 48 / 3 LSB | 0 / 0 LSB | 0 codes at tt and ff_hot (the project's own) | model, CI | met where held |
 | trim range, least of 20 mismatch samples | 28.7 mV | 38.9 mV | 21.6 mV | 30 mV | extracted bank, CI | fails at tt and ff_hot |
 | residual offset after the search, worst of 20 | 1.05 mV | 1.24 mV | 0.91 mV | 3 mV | extracted bank, CI | met |

@@ -79,3 +79,24 @@ fired flag 7.83 ns into the 8.0 ns conversion (1.23 ns a stage; 7.52 ns on the b
 `signoff sim tests/crossed.toml convert --corner ff_lowv_hot --samples 0 --at fs_mhz=100` 0 missing codes and
 0 LSB. Both rows are met; the other figures above are from the bank's schematic and were not run again.
 
+
+## The typical and fast processes at the low supply
+
+Three more crossings put the low supply at both ends of the temperature range: tt_lowv_cold (tt, 1.71 V,
+-40 C), tt_lowv_hot (tt, 1.71 V, 85 C) and ff_lowv_cold (ff, 1.71 V, -40 C), resistors and capacitors nominal.
+Runs on the drawn bank's extraction: `signoff sim tests/crossed.toml sequencer --corner
+tt,tt_lowv_cold,tt_lowv_hot,ff_lowv_cold --samples 0` and `signoff sim tests/crossed.toml convert --corner
+tt_lowv_cold,tt_lowv_hot --samples 0 --at fs_mhz=100`, on the design of 2026-12-20.
+
+| figure | limit | tt | tt_lowv_cold | tt_lowv_hot | ff_lowv_cold |
+|---|---|---|---|---|---|
+| convert.missing_codes | 0 | 0 (CI) | **32** | **31** | |
+| convert.max_error_lsb | 1 | 0 (CI) | 1 | 1 | |
+| sequencer.stages_fired_min (input 0.1 V) | 6 | 6 | 6 | 6 | 6 |
+| sequencer.t_last_fired_ns (input 0.1 V) | 7.2 | 7.07 | **7.94** | **7.74** | 6.37 |
+| sequencer.d_code (63 expected) | | 63 | **62** | 63 | 63 |
+
+At the typical process on 1.71 V the chain runs past clk rising: comparator 0 fires after the register has
+taken the code, so bit 0 reads 0 and every odd code of the staircase is missing. The rows
+crossed_tt_lowv_codes, crossed_tt_lowv_error, crossed_tt_lowv_stages and crossed_tt_lowv_last_fired in
+tests/crossed.toml hold these two crossings; the codes and the last fired flag fail there.

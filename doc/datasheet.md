@@ -108,8 +108,8 @@ in signoff/pending with its reason.
 
 | parameter | condition | tt | ss_cold | ff_hot | limit | source, run | state |
 |---|---|---|---|---|---|---|---|
-| missing codes | 128-cycle staircase, 100 MS/s, two samples a code | 0 | 48 | 0 | 0 | extracted bank, CI | fails at ss_cold |
-| largest code error | the same | 0 LSB | 3 LSB | 0 LSB | 1 LSB | extracted bank, CI | fails at ss_cold |
+| missing codes | 128-cycle staircase, 100 MS/s, two samples a code | 0 | 48 | 0 | 0 | extracted bank, CI | fails at ss_cold, and at tt on 1.71 V (32 at -40 C, 31 at 85 C, make crossed) |
+| largest code error | the same | 0 LSB | 3 LSB | 0 LSB | 1 LSB | extracted bank, CI | fails at ss_cold (1 LSB at tt on 1.71 V) |
 | missing codes (model) | the model's own staircase, the lane's chain timing at the corner | 0 | 48 | 0 | 0 at tt and ff_hot (the project's own) | model, CI | met where held |
 | largest code error at 125 MS/s | the staircase at 125 MS/s | 1 LSB (32 codes missing) | | | 1 LSB (stretch) | extracted bank, CI | printed, gates nothing |
 | trim range | smaller correction of codes +15 and -15, least of 20 mismatch samples | 28.7 mV | 38.9 mV | 21.6 mV | 30 mV | extracted bank, CI | fails at tt and ff_hot |
@@ -131,7 +131,10 @@ in signoff/pending with its reason.
 | systematic offset (the project's own) | largest of the six comparators, no mismatch | 0.175 mV | 0.475 mV | 0.375 mV | 1 mV | extracted bank, CI (signoff/dibulk_bank.toml) | met |
 
 The conversion at ss_cold fails because the asynchronous chain reaches only four of the six stages within
-the 8 ns conversion phase. The trim range falls short at tt and ff_hot because the input pair decides at a
+the 8 ns conversion phase. It also fails at the typical process on a 1.71 V supply: at -40 C and at 85 C
+comparator 0 fires after clk rises in most conversions (the last fired flag 7.94 and 7.74 ns into the 8.0 ns
+phase at 0.1 V, sequencer bench), bit 0 reads 0 and every odd code is missing (32 and 31 codes, convert bench
+at tt, 1.71 V, -40 C and 85 C, extracted bank; `make crossed`). The trim range falls short at tt and ff_hot because the input pair decides at a
 high overdrive there, where its threshold moves only 0.08 to 0.10 mV for each mV of well. The calibration
 row fails for the chain too: in calibration the next comparator still waits for the replica after each
 decision, so the last comparator is often undecided when clk rises and its votes lean to 0. All three are the

@@ -438,6 +438,11 @@ capacitance-only extraction, the bank bench) and scratch decks on its extraction
   driver's own edge through a replica of the bottom-plate load (an lvt PMOS from vrefp into a MIM unit, and a
   detector). The convert bench at ff_hot then gave 0 missing codes and 0 LSB (schematic, first cut's
   comparator, 30 % track).
+- **The typical process on a 1.71 V supply loses bit 0** (convert bench at tt, 1.71 V, -40 C and 85 C, extracted
+  bank: 32 and 31 codes missing, every one odd, largest error 1 LSB). Cause: the sequencer bench's last fired flag
+  (input 0.1 V) comes 7.07 ns after clk_g falls at tt, 1.8 V, 27 C, and 7.94 and 7.74 ns on 1.71 V at -40 C and
+  85 C, where the staircase's small residues take longer still, so comparator 0 fires after clk rises and its
+  SR latch still holds the cleared state when the register takes the code. No locked corner put the typical process at 1.71 V. Open until the chain is faster.
 - **48 codes missing, errors of 3 LSB at ss_cold** (convert bench). Cause: the asynchronous chain (see the
   sequencer) does not reach the last two bits in 7 ns there (open, with the corners).
 
