@@ -1,14 +1,13 @@
 # power: the lane at 100 MS/s by block, each block's supply pins on a source of their own (a command bench)
 #
 # The deck simulates the lane as spice/dibulk_lane.spice draws it, rewritten by supplysplit::apart from the lane's
-# own file so that each block's avdd pin has a supply of its own and the sequencer's vrefp pin (the replicas'
-# supply) a 0 V ammeter, so a change to the lane cannot leave this bench measuring an older circuit. Stimulus as
-# the sine bench: 49.21875 MHz at -1 dBFS through 50 ohm, references and vcm through 10 ohm, trim codes 0. Power
-# is averaged over conversions 2 to 17. A block's figure is vdd times its supply's average current; the
-# references' figure is what vrefp, vrefn and vcm deliver, less the sequencer's share of vrefp.
+# own file so that each block's avdd pin has a supply of its own, so a change to the lane cannot leave this bench
+# measuring an older circuit. Stimulus as the sine bench: 49.21875 MHz at -1 dBFS through 50 ohm, references and
+# vcm through 10 ohm, trim codes 0. Power is averaged over conversions 2 to 17. A block's figure is vdd times its
+# supply's average current; the references' figure is what vrefp, vrefn and vcm deliver.
 # Prints p_NAME_mw for sequencer, bank, trim, samplers, cdacs, bias and references, and their sum p_total_mw;
 # then the sequencer's share by rail, p_seq_NAME_mw: phases, stages (their always-on clock gates), drivers (the
-# DAC drivers' avdd), gated (the logic behind the header), dac (the DAC drivers' rail), replicas (from vrefp) and
+# DAC drivers' avdd), gated (the logic behind the header, the replicas among it), dac (the DAC drivers' rail) and
 # other (anything left on the sequencer's avdd pin, which should be nothing).
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib supplysplit.tcl]
@@ -25,10 +24,10 @@ set f [open [file join $root spice dibulk_lane.spice]]; set lane [read $f]; clos
 set blocks {bias seq sp sn dp dn bank trim}
 set moves {}
 foreach b $blocks { lappend moves [list x$b 1 avdd avdd_$b] }
-lappend moves {xseq 7 vrefp vrefp_seq}
 
 # the sequencer's own rails: the always-on phases, the stages' always-on clock gates, the DAC drivers' avdd
-# (the replica drivers), the gated logic rail vg (stages, driver logic, flip-flops) and the DAC drivers' rail vdac
+# (their fpb inverters), the gated logic rail vg (stages, driver logic and replicas, flip-flops) and the DAC
+# drivers' rail vdac
 set rails {phases stages drivers gated dac}
 set f [open [file join $root spice dibulk_sequencer.spice]]; set sequencer [read $f]; close $f
 # in the order of rails, since the split subcircuit adds its new ports in the order of its moves
@@ -71,8 +70,7 @@ puts $f "* power: the lane at 100 MS/s with each block's supply on its own ammet
 .param t0={1.3*tper}
 .param fin={63/128*fs_mhz*1meg}
 .param apk=0.53476
-${meters}Vmseqref vrefp vrefp_seq 0
-Vrefp refp_s 0 0.9
+${meters}Vrefp refp_s 0 0.9
 Rrefp refp_s vrefp 10
 Vrefn refn_s 0 0.3
 Rrefn refn_s vrefn 10
@@ -91,7 +89,7 @@ Vtrim trim 0 0
 Xl avdd_bias 0 vinp vinn vrefp vrefn vcm clk pd cal
 + trim trim trim trim trim trim trim trim trim trim trim trim trim trim trim
 + trim trim trim trim trim trim trim trim trim trim trim trim trim trim trim
-+ d5 d4 d3 d2 d1 d0 [join [lmap b $blocks {set x avdd_$b}]] vrefp_seq [join [lmap r $rails {set x avdd_seq_$r}]]
++ d5 d4 d3 d2 d1 d0 [join [lmap b $blocks {set x avdd_$b}]] [join [lmap r $rails {set x avdd_seq_$r}]]
 + dibulk_lane_split
 Cd5 d5 0 5f
 Cd4 d4 0 5f
@@ -99,7 +97,7 @@ Cd3 d3 0 5f
 Cd2 d2 0 5f
 Cd1 d1 0 5f
 Cd0 d0 0 5f
-.save v(avdd_seq) i(vrefp) i(vrefn) i(vvcm) i(vmseqref) [join [lmap b $blocks {set x i(vm$b)}]]
+.save v(avdd_seq) i(vrefp) i(vrefn) i(vvcm) [join [lmap b $blocks {set x i(vm$b)}]]
 + [join [lmap r $rails {set x i(vmseq_$r)}]]
 .tran 50p {t0+([expr {$conversions + 2}]+0.7)*tper} 0 50p
 .csparam tfrom={t0+1.7*tper}
@@ -110,21 +108,19 @@ meas tran vddv avg v(avdd_seq) from=\$&tfrom to=\$&tto
 meas tran irp avg i(vrefp) from=\$&tfrom to=\$&tto
 meas tran irn avg i(vrefn) from=\$&tfrom to=\$&tto
 meas tran icm avg i(vvcm) from=\$&tfrom to=\$&tto
-meas tran iseqref avg i(vmseqref) from=\$&tfrom to=\$&tto
 [join [lmap b $blocks {set x "meas tran i$b avg i(vm$b) from=\$&tfrom to=\$&tto"}] \n]
 [join [lmap b $blocks {set x "let i$b = -i$b"}] \n]
 [join [lmap r $rails {set x "meas tran iseq_$r avg i(vmseq_$r) from=\$&tfrom to=\$&tto"}] \n]
 [join [lmap r $rails {set x "let iseq_$r = -iseq_$r"}] \n]
-let p_sequencer_mw = (vddv*(iseq + [join [lmap r $rails {set x iseq_$r}] { + }]) + 0.9*iseqref)*1e3
+let p_sequencer_mw = vddv*(iseq + [join [lmap r $rails {set x iseq_$r}] { + }])*1e3
 [join [lmap r $rails {set x "let p_seq_${r}_mw = vddv*iseq_$r*1e3"}] \n]
-let p_seq_replicas_mw = 0.9*iseqref*1e3
 let p_seq_other_mw = vddv*iseq*1e3
 let p_bank_mw = vddv*ibank*1e3
 let p_trim_mw = vddv*itrim*1e3
 let p_samplers_mw = vddv*(isp + isn)*1e3
 let p_cdacs_mw = vddv*(idp + idn)*1e3
 let p_bias_mw = vddv*ibias*1e3
-let p_references_mw = (-0.9*irp - 0.3*irn - 0.6*icm - 0.9*iseqref)*1e3
+let p_references_mw = (-0.9*irp - 0.3*irn - 0.6*icm)*1e3
 let p_total_mw = p_sequencer_mw + p_bank_mw + p_trim_mw + p_samplers_mw + p_cdacs_mw + p_bias_mw + p_references_mw
 echo \"p_sequencer_mw = \$&p_sequencer_mw\"
 echo \"p_bank_mw = \$&p_bank_mw\"
@@ -134,7 +130,7 @@ echo \"p_cdacs_mw = \$&p_cdacs_mw\"
 echo \"p_bias_mw = \$&p_bias_mw\"
 echo \"p_references_mw = \$&p_references_mw\"
 echo \"p_total_mw = \$&p_total_mw\"
-[join [lmap r [concat $rails replicas other] {set x "echo \"p_seq_${r}_mw = \$&p_seq_${r}_mw\""}] \n]
+[join [lmap r [concat $rails other] {set x "echo \"p_seq_${r}_mw = \$&p_seq_${r}_mw\""}] \n]
 .endc
 .end"
 close $f
@@ -143,7 +139,7 @@ cd $dir
 if {[catch {exec ngspice -b power.sp > ngspice.log 2>@1} err]} { fail "ngspice failed: $err (see [file join $dir ngspice.log])" }
 set f [open ngspice.log]; set text [read $f]; close $f
 if {[regexp -nocase {\nerror|fatal|timestep too small|failed} $text]} { fail "ngspice reported an error (see [file join $dir ngspice.log])" }
-set names [concat {sequencer bank trim samplers cdacs bias references total} [lmap r [concat $rails replicas other] {set x seq_$r}]]
+set names [concat {sequencer bank trim samplers cdacs bias references total} [lmap r [concat $rails other] {set x seq_$r}]]
 foreach n $names {
     if {![regexp "\np_${n}_mw = (\[-+0-9.eE\]+)" $text -> value] || ![string is double -strict $value]} {
         fail "no figure p_${n}_mw in the simulation's output"

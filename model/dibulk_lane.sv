@@ -2,8 +2,8 @@
 // top plates see it attenuated by alpha, and the six comparators decide in turn against their trimmed
 // thresholds with noise, each decision stepping the DAC by its group's weight and leaving its signed kick on the
 // top plates. Each stage is timed as the chain runs on transistors (decision time against the comparator's own
-// input, sensing, fired flag to the next start), and a bit whose fired flag comes after clk rising reads 0,
-// together with every later bit. With cal = 1 the inputs are parked and the DAC frozen.
+// input, sensing, fired flag to the next start across its group's step), and a bit whose fired flag comes after
+// clk rising reads 0, together with every later bit. With cal = 1 the inputs are parked and the DAC frozen.
 `timescale 1ns / 1ps
 
 module dibulk_lane (
@@ -35,7 +35,8 @@ module dibulk_lane (
     real decision_mv [TABLE_POINTS];    // decision time against |v - theta| at the comparator, rising
     real decision_q0_ns [TABLE_POINTS];
     real decision_q1_ns [TABLE_POINTS];
-    real first_start_ns, sensing_ns, fired_to_start_16_ns, fired_to_start_ns, fired_to_start_cal_ns;
+    real first_start_ns, sensing_ns, fired_to_start_cal_ns;
+    real fired_to_start_ns [COMPARATORS]; // fired flag k to the next clock, k = 5 .. 1 (groups 16 .. 1)
     real first_start_cal_ns;            // clk falling to comparator 5's clock with cal = 1
     real register_ns;                   // clk rising to the output register's clock
 
@@ -59,7 +60,7 @@ module dibulk_lane (
                                 "offset_mv", "trim_curve_mv", "kick_mv", "noise_mv", "sampler_noise_mv", "decision_mv",
                                 "decision_q1_ns", "decision_q0_ns", "chain_ns", "first_start_cal_ns", "register_ns"};
     int  key_counts [KEYS] = '{3, 4, GROUPS, 1, 1, COMPARATORS, CODES, 2, 1, 1, TABLE_POINTS, TABLE_POINTS,
-                               TABLE_POINTS, 5, 1, 1};
+                               TABLE_POINTS, 8, 1, 1};
     bit  key_optional [KEYS] = '{0, 0, 0, 0, 1, 0, 0, 0, 0, 1, 0, 0, 0, 0, 1, 1};
     bit  key_seen [KEYS];
     real values [CODES];
@@ -122,9 +123,9 @@ module dibulk_lane (
                 13: begin
                     first_start_ns = values[0];
                     sensing_ns = values[1];
-                    fired_to_start_16_ns = values[2];
-                    fired_to_start_ns = values[3];
-                    fired_to_start_cal_ns = values[4];
+                    // after comparators 5 .. 1: values 2 .. 6
+                    for (int k = 1; k < COMPARATORS; k++) fired_to_start_ns[k] = values[7 - k];
+                    fired_to_start_cal_ns = values[7];
                 end
                 14: first_start_cal_ns = values[0];
                 15: register_ns = values[0];
@@ -263,9 +264,7 @@ module dibulk_lane (
                 fired_ns[k] = start + decision_ns(q, (overdrive < 0.0) ? -overdrive : overdrive) + sensing_ns;
                 x += kick_mv[q] / 1000.0;
                 if (cal !== 1'b1) x -= (q ? 1.0 : -1.0) * weight_v[k];
-                if (cal === 1'b1) start = fired_ns[k] + fired_to_start_cal_ns;
-                else if (k == COMPARATORS - 1) start = fired_ns[k] + fired_to_start_16_ns;
-                else start = fired_ns[k] + fired_to_start_ns;
+                if (k > 0) start = fired_ns[k] + ((cal === 1'b1) ? fired_to_start_cal_ns : fired_to_start_ns[k]);
             end
             converted = 1'b1;
         end else

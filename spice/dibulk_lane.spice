@@ -11,7 +11,7 @@
 * bias and power-down: clk_g follows clk unless pd; en_str = NOT pd
 xbias avdd avss pd clk clk_g en_str dibulk_bias
 * sequencer: phases, the asynchronous chain, DAC drivers, output register
-xseq avdd avss pd en_str clk_g cal vrefp phi_top phi_in clr clkc5 clkc4 clkc3 clkc2 clkc1 clkc0
+xseq avdd avss pd en_str clk_g cal phi_top phi_in clr clkc5 clkc4 clkc3 clkc2 clkc1 clkc0
 + outp5 outp4 outp3 outp2 outp1 outp0 outn5 outn4 outn3 outn2 outn1 outn0
 + q5 q4 q3 q2 q1 q0 qb5 qb4 qb3 qb2 qb1 qb0 up4 up3 up2 up1 up0 dn4 dn3 dn2 dn1 dn0
 + cm5 cm4 cm3 cm2 cm1 cm0 d5 d4 d3 d2 d1 d0 dibulk_sequencer

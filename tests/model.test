@@ -171,9 +171,10 @@ test model-table-2 {a magnitude without one of its decisions is an error} -body 
 # ---- chain
 test model-chain-1 {the chain at tt: first start, sensing, fired flag to the next clock, decisions} -body {
     set chain [modelparams::chain [modelparams::figures [case_text model_chain_tt.txt] chain]]
-    lmap key {first_start first_start_cal sensing fired_to_start_16 fired_to_start fired_to_start_cal register
-        last_fired decision decision_small clock_delay} {format %.4f [dict get $chain $key]}
-} -result {1.0540 0.6171 0.2114 0.5736 0.4429 0.4681 0.1321 7.0832 0.4266 0.5817 0.1307}
+    lmap key {first_start first_start_cal sensing fired_to_start_16 fired_to_start_8 fired_to_start_4
+        fired_to_start_2 fired_to_start_1 fired_to_start_cal register last_fired decision decision_small
+        clock_delay} {format %.4f [dict get $chain $key]}
+} -result {1.0540 0.6171 0.2114 0.5736 0.4434 0.4429 0.4435 0.4417 0.4681 0.1321 7.0832 0.4266 0.5817 0.1307}
 
 test model-chain-2 {a stage out of order is an error} -body {
     modelparams::chain [modelparams::figures [case_text model_chain_out_of_order.txt] chain]
@@ -182,6 +183,10 @@ test model-chain-2 {a stage out of order is an error} -body {
 test model-chain-3 {a chain cut short is an error} -body {
     modelparams::chain [modelparams::figures [case_text model_chain_truncated.txt] chain]
 } -returnCodes error -match glob -result {*no figure '2 fired_0'*}
+
+test model-chain-4 {a chain without one group's clock is an error} -body {
+    modelparams::chain [modelparams::figures [case_text model_chain_group_missing.txt] chain]
+} -returnCodes error -match glob -result {*no figure '1 clock_1'*}
 
 test model-level-1 {levelled at 10 and 100 mV: +50 ps at and below 10 mV, none at 100 mV, half between} -body {
     set table {{1 10 31.6227766 100} {0.50 0.40 0.35 0.30} {0.52 0.41 0.35 0.30}}

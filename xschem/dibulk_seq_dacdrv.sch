@@ -5,20 +5,20 @@ V {}
 S {}
 E {}
 T {dibulk_seq_dacdrv: the DAC driver of one group (both CDAC sides) and the start of the next stage.} -200 -420 0 0 0.3 0.3 {}
-T {When the stage fires, cm falls (the group leaves vcm), fdb falls (the driver edge) and up or dn rises after the SR latch holds the decision} -200 -390 0 0 0.3 0.3 {}
-T {(up from fpb = NOT fp, dn from NOT fp; fp is the stage flag set only when outp won, with fired, so neither waits for the SR latch). up and dn sit on vdac, which frz (pd OR cal) cuts.} -200 -360 0 0 0.3 0.3 {}
-T {The same fdb edge drives a replica of the group switch and bottom plate: an lvt PMOS from vrefp (as the transmission gate to 0.9 V, the} -200 -330 0 0 0.3 0.3 {}
-T {slow case) into a MIM unit; the next comparator starts when the replica passes the detector threshold, so the start follows the step} -200 -300 0 0 0.3 0.3 {}
-T {at every corner and never a free-running delay. Gated devices on vg; every stack two high.} -200 -270 0 0 0.3 0.3 {}
+T {When the stage fires, cm falls (the group leaves vcm), fdb falls (the driver edge) and up or dn rises (up from fpb = NOT fp, dn from NOT fp;} -200 -390 0 0 0.3 0.3 {}
+T {fp is the stage flag set only when outp won, with fired, so neither waits for the SR latch). up and dn sit on vdac, which frz (pd OR cal) cuts.} -200 -360 0 0 0.3 0.3 {}
+T {The same fdb edge charges the replica node rep from vg into the group's replica MIM (at the SPICE level); the next comparator starts when rep} -200 -330 0 0 0.3 0.3 {}
+T {crosses its clock gate's threshold: the start follows the group's own driver edge, after its step has settled at every corner. In calibration MRC1 and MRC2} -200 -300 0 0 0.3 0.3 {}
+T {charge rep at once. Gated devices on vg; every stack two high.} -200 -270 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MCP1 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 0 2 0 {name=l0 sig_type=std_logic lab=vg}
-T {MCP1 4/0.15: cm rise into the group vcm switch (20 fF), 2-stack} 345 -25 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 450 -50 0 0 {name=MCP2 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {MCP1 4/0.15: cal holds cm high} 345 -25 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 450 -50 0 0 {name=MCP2 W=6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 470 -50 2 0 {name=l1 sig_type=std_logic lab=vg}
-T {MCP2 4/0.15: with MCP3: cm high while converting and not fired} 495 -75 0 0 0.2 0.2 {}
+T {MCP2 6/0.15: cm rises at conversion start into two CDACs' vcm switches: the first comparator waits for it} 495 -75 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 450 50 0 0 {name=MCP3 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 470 50 2 0 {name=l2 sig_type=std_logic lab=vg}
-T {MCP3 4/0.15: fired releases cm; at the output side, so cm falls ahead of up and dn (with cmallb there, cm overlapped dn at ss_cold)} 495 25 0 0 0.2 0.2 {}
+T {MCP3 4/0.15: fired releases cm; on the output side, so that cm falls ahead of up and dn} 495 25 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 450 200 0 0 {name=MCN1 W=3.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 470 200 2 0 {name=l3 sig_type=std_logic lab=avss}
 T {MCN1 3.5/0.15: calb: cal holds cm high} 495 175 0 0 0.2 0.2 {}
@@ -52,20 +52,20 @@ N 410 360 580 360 {}
 N 580 360 580 300 {}
 C {devices/lab_pin.sym} 280 200 2 0 {name=l10 sig_type=std_logic lab=calb}
 C {devices/lab_pin.sym} 390 300 2 0 {name=l11 sig_type=std_logic lab=cmallb}
-N 320 120 700 120 {}
+N 470 120 700 120 {}
 N 700 120 700 600 {}
 C {devices/opin.sym} 700 600 0 0 {name=p0 lab=cm}
 N -200 360 410 360 {}
 C {devices/ipin.sym} -200 360 0 0 {name=p1 lab=fired}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MDPA W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MDPA W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 0 2 0 {name=l12 sig_type=std_logic lab=vg}
-T {MDPA 3/0.15: fdb rises at track start (cmall) into the up, dn, replica gates, about 20 fF} 945 -25 0 0 0.2 0.2 {}
+T {MDPA 0.84/0.15: small: fdb's rise at track start comes from MDPB; only light load on fired} 945 -55 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1020 0 0 0 {name=MDPB W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 0 2 0 {name=l13 sig_type=std_logic lab=vg}
-T {MDPB 3/0.15: as MDPA} 1065 -25 0 0 0.2 0.2 {}
+T {MDPB 3/0.15: fdb rises at track start into the up, dn and replica gates} 1065 -25 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1020 160 0 0 {name=MDNA W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 160 2 0 {name=l14 sig_type=std_logic lab=avss}
-T {MDNA 3/0.15: driver edge: fdb falls one gate after fired (now that dn waits on fp, not on the latch)} 1065 135 0 0 0.2 0.2 {}
+T {MDNA 3/0.15: driver edge: fdb falls one gate after fired} 1065 135 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1020 260 0 0 {name=MDNB W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 260 2 0 {name=l15 sig_type=std_logic lab=avss}
 T {MDNB 3/0.15: foot of MD} 1065 235 0 0 0.2 0.2 {}
@@ -119,9 +119,7 @@ N 1640 120 1640 60 {}
 N 1250 80 1250 220 {}
 N 1250 220 1470 220 {}
 N 1470 220 1470 120 {}
-N 1470 120 1470 120 {}
 N 1300 60 1440 60 {}
-N 1440 60 1440 60 {}
 N 1680 -20 1870 -20 {}
 N 1870 -20 2000 -20 {}
 C {devices/opin.sym} 2000 -20 0 0 {name=p3 lab=up}
@@ -155,7 +153,6 @@ N 1470 720 1640 720 {}
 N 1640 720 1640 660 {}
 N 1250 220 1250 720 {}
 N 1250 720 1470 720 {}
-N 1470 720 1470 720 {}
 C {devices/ipin.sym} 1300 660 0 0 {name=p4 lab=fp}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 420 0 0 {name=MFBP W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 390 0 0 {name=l51 sig_type=std_logic lab=avdd}
@@ -164,14 +161,13 @@ T {MFBP 2/0.15: fpb = NOT fp, on avdd: high in power-down (fp cleared), so MUNA 
 C {sky130_fd_pr/nfet_01v8.sym} 1200 540 0 0 {name=MFBN W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 540 2 0 {name=l53 sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 1220 570 0 0 {name=l54 sig_type=std_logic lab=avss}
-T {MFBN 1/0.15: fpb falls one gate after fp, with fdb: up no longer waits for the SR latch (qb)} 1000 600 0 0 0.2 0.2 {}
+T {MFBN 1/0.15: fpb falls one gate after fp, with fdb, so up does not wait for the SR latch} 1000 600 0 0 0.2 0.2 {}
 N 1220 450 1220 480 {lab=fpb}
 N 1220 480 1220 510 {}
 N 1180 420 1180 540 {}
 N 1180 540 1180 660 {}
 N 1180 660 1300 660 {}
 N 1300 660 1440 660 {}
-N 1440 660 1440 660 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1850 700 0 0 {name=MDD W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1870 700 2 0 {name=l34 sig_type=std_logic lab=avss}
 T {MDD 0.42/0.15: holds dn low when frz: in power-down fp and fdb are both low} 1895 675 0 0 0.2 0.2 {}
@@ -181,13 +177,17 @@ N 1680 580 1870 580 {}
 N 1870 580 1870 670 {}
 N 1870 580 2000 580 {}
 C {devices/opin.sym} 2000 580 0 0 {name=p5 lab=dn}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 1000 0 0 {name=MRP W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1320 1000 2 0 {name=l37 sig_type=std_logic lab=vrefp}
-T {MRP 2/0.35: replica of the group transmission gate PMOS (lvt, L as the DAC, well on vrefp), scaled} 1345 975 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 1160 0 0 {name=MRN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 1000 0 0 {name=MRP W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 1000 2 0 {name=l37 sig_type=std_logic lab=vg}
+T {MRP 1/0.15: replica of the driver's edge: charges the
+group's replica MIM (at the SPICE level) from vg; with the
+MIM sized per group, rep crosses the next clock gate's
+threshold just after the group's step has settled to
+1/4 LSB, at every corner} 1345 975 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1160 0 0 {name=MRN W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 1160 2 0 {name=l38 sig_type=std_logic lab=avss}
-T {MRN 0.42/0.15: empties the replica while idle} 1345 1135 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1320 970 0 0 {name=l39 sig_type=std_logic lab=vrefp}
+T {MRN 0.84/0.15: empties the replica at track start, so a comparator still running is reset} 1345 1135 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1320 970 0 0 {name=l39 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 1320 1190 0 0 {name=l40 sig_type=std_logic lab=avss}
 N 1150 80 1150 1080 {}
 N 1150 1080 1280 1080 {}
@@ -195,36 +195,31 @@ N 1280 1000 1280 1080 {}
 N 1280 1080 1280 1160 {}
 N 1320 1030 1320 1080 {}
 N 1320 1080 1320 1130 {}
-N 1320 1080 1500 1080 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1140 0 0 {name=CR W=1.7 L=1.7 MF=1 spiceprefix=X model=cap_mim_m3_1}
-T {CR 1.7x1.7 um: the 16-unit group only: its plate crb is tied to avss there (start after the 16-unit step settles) and to rep for the smaller groups, which settle sooner (no MIM load: the replica is its PMOS into the detector gate)} 1530 1115 0 0 0.2 0.2 {}
-N 1500 1080 1500 1110 {}
-N 1500 1080 1500 1000 {}
-C {devices/opin.sym} 1500 1000 0 0 {name=p16 lab=rep}
-C {devices/iopin.sym} 1500 1170 1 0 {name=p15 lab=crb}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 1000 0 0 {name=MTP W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 1000 2 0 {name=l42 sig_type=std_logic lab=vg}
-T {MTP 0.42/1: weak: a ratioed detector, little current while the replica sits at 0.9 V} 1745 975 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 1160 0 0 {name=MTN W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1720 1160 2 0 {name=l43 sig_type=std_logic lab=avss}
-T {MTN 2/0.15: lvt: the replica crossing its threshold starts the next stage} 1745 1135 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1720 970 0 0 {name=l44 sig_type=std_logic lab=vg}
-C {devices/lab_pin.sym} 1720 1190 0 0 {name=l45 sig_type=std_logic lab=avss}
-N 1500 1080 1680 1080 {}
-N 1680 1000 1680 1080 {}
-N 1680 1080 1680 1160 {}
-N 1720 1030 1720 1080 {}
-N 1720 1080 1720 1130 {}
-N 1720 1080 2000 1080 {}
-C {devices/opin.sym} 2000 1080 0 0 {name=p6 lab=startb}
-C {devices/iopin.sym} -600 -240 0 0 {name=p17 lab=avdd}
-C {devices/iopin.sym} -600 -200 0 0 {name=p7 lab=vg}
-C {devices/iopin.sym} -600 -160 0 0 {name=p8 lab=vdac}
-C {devices/iopin.sym} -600 -120 0 0 {name=p9 lab=avss}
-C {devices/iopin.sym} -600 -80 0 0 {name=p10 lab=vrefp}
-C {devices/ipin.sym} -600 -40 0 0 {name=p11 lab=frz}
-C {devices/ipin.sym} -600 0 0 0 {name=p12 lab=cmall}
-C {devices/ipin.sym} -600 40 0 0 {name=p13 lab=cmallb}
-C {devices/ipin.sym} -600 80 0 0 {name=p14 lab=calb}
+C {sky130_fd_pr/pfet_01v8.sym} 1850 900 0 0 {name=MRC1 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1870 900 2 0 {name=l41 sig_type=std_logic lab=vg}
+C {devices/lab_pin.sym} 1870 870 0 0 {name=l42 sig_type=std_logic lab=vg}
+C {devices/lab_pin.sym} 1830 900 0 0 {name=l43 sig_type=std_logic lab=calb}
+T {MRC1 3/0.15: calibration: the DAC is frozen, so the next comparator
+starts from the fired flag: a strong path charges rep at once} 1895 875 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1850 1000 0 0 {name=MRC2 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1870 1000 2 0 {name=l44 sig_type=std_logic lab=vg}
+T {MRC2 3/0.15: as MRC1, on fdb} 1895 975 0 0 0.2 0.2 {}
+N 1870 930 1870 970 {lab=nrc}
+N 1280 940 1280 1000 {}
+N 1280 940 1810 940 {}
+N 1810 940 1810 1000 {}
+N 1810 1000 1830 1000 {}
+N 1320 1080 1870 1080 {lab=rep}
+N 1870 1030 1870 1080 {}
+N 1870 1080 2000 1080 {}
+C {devices/opin.sym} 2000 1080 0 0 {name=p6 lab=rep}
+C {devices/iopin.sym} -600 -240 0 0 {name=p7 lab=avdd}
+C {devices/iopin.sym} -600 -200 0 0 {name=p8 lab=vg}
+C {devices/iopin.sym} -600 -160 0 0 {name=p9 lab=vdac}
+C {devices/iopin.sym} -600 -120 0 0 {name=p10 lab=avss}
+C {devices/ipin.sym} -600 -80 0 0 {name=p11 lab=frz}
+C {devices/ipin.sym} -600 -40 0 0 {name=p12 lab=cmall}
+C {devices/ipin.sym} -600 0 0 0 {name=p13 lab=cmallb}
+C {devices/ipin.sym} -600 40 0 0 {name=p14 lab=calb}
 N 1220 480 1300 480 {lab=fpb}
 N 1300 480 1300 60 {lab=fpb}

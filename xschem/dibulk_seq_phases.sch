@@ -8,14 +8,15 @@ T {dibulk_seq_phases: the phase generator, always on (avdd), static in power-dow
 T {Latch A (track enable) = en AND (clk_g low OR A): set only after clk_g has been low with en high, so a release of pd in track} -200 -390 0 0 0.3 0.3 {}
 T {skips that partial track phase; latch B (convert enable) = A AND (clk_g high OR B): set by a full track phase after A.} -200 -360 0 0 0.3 0.3 {}
 T {phi_top = clk_g AND A; phi_in follows phi_top (rises and falls after it) unless cal; cmall = plates to vcm (conversion, after phi_in fell).} -200 -330 0 0 0.3 0.3 {}
-T {cvb = NOT(cmall AND B) starts stage 5; cv gates every comparator clock; clr clears the SR latches and fired flags in track, rising after} -200 -300 0 0 0.3 0.3 {}
-T {clk_g has clocked the register. frz = pd OR cal cuts the DAC drivers rail and holds up/dn low. cm0 = cal OR cmall.} -200 -270 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MCGP W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {cvs = NOT cvb starts stage 5 (cvb = NOT(cmall AND B)); cv = NOT cvb stays inside and makes clr, which clears the SR latches and fired} -200 -300 0 0 0.3 0.3 {}
+T {flags in track, rising after clk_g has clocked the register. frz = pd OR cal cuts the DAC drivers rail and holds up/dn low. cm0 = cal OR cmall.} -200 -270 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MCGP W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 0 2 0 {name=l0 sig_type=std_logic lab=avdd}
-T {MCGP 2/0.15: drives latch A and phi_top, about 10 fF} 45 -25 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=MCGN W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MCGP 4/0.15: clkgb drives latch A
+and phi_top's large gates, about 35 fF} 45 -25 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=MCGN W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 160 2 0 {name=l1 sig_type=std_logic lab=avss}
-T {MCGN 1/0.15: as MCGP} 45 135 0 0 0.2 0.2 {}
+T {MCGN 2/0.15: as MCGP} 45 135 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l2 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 20 190 0 0 {name=l3 sig_type=std_logic lab=avss}
 N 20 30 20 80 {}
@@ -80,7 +81,7 @@ N 820 70 820 120 {}
 N 820 120 820 170 {}
 N 780 40 780 120 {}
 N 780 120 780 200 {}
-N 320 120 700 120 {}
+N 470 120 700 120 {}
 N 700 120 780 120 {}
 N 820 120 900 120 {}
 N 900 120 900 420 {}
@@ -144,7 +145,7 @@ N 1720 70 1720 120 {}
 N 1720 120 1720 170 {}
 N 1680 40 1680 120 {}
 N 1680 120 1680 200 {}
-N 1220 120 1600 120 {}
+N 1370 120 1600 120 {}
 N 1600 120 1680 120 {}
 N 1720 120 1800 120 {}
 N 1800 120 1800 420 {}
@@ -152,7 +153,7 @@ N 1800 420 1310 420 {}
 N 1310 420 1310 360 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MSPA W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 0 2 0 {name=l36 sig_type=std_logic lab=avdd}
-T {MSPA 3/0.15: track edge: kills every started stage within two gates} 2045 -25 0 0 0.2 0.2 {}
+T {MSPA 3/0.15: track edge: cvb rises one gate after cmall falls; through cvs it resets comparator 5} 2045 -55 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2120 0 0 0 {name=MSPB W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2140 0 2 0 {name=l37 sig_type=std_logic lab=avdd}
 T {MSPB 3/0.15: as MSPA} 2165 -25 0 0 0.2 0.2 {}
@@ -181,7 +182,7 @@ N 1900 260 2060 260 {}
 C {devices/lab_pin.sym} 1980 160 2 0 {name=l43 sig_type=std_logic lab=cmall}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2400 0 0 0 {name=MVP W=6 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 2420 0 2 0 {name=l44 sig_type=std_logic lab=avdd}
-T {MVP 6/0.15: cv into six NAND gates, about 60 fF: its rise starts the first comparator; hvt: off in power-down} 2445 -25 0 0 0.2 0.2 {}
+T {MVP 6/0.15: cv into the clr inverter; hvt: off in power-down} 2445 -25 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 160 0 0 {name=MVN W=8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 160 2 0 {name=l45 sig_type=std_logic lab=avss}
 T {MVN 8/0.15: cv falls fast at track start} 2445 135 0 0 0.2 0.2 {}
@@ -198,32 +199,43 @@ C {devices/lab_pin.sym} 2720 0 2 0 {name=l48 sig_type=std_logic lab=avdd}
 T {MLP 3/0.15: clr rises two gates after cv, after the register has taken d, into six latches and flags (about 30 fF)} 2745 -25 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 160 0 0 {name=MLN W=8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2720 160 2 0 {name=l49 sig_type=std_logic lab=avss}
-T {MLN 8/0.15: clr falls at the start, ahead of the first comparator clock (both one gate after cv)} 2745 135 0 0 0.2 0.2 {}
+T {MLN 8/0.15: clr falls at the start, ahead of the first comparator clock (both two gates after cvb)} 2745 135 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2720 -30 0 0 {name=l50 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 2720 190 0 0 {name=l51 sig_type=std_logic lab=avss}
 N 2720 30 2720 80 {}
 N 2720 80 2720 130 {}
 N 2680 0 2680 80 {}
 N 2680 80 2680 160 {}
-N 2420 80 2600 80 {}
-N 2600 80 2680 80 {}
+N 2420 80 2680 80 {}
 N 2720 80 2900 80 {}
 C {devices/opin.sym} 2900 80 0 0 {name=p1 lab=clr}
-N 2600 80 2600 400 {}
-N 2600 400 2900 400 {}
-C {devices/opin.sym} 2900 400 0 0 {name=p2 lab=cv}
-N 2300 80 2300 500 {}
-N 2300 500 2900 500 {}
-C {devices/opin.sym} 2900 500 0 0 {name=p3 lab=cvb}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2400 400 0 0 {name=MSTP W=2 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 2420 400 2 0 {name=l111 sig_type=std_logic lab=avdd}
+C {devices/lab_pin.sym} 2420 370 0 0 {name=l112 sig_type=std_logic lab=avdd}
+T {MSTP 2/0.15: the start of stage 5: sized so that comparator 5's clock falls about 60 ps after cm5 rises,
+once the bottom plates have left vin; hvt: off in power-down, where cvb is high} 2445 375 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 560 0 0 {name=MSTN W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 560 2 0 {name=l113 sig_type=std_logic lab=avss}
+C {devices/lab_pin.sym} 2420 590 0 0 {name=l114 sig_type=std_logic lab=avss}
+T {MSTN 0.84/0.15: cvs low in track and power-down} 2445 535 0 0 0.2 0.2 {}
+N 2300 80 2300 480 {}
+N 2300 480 2380 480 {}
+N 2380 400 2380 480 {}
+N 2380 480 2380 560 {}
+N 2420 430 2420 480 {}
+N 2420 480 2420 530 {}
+N 2420 480 2900 480 {}
+C {devices/opin.sym} 2900 480 0 0 {name=p2 lab=cvs}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 120 800 0 0 {name=MTPA W=16 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 140 800 2 0 {name=l52 sig_type=std_logic lab=avdd}
-T {MTPA 16/0.15: phi_top rise into 100 fF of sampler gates (2-stack); the outer one hvt: off in power-down} 165 775 0 0 0.2 0.2 {}
+T {MTPA 16/0.15: phi_top rise into about 110 fF of sampler gates (2-stack); the outer one hvt: off in power-down} 165 775 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 120 900 0 0 {name=MTPB W=16 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 140 900 2 0 {name=l53 sig_type=std_logic lab=avdd}
 T {MTPB 16/0.15: as MTPA} 165 875 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 120 1060 0 0 {name=MTNA W=5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 120 1060 0 0 {name=MTNA W=8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 140 1060 2 0 {name=l54 sig_type=std_logic lab=avss}
-T {MTNA 5/0.15: phi_top fall: the sampling edge} 165 1035 0 0 0.2 0.2 {}
+T {MTNA 8/0.15: phi_top falls fast into about 110 fF
+of sampler gates: the sampling instant} 165 945 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 1060 0 0 {name=MTNB W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 1060 2 0 {name=l55 sig_type=std_logic lab=avss}
 T {MTNB 2/0.15: pull-down of MT} 305 1035 0 0 0.2 0.2 {}
@@ -248,12 +260,14 @@ C {devices/lab_pin.sym} 150 80 0 1 {name=l61 sig_type=std_logic lab=clkgb}
 N 280 980 400 980 {}
 N 400 980 400 1250 {}
 C {devices/opin.sym} 400 1250 0 0 {name=p4 lab=phi_top}
-C {sky130_fd_pr/pfet_01v8.sym} 600 900 0 0 {name=MPBP W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 900 0 0 {name=MPBP W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 900 2 0 {name=l62 sig_type=std_logic lab=avdd}
-T {MPBP 2/0.15: phi_in waits for phi_top} 645 875 0 0 0.2 0.2 {}
+T {MPBP 3/0.15: ptb = NOT phi_top rises
+fast for phi_in's fall} 645 875 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1060 0 0 {name=MPBN W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 1060 2 0 {name=l63 sig_type=std_logic lab=avss}
-T {MPBN 1/0.15: as MPBP} 645 1035 0 0 0.2 0.2 {}
+T {MPBN 1/0.15: weak on purpose: ptb falls late,
+so phi_in rises after up and dn have fallen} 635 1100 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 870 0 0 {name=l64 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 620 1090 0 0 {name=l65 sig_type=std_logic lab=avss}
 N 620 930 620 980 {}
@@ -263,13 +277,15 @@ N 580 980 580 1060 {}
 N 400 980 580 980 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1020 800 0 0 {name=MIPA W=12 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1040 800 2 0 {name=l66 sig_type=std_logic lab=avdd}
-T {MIPA 12/0.15: phi_in rises after phi_top and after up, dn have fallen; the outer one (ptb) hvt: off in power-down} 1065 775 0 0 0.2 0.2 {}
+T {MIPA 12/0.15: phi_in rises after phi_top and after up, dn have fallen;
+the outer one (ptb) hvt: off in power-down} 1065 775 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1020 900 0 0 {name=MIPB W=12 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 900 2 0 {name=l67 sig_type=std_logic lab=avdd}
 T {MIPB 12/0.15: as MIPA} 1065 875 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 1060 0 0 {name=MINA W=5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 1060 0 0 {name=MINA W=8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 1060 2 0 {name=l68 sig_type=std_logic lab=avss}
-T {MINA 5/0.15: phi_in falls after phi_top} 1065 1035 0 0 0.2 0.2 {}
+T {MINA 8/0.15: phi_in falls fast after phi_top;
+cm may rise only after it} 1065 945 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1160 1060 0 0 {name=MINB W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 1060 2 0 {name=l69 sig_type=std_logic lab=avss}
 T {MINB 2/0.15: pull-down of MI} 1205 1035 0 0 0.2 0.2 {}
@@ -289,20 +305,20 @@ N 970 900 970 1120 {}
 N 970 1120 1140 1120 {}
 N 1140 1120 1140 1060 {}
 N 620 980 700 980 {}
-N 700 980 700 1180 {}
-N 700 1180 700 1060 {}
+N 700 980 700 1060 {}
 N 700 1060 940 1060 {}
-N 940 1060 940 1060 {}
 C {devices/lab_pin.sym} 970 1120 2 0 {name=l73 sig_type=std_logic lab=cal}
 N 1180 980 1300 980 {}
 N 1300 980 1300 1250 {}
 C {devices/opin.sym} 1300 1250 0 0 {name=p5 lab=phi_in}
-C {sky130_fd_pr/pfet_01v8.sym} 1620 800 0 0 {name=MCMPA W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1620 800 0 0 {name=MCMPA W=10 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1640 800 2 0 {name=l74 sig_type=std_logic lab=avdd}
-T {MCMPA 8/0.15: clk_g side at avdd, so the late input (phi_in, MCMPB) switches at the output: cmall rises once phi_in has fallen, into about 45 fF (five fdb gates, cvb, cmallb)} 1665 775 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1620 900 0 0 {name=MCMPB W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {MCMPA 10/0.15: clk_g side at avdd, so the late input (phi_in, MCMPB)
+switches at the output: cmall rises fast once phi_in has fallen,
+into about 50 fF (five fdb gates, cvb, cmallb)} 1665 775 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1620 900 0 0 {name=MCMPB W=10 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1640 900 2 0 {name=l75 sig_type=std_logic lab=avdd}
-T {MCMPB 8/0.15: phi_in, at the output side} 1665 875 0 0 0.2 0.2 {}
+T {MCMPB 10/0.15: phi_in, at the output side} 1665 875 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1620 1060 0 0 {name=MCMNA W=6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1640 1060 2 0 {name=l76 sig_type=std_logic lab=avss}
 T {MCMNA 6/0.15: cmall falls within 50 ps of clk_g: ends every DAC move before phi_in} 1665 1035 0 0 0.2 0.2 {}
@@ -332,10 +348,10 @@ N 1780 980 1850 980 {}
 C {devices/lab_pin.sym} 1850 980 0 1 {name=l82 sig_type=std_logic lab=cmall}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2000 900 0 0 {name=MCBP W=8 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 900 2 0 {name=l83 sig_type=std_logic lab=avdd}
-T {MCBP 8/0.15: cmallb into five cm gates and cm0, about 30 fF; hvt: off in power-down} 2045 875 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1060 0 0 {name=MCBN W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MCBP 8/0.15: cmallb into five cm drivers and cm0, about 80 fF with its route; hvt: off in power-down} 2045 875 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1060 0 0 {name=MCBN W=8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1060 2 0 {name=l84 sig_type=std_logic lab=avss}
-T {MCBN 3/0.15: as MCBP} 2045 1035 0 0 0.2 0.2 {}
+T {MCBN 8/0.15: cmallb falls fast into five cm drivers: the first comparator waits for cm} 2045 1105 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2020 870 0 0 {name=l85 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 2020 1090 0 0 {name=l86 sig_type=std_logic lab=avss}
 N 2020 930 2020 980 {}
@@ -381,7 +397,7 @@ N 2540 880 2700 880 {}
 C {devices/opin.sym} 2700 880 0 0 {name=p8 lab=cm0}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=MKBP W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1500 2 0 {name=l95 sig_type=std_logic lab=avdd}
-T {MKBP 2/0.15: calb into five cm gates and cm0} 45 1475 0 0 0.2 0.2 {}
+T {MKBP 2/0.15: calb into five cm gates, cm0 and the five replicas' calibration gates} 45 1475 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1660 0 0 {name=MKBN W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1660 2 0 {name=l96 sig_type=std_logic lab=avss}
 T {MKBN 1/0.15: as MKBP} 45 1635 0 0 0.2 0.2 {}

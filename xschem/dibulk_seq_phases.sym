@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 -20 100 -20 {}
-L 4 -100 420 100 420 {}
-L 4 -100 -20 -100 420 {}
-L 4 100 -20 100 420 {}
+L 4 -100 380 100 380 {}
+L 4 -100 -20 -100 380 {}
+L 4 100 -20 100 380 {}
 B 5 -142.5 17 -137.5 22 {name=avdd dir=inout}
 L 7 -140 20 -100 20 {}
 T {avdd} -95 12 0 0 0.2 0.2 {}
@@ -47,18 +47,15 @@ T {calb} 95 172 0 1 0.2 0.2 {}
 B 5 137.5 217 142.5 222 {name=cm0 dir=out}
 L 7 100 220 140 220 {}
 T {cm0} 95 212 0 1 0.2 0.2 {}
-B 5 137.5 257 142.5 262 {name=cvb dir=out}
+B 5 137.5 257 142.5 262 {name=cvs dir=out}
 L 7 100 260 140 260 {}
-T {cvb} 95 252 0 1 0.2 0.2 {}
-B 5 137.5 297 142.5 302 {name=cv dir=out}
+T {cvs} 95 252 0 1 0.2 0.2 {}
+B 5 137.5 297 142.5 302 {name=clr dir=out}
 L 7 100 300 140 300 {}
-T {cv} 95 292 0 1 0.2 0.2 {}
-B 5 137.5 337 142.5 342 {name=clr dir=out}
+T {clr} 95 292 0 1 0.2 0.2 {}
+B 5 137.5 337 142.5 342 {name=frz dir=out}
 L 7 100 340 140 340 {}
-T {clr} 95 332 0 1 0.2 0.2 {}
-B 5 137.5 377 142.5 382 {name=frz dir=out}
-L 7 100 380 140 380 {}
-T {frz} 95 372 0 1 0.2 0.2 {}
+T {frz} 95 332 0 1 0.2 0.2 {}
 T {@symname} -90 -50 0 0 0.25 0.25 {}
-T {@name} 0 440 0 0 0.2 0.2 {}
-T {phase generator, wake-up latches, conversion enable, freeze} -90 465 0 0 0.15 0.15 {}
+T {@name} 0 400 0 0 0.2 0.2 {}
+T {phase generator, wake-up latches, conversion enable, freeze} -90 425 0 0 0.15 0.15 {}

@@ -266,8 +266,9 @@ proc modelparams::decision_table {measured magnitudes} {
 
 # The chain's figures (ns) from the chain deck: conversion 1 normal at 100 mV, conversion 2 with cal = 1 at
 # 3.5 mV. Returns a dict: first_start (clk falling at the pin to comparator 5's clock), first_start_cal, sensing
-# (output at vdd/2 to the fired flag, the mean of every stage of both), fired_to_start_16 (after comparator 5),
-# fired_to_start (the mean after comparators 4 .. 1), fired_to_start_cal (the mean after 5 .. 1 in
+# (output at vdd/2 to the fired flag, the mean of every stage of both), fired_to_start_16, fired_to_start_8,
+# fired_to_start_4, fired_to_start_2 and fired_to_start_1 (across each group's step: comparator k's fired flag
+# to comparator k-1's clock in conversion 1, k = 5 .. 1), fired_to_start_cal (the mean after 5 .. 1 in
 # calibration), register (clk rising at the pin to clk_g rising, the output register's edge), last_fired
 # (comparator 0's fired flag after clk_g falls in conversion 1), decision and decision_small (clock at vdd/2 to
 # the winning output at vdd/2, the mean of the six stages of conversions 1 and 2) and clock_delay (clk falling
@@ -293,8 +294,6 @@ proc modelparams::chain {found} {
     foreach n $conversions {
         foreach k {5 4 3 2 1 0} { set sensing [expr {$sensing + $fired($n,$k) - $output($n,$k)}] }
     }
-    set others 0.0
-    foreach k {4 3 2 1} { set others [expr {$others + $clock(1,[expr {$k - 1}]) - $fired(1,$k)}] }
     set calibration 0.0
     foreach k {5 4 3 2 1} { set calibration [expr {$calibration + $clock(2,[expr {$k - 1}]) - $fired(2,$k)}] }
     foreach n {1 2} {
@@ -306,7 +305,10 @@ proc modelparams::chain {found} {
         first_start_cal [expr {$ns * ($clock(2,5) - $clk_fall(2))}] \
         sensing [expr {$ns * $sensing / 12.0}] \
         fired_to_start_16 [expr {$ns * ($clock(1,4) - $fired(1,5))}] \
-        fired_to_start [expr {$ns * $others / 4.0}] \
+        fired_to_start_8 [expr {$ns * ($clock(1,3) - $fired(1,4))}] \
+        fired_to_start_4 [expr {$ns * ($clock(1,2) - $fired(1,3))}] \
+        fired_to_start_2 [expr {$ns * ($clock(1,1) - $fired(1,2))}] \
+        fired_to_start_1 [expr {$ns * ($clock(1,0) - $fired(1,1))}] \
         fired_to_start_cal [expr {$ns * $calibration / 5.0}] \
         register [expr {$ns * ($clkg_rise(1) - $clk_rise(1))}] \
         last_fired [expr {$ns * ($fired(1,0) - $clkg_fall(1))}] \

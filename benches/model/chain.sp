@@ -25,15 +25,12 @@ Vip ips 0 PWL(0 0.65 {tstart+tper+0.5n} 0.65 {tstart+tper+0.55n} 0.60175)
 Vin ins 0 PWL(0 0.55 {tstart+tper+0.5n} 0.55 {tstart+tper+0.55n} 0.59825)
 Rip ips inp 50
 Rin ins inn 50
-Vrp vrps 0 0.9
-Rrp vrps vrefp 10
-XCRP vrefp 0 sky130_fd_pr__cap_mim_m3_1 W=32 L=32 MF=1 m=1
 
 Xbias avdd 0 pd clk clk_g en dibulk_bias
 Xbank avdd 0 inp inn avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd
 + clkc5 clkc4 clkc3 clkc2 clkc1 clkc0 clr outp5 outp4 outp3 outp2 outp1 outp0
 + outn5 outn4 outn3 outn2 outn1 outn0 q5 q4 q3 q2 q1 q0 qb5 qb4 qb3 qb2 qb1 qb0 dibulk_comparator_bank
-Xseq avdd 0 pd en clk_g cal vrefp phi_top phi_in clr clkc5 clkc4 clkc3 clkc2 clkc1 clkc0
+Xseq avdd 0 pd en clk_g cal phi_top phi_in clr clkc5 clkc4 clkc3 clkc2 clkc1 clkc0
 + outp5 outp4 outp3 outp2 outp1 outp0 outn5 outn4 outn3 outn2 outn1 outn0
 + q5 q4 q3 q2 q1 q0 qb5 qb4 qb3 qb2 qb1 qb0 up4 up3 up2 up1 up0 dn4 dn3 dn2 dn1 dn0
 + cm5 cm4 cm3 cm2 cm1 cm0 d5 d4 d3 d2 d1 d0 dibulk_sequencer

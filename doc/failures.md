@@ -389,14 +389,15 @@ capacitance-only extraction, the bank bench) and scratch decks on its extraction
   comparator still running at the end of a conversion resets 0.35 to 0.5 ns after clk_g rises (sequencer
   bench).
 
-- **In calibration the chain still waits for the replica** (sequencer bench, a calibration conversion with
+- **In calibration the chain still waited for the replica** (sequencer bench, a calibration conversion with
   every comparator at 1 mV): six stages with the last flag at 7.92 ns at tt, too late for the register (code 62
   for 63), and three of six at ss_cold. Cause: with cal = 1 the DAC is frozen, but the next comparator still
-  starts from the replica, 0.57 ns after the 16-unit group and 0.44 ns after the others at tt, as in a normal
-  conversion. The model shows the same: comparator 0 reads 0 in most calibration conversions at tt, three
-  directed cases of the logic bench end one code low, and at ss_cold comparators 1 and 0 never fire in
-  calibration. Fix, not built yet: with cal = 1 the next comparator starts from the fired flag (the model puts
-  the tt cases right with 0.30 ns from the flag to the next clock). Open, with the chain's redesign.
+  started from the replica, 0.57 ns after the 16-unit group and 0.44 ns after the others at tt. The model showed
+  the same: three directed cases of the logic bench ended one code low on comparator 0. Fix: with cal = 1 a
+  strong two-PMOS path in each driver (MRC1, MRC2) charges the replica node at once, so the next clock follows
+  the fired flag by 0.22 ns at tt (the model bench's chain deck); the calibration conversion at 1 mV then fires
+  six stages by 6.52 ns at tt, and the logic bench passes every case. Still four of six at ss_cold, where six
+  decisions at 1 mV take about 0.96 ns each (signoff/pending, sequencer-cal-path).
 - **phi_in and all six cm are on together for about 0.2 ns when cal falls during track** (sequencer bench, at
   every corner). Cause: both are switched from calb and nothing orders them. Fix, not built yet: phi_in waits
   for cm to fall. Open.
@@ -421,6 +422,28 @@ capacitance-only extraction, the bank bench) and scratch decks on its extraction
   by 27 ps. Next: a replica detector whose trip point is a fixed fraction of its swing referred to vrefp, a
   lighter fired node, and a faster comparator at ss_cold; the calibration start from the fired flag is ready
   to be taken as it is, with its power counted.
+- **Sixth pass: the typical process on 1.71 V lost bit 0, so the chain was redesigned at its replicas and its
+  first start** (the fault: Lane, below). Timed stage by stage on a scratch lane deck (eight conversions at
+  codes 0, 63, 1, 32, 31, 43, 21, 47, extracted bank) at tt, 1.71 V, -40 C: first start 0.89 ns, decisions 0.36
+  to 0.65 ns, sensing 0.23 ns, fired flag to the next clock 0.65 ns after the 16-unit step and 0.48 ns after the
+  others, the last flag up to 8.27 ns. A DAC-step deck of each group showed every step settled 0.13 to 0.26 ns
+  before its next clock at that corner but only 0.07 ns before it at ff, 1.71 V, 85 C. Causes: the replica's lvt
+  PMOS charged its node from vrefp, so the node swung only 0.9 V while the lvt NMOS detector, with a threshold
+  of 0.55 to 0.65 V at L = 0.15 um, tripped near 0.8 V on the ramp's slow tail, and two more gates (startb to
+  sg to clkc, 0.14 ns) followed it; the four smaller groups shared one replica load; phi_in to cm5 took 0.46 ns
+  through cmall and cmallb into about 80 fF with 3 to 8 um devices. Fix: each driver charges its replica node
+  from vg through a 1/0.15 PMOS into a MIM of its own group (about 33, 26, 20, 11 and 3.8 fF at the SPICE
+  level), and the next comparator's clock gate, NAND(rep, NOT fired), reads that node directly; stage 5 starts
+  from cvs, an inverter of cvb sized so that comparator 5's clock falls 0.05 to 0.08 ns after cm5 rises, as
+  before; clkgb, phi_top, phi_in, cmall and cmallb sized up. The DAC-step bench now steps all five groups in
+  turn: every start margin is positive at every corner and crossing (at least +0.006 ns, at ff_hot; DAC-step
+  bench, `signoff sim tests/crossed.toml dacstep`, 12 corners). Tried on the way: stage 5 from cv itself
+  started comparator 5 0.02 ns before cm5 rose (cvs added); the drivers' NANDs on a buffered cmall freed cmall
+  but let up and dn fall after phi_in rose at track start (five break-before-make overlaps at tt; dropped);
+  MIMs tuned on a one-group deck left the 4-unit step 0.015 ns early at fs once all groups stepped in turn (the
+  driver rails sag), and MIMs tuned at nominal resistors and capacitors left the 8-unit step 0.012 ns early at
+  ff_hot, whose low MIM speeds the replicas while the steps do not (both enlarged); a longer replica PMOS
+  (L = 0.35 and 0.5 um) tracked the steps' temperature worse. Power at tt stays 0.970 mW (power bench).
 - **clr reaches only 1.49 to 1.52 V 0.6 ns after clk_g rises at ss_cold** (sequencer bench's track check, 5
   faults, against 0.9 of vdd). Cause not traced yet; every comparator's clock is back high by then, so no
   decision is disturbed. Open.
@@ -438,11 +461,14 @@ capacitance-only extraction, the bank bench) and scratch decks on its extraction
   driver's own edge through a replica of the bottom-plate load (an lvt PMOS from vrefp into a MIM unit, and a
   detector). The convert bench at ff_hot then gave 0 missing codes and 0 LSB (schematic, first cut's
   comparator, 30 % track).
-- **The typical process on a 1.71 V supply loses bit 0** (convert bench at tt, 1.71 V, -40 C and 85 C, extracted
-  bank: 32 and 31 codes missing, every one odd, largest error 1 LSB). Cause: the sequencer bench's last fired flag
-  (input 0.1 V) comes 7.07 ns after clk_g falls at tt, 1.8 V, 27 C, and 7.94 and 7.74 ns on 1.71 V at -40 C and
-  85 C, where the staircase's small residues take longer still, so comparator 0 fires after clk rises and its
-  SR latch still holds the cleared state when the register takes the code. No locked corner put the typical process at 1.71 V. Open until the chain is faster.
+- **The typical process on a 1.71 V supply lost bit 0** (convert bench at tt, 1.71 V, -40 C and 85 C, extracted
+  bank: 32 and 31 codes missing, every one odd, largest error 1 LSB). Cause: the sequencer bench's last fired
+  flag (input 0.1 V) came 7.07 ns after clk_g falls at tt, 1.8 V, 27 C, and 7.94 and 7.74 ns on 1.71 V at -40 C
+  and 85 C, where the staircase's small residues take longer still, so comparator 0 fired after clk rose and
+  its SR latch still held the cleared state when the register took the code. No locked corner put the typical
+  process at 1.71 V. Fix: the chain's sixth pass (Sequencer, above); the staircase now has no missing code and
+  no error at either temperature (convert bench at tt_lowv_cold and tt_lowv_hot), kept as rows of
+  tests/crossed.toml.
 - **48 codes missing, errors of 3 LSB at ss_cold** (convert bench). Cause: the asynchronous chain (see the
   sequencer) does not reach the last two bits in 7 ns there (open, with the corners).
 

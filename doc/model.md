@@ -32,7 +32,7 @@ every decision, and n_ktc the top plates' kT/C, drawn once a sample; both come f
 Each stage is timed as the sequencer runs it:
 
     start_5 = t_first,   fired_k = start_k + t_dec(q_k, |x + n_k - theta_k|) + t_sense,
-    start_(k-1) = fired_k + t_16 (after comparator 5) or t_step (after the others)
+    start_(k-1) = fired_k + t_g(k),      t_g(5), t_g(4) .. t_g(1) = t_16, t_8, t_4, t_2, t_1
 
 The decision time t_dec is a table against the comparator's own overdrive, interpolated in ln |v - theta|
 and extended below its first point along its first segment. A stage whose fired flag comes later than clk
@@ -74,7 +74,7 @@ drawn bank's extraction, the other blocks' schematics). The decks are in benches
 | decision_mv, decision_q1_ns, decision_q0_ns | t_dec | clock at vdd/2 to the winning output at vdd/2, at 0.1 to 100 mV from each comparator's own threshold, each comparator once a transient (bank deck), levelled to the chain deck's decisions at 3.5 and 100 mV, which the sequencer's own clock edge makes |
 | noise_mv | rms of n_k | .noise of comparator 5 with its clock low and its outputs held near avss by noiseless resistors (the pair integrating), input-referred, from 100 kHz to 1/(2 T_int), T_int the time from its clock to both outputs at a tenth of vdd at 100 mV (noise deck, KLU off) |
 | sampler_noise_mv | rms of n_ktc | sqrt(2 kT / (C_array + C_top)) at the corner's temperature |
-| chain_ns | t_first, t_sense, t_16, t_step, t_cal | the sequencer with the bank and the bias, one conversion at 100 mV and one with cal = 1 at 3.5 mV (chain deck); t_step and t_cal are means over their stages |
+| chain_ns | t_first, t_sense, t_16, t_8, t_4, t_2, t_1, t_cal | the sequencer with the bank and the bias, one conversion at 100 mV and one with cal = 1 at 3.5 mV (chain deck); t_16 .. t_1 from the first, comparator k's fired flag to comparator k-1's clock across the step of k's own group (k = 5 .. 1); t_sense the mean over every stage of both, t_cal over the five steps of the second |
 | first_start_cal_ns, register_ns | t_first_cal; clk rising to the register's clock | the same run |
 
 The offsets before trim are the bank's own plus a fixed draw (seed 4711) at the offset sigma that the trim
