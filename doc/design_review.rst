@@ -10,7 +10,7 @@ R4.11). Each row gives the failing case, its severity, the fix taken, and the te
 fix that belongs to the next design step says so, and its open figure stands in signoff/pending. The block benches named here that no row uses (benches/sequencer.sp,
 dacstep.sp, comparator.sp, dvth.sp, and trim.tcl's kick measurement, the trimkick bench) are left out of
 `signoff run`; `make blocks` runs them at the three corners with `signoff sim`, and their figures are read from
-its output, not judged by CI. `make crossed` runs each block's shortest bench at six crossed corners
+its output, not judged by CI. `make crossed` runs each block's shortest bench at nine crossed corners
 (doc/crossed_corners.md).
 
 .. list-table::
@@ -266,16 +266,17 @@ its output, not judged by CI. `make crossed` runs each block's shortest bench at
      - Crossed corner ff_lowv_hot (ff, 1.71 V, 85 C): the replica started the next comparator 0.075 ns before
        the 16-unit step had settled to 3.5 mV (0.003 ns at ff_hot_rchigh).
      - medium
-     - After the sequencer's change the start margin is -0.038 ns (+0.032 ns at ff_hot_rchigh), and the
-       staircase converts without a missing code there.
-     - The row crossed_ff_lowv_hot_codes of tests/crossed.toml (convert bench at ff_lowv_hot, which `make
-       crossed` runs; `signoff sim` of it there: 0 missing codes, 0 LSB, on the schematic and again on the
-       extracted bank); the DAC-step bench at the crossings.
+     - Each group's replica sized, at every corner and crossing, to start the next comparator after its own
+       step has settled (the sixth pass; doc/failures.md, Sequencer).
+     - The row crossed_ff_lowv_hot_codes of tests/crossed.toml (convert bench at ff_lowv_hot, `make crossed`:
+       0 missing codes, 0 LSB on the extracted bank); the DAC-step bench at the crossings: every group's start
+       margin +0.030 ns or more at ff_lowv_hot and +0.033 ns or more at ff_hot_rchigh.
    * - C.3
      - Crossed corner ss_cold_rclow (ss, 1.71 V, -40 C, resistors and capacitors low): four of six stages, as
        at the locked ss_cold corner.
      - high
-     - None beyond ss_cold's (R3.2); open with the convert rows at ss_cold.
+     - None beyond ss_cold's (R4.1): five of six stages after the sixth pass; open with the convert rows at
+       ss_cold.
      - The sequencer bench at ss_cold_rclow (`make crossed`, doc/crossed_corners.md); the convert rows at
        ss_cold (signoff/pending).
    * - C.4
@@ -285,6 +286,11 @@ its output, not judged by CI. `make crossed` runs each block's shortest bench at
      - Not mended (doc/failures.md, Sequencer).
      - The sequencer bench's bbm_overlaps at each corner and crossing (make blocks, make crossed);
        signoff/pending, sequencer-bbm.
+   * - C.5
+     - tt on 1.71 V, -40 and 85 C: the chain ends 7.94 / 7.74 ns into 8.0 ns; 32 / 31 codes missing.
+     - high
+     - Full-swing replicas, a MIM a group, read by the next clock gate; faster phases.
+     - The crossed_tt_lowv rows, make crossed.
    * - R4.1
      - ss_cold, sequencer bench on the extracted bank, 0.1 V input: comparator 5 starts 1.18 ns after clk_g
        falls and each stage then takes 1.59 ns (1.91 ns after the 16-unit step): 0.62 ns in the comparator,
@@ -295,14 +301,14 @@ its output, not judged by CI. `make crossed` runs each block's shortest bench at
      - high
      - A budget along the worst path that closes at ss_cold within 90 % of the window: first start 0.60 ns,
        sensing 0.12 ns, flag to the next clock 0.55 ns after the 16-unit step and 0.40 ns after the others,
-       the step settled by then; a replica that copies the group's own gate and load, with a trip point that
-       does not move with the corner. This is the next design step; a first pass at it (a start from the fired
-       flag in calibration, a stronger cm pull-down, replicas copying the group's gate) was measured and not
-       landed (doc/failures.md, Sequencer, fifth pass).
+       the step settled by then; a replica whose start follows the group's own step at every corner. Built in
+       the sixth pass (doc/failures.md, Sequencer): each group's replica charges a MIM of its own from the
+       logic rail and the next clock gate reads it; the phases are faster. ss_cold still misses the budget.
      - The convert rows at ss_cold (signoff/pending, convert_codes and convert_error); the sequencer bench's
-       parts of a stage at every corner (make blocks; at ss_cold on the landed design: first start 1.18,
-       decision 0.63, sensing 0.31, next clock 0.97 / 0.66 ns, the chain's own part 6.65 ns against 3.47); the model bench, whose chain takes these times and
-       loses the same bits at ss_cold.
+       parts of a stage at every corner (`signoff sim tests/crossed.toml sequencer`; at ss_cold: first start
+       0.86, decision 0.65, sensing 0.29, next clock 0.66 / 0.58 ns, five of six stages by 7.69 ns); the
+       DAC-step bench's start margin of each group (positive at every corner and crossing); the model bench,
+       whose chain takes these times and loses the same bits at ss_cold.
    * - R4.2
      - The trim range is 28.7 mV at tt and 21.6 mV at ff_hot with the switch tail (30 mV needed), 38.9 mV at
        ss_cold; the current-limited tail that met the range also slowed ss_cold, and the lane could not
@@ -365,10 +371,9 @@ its output, not judged by CI. `make crossed` runs each block's shortest bench at
      - frz (pd or cal) cuts the DAC drivers' rail in calibration, so a replica driven from that rail would
        never fire and the search would end every code at -15.
      - medium
-     - The replica's driver sits on the logic rail, which stays on in calibration.
-     - The sequencer bench's calibration conversion (make blocks): six of six stages at tt, in every
-       conversion, calibration included; the replica drivers draw from the sequencer's avdd, not from vdac,
-       in the power bench (0.012 mW).
+     - The replicas charge from the logic rail vg, which stays on in calibration.
+     - The sequencer bench's calibration conversion (make blocks): six of six stages at tt and ff_hot, in
+       every conversion, calibration included.
    * - R4.10
      - In calibration every comparator sees only about 1 mV, so six slow decisions fall in one conversion
        (about 0.70 ns each at ss_cold), 7.65 ns against 7.2 ns; comparator 0 then reads 0 in 16 to 31 % of
@@ -376,11 +381,10 @@ its output, not judged by CI. `make crossed` runs each block's shortest bench at
      - medium
      - Calibration is a second worst path: with cal = 1 the next comparator starts from the fired flag, and
        six decisions at 1 mV fit within 90 % of the window at every corner.
-     - The sequencer bench's calibration conversion at 1 mV (make blocks): six stages, the last at 7.92 ns,
-       at tt (past 90 % of the window, 7.20 ns, and too late for the register: code 62); three of six at
-       ss_cold; six at 6.68 ns at ff_hot. In calibration the next comparator still waits for the replica
-       (0.57 ns after the 16-unit group, 0.44 ns after the others at tt), so the fix is not built yet; it
-       belongs to the chain's redesign (signoff/pending, sequencer-cal-path).
+     - The sequencer bench's calibration conversion at 1 mV (`signoff sim tests/crossed.toml sequencer`):
+       with cal = 1 each driver charges its replica at once, so six stages fire by 6.55 ns at tt and 5.66 ns
+       at ff_hot, and the logic bench passes every case; four of six at ss_cold, and past 90 % of the window
+       at tt on 1.71 V (signoff/pending, sequencer-cal-path).
    * - R4.11
      - The staircase puts every residue at an odd multiple of 1/2 LSB, while a sine puts about 2 % of the
        conversions below 0.01 LSB, where a chain with 0.3 ns to spare runs out: the SNDR falls from 35.6 to

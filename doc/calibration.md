@@ -98,34 +98,23 @@ rst_n has been low.
 
 | figure | result | run |
 |---|---|---|
-| pass_pct | 98.58 % (209 of 212 cases) | `signoff sim signoff/dibulk.toml logic`, into build/engine/sim_logic; the same in CI on 34e8953 |
+| pass_pct | 100 % (212 of 212 cases) | `signoff sim signoff/dibulk.toml logic` on commit 3693ca3 |
 | reset_unknown_outputs | 0 | the same run |
-| largest residual of a comparator within the range | 2.02 mV (random_054, comparator 2) | the same run, from its log (logic_runs.log) |
+| largest residual of a comparator within the range | 2.02 mV (random_054) | the same run, from its log (logic_runs.log) |
 | conversions from reset release to done | 587 | the same run, case dr5_undisturbed |
-| CPU time | 61 s | the same run |
+| CPU time | 57 s | the same run |
 
 These figures come from the model, not from transistors, with the typical-corner parameters that the model
 bench generated into tests/cases/model_params_tt.txt (noise 0.61 mV rms, an estimate from .noise; a mean trim
-step of 1.99 mV). The three misses are listed by the bench and stay in:
-
-| case | comparator 0 | expected | residual |
-|---|---|---|---|
-| dr1_below_codes_low | -15 | -14 | -2.05 mV |
-| dr1_below_codes_high | 1 | 2 | -1.60 mV |
-| dr1_below_codes_mixed | -1 | 0 | -1.58 mV |
-
-Each residual is within 3 mV, but comparator 0 stops one code below the one that the sixth step should pick. The
-search is not at fault, since comparator 0's votes are biased. With cal = 1 the lane's chain of six decisions
-often runs past clk rising, and comparator 0, the last of the chain, then reads 0. A probe of the model with these
-parameters (2000 conversions with cal = 1, a short testbench outside the project) left comparator 0 undecided in
-91 % of conversions with every threshold at zero. At a threshold 0.9 step below zero it counted about 46 votes of
-64, and 0.1 step above zero about 4, so the code below lies nearer 32. The later comparators also see the kicks
-that the earlier decisions leave on the parked top plates. The engine keeps the code whose votes are nearest even,
-so such biases go straight into the residual.
+step of 1.99 mV). With cal = 1 the model's chain starts each comparator 0.22 ns after the previous fired flag,
+as the transistors do, so comparator 0 decides well before clk rises at tt (the sequencer bench's calibration
+conversion at 1 mV ends at 6.55 ns of the 8.0 ns phase) and its votes are not biased toward 0. The later
+comparators still see the kicks that the earlier decisions leave on the parked top plates; the engine keeps the
+code whose votes are nearest even, so such a bias goes straight into the residual.
 
 The planted fault tests/faults/sixth_step_keeps_farther.patch (step 6 keeps the farther code) gives
-pass_pct = 95.28 % in the same bench with the same parameters (`tclsh benches/logic.tcl` on a patched copy):
-all four DR1 cases and six random cases miss.
+pass_pct = 97.17 % in the same bench with the same parameters (`signoff sim signoff/dibulk.toml logic` on a
+patched copy).
 
 ### Flow
 

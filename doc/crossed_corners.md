@@ -1,17 +1,11 @@
 # Crossed corners
 
 Each block's shortest bench, once at each crossing of the specification's ranges beyond the three locked
-corners, on the schematics (the comparator bank by its LVS schematic). Run: `make crossed`, that is `signoff
-sim tests/crossed.toml comparator dacstep sequencer residue sample sleep ramp --corner
-sf,fs,ff_lowv_hot,ss_cold_rclow,ff_hot_rchigh,ff_cold --samples 0` (here with `-j 3 --out build/crossed`), on
-the design of 2026-12-20 with the 20 % track share; one run folder a run, in build/crossed/spec/BENCH/CORNER.
-After the sequencer changed (the flag fp, a replica load for the 16-unit group only), the benches that
-simulate it were run again at the six crossings: `signoff sim tests/crossed.toml dacstep sequencer sleep
---corner sf,fs,ff_lowv_hot,ss_cold_rclow,ff_hot_rchigh,ff_cold --samples 0 -j 5`, and the convert bench at sf
-and ff_lowv_hot (`signoff sim tests/crossed.toml convert --corner CORNER --samples 0 --at fs_mhz=100`); the
-sleep, DAC-step and sequencer rows below are from those runs, the others from the first. The figures were
-copied from the runs' output, labelled by reading each record. The lane's convert, sine,
-wakeup and trim benches are not run here (each is tens of CPU-minutes, or many samples).
+corners, and the convert bench at the crossings whose rows are kept. `make crossed` runs them from
+tests/crossed.toml, which takes every cell, bench and row of signoff/dibulk.toml and adds the crossings below;
+one run folder a run, in build/crossed/spec/BENCH/CORNER. The figures were copied from the runs' output,
+labelled by reading each record. The lane's sine, wakeup and trim benches are not run here (each is tens of
+CPU-minutes, or many samples).
 
 | corner | process | avdd | temp | res, cap |
 |---|---|---|---|---|
@@ -21,82 +15,69 @@ wakeup and trim benches are not run here (each is tens of CPU-minutes, or many s
 | ss_cold_rclow | ss | 1.71 V | -40 C | low |
 | ff_hot_rchigh | ff | 1.89 V | 85 C | high |
 | ff_cold | ff | 1.89 V | -40 C | nominal |
+| tt_lowv_cold | tt | 1.71 V | -40 C | nominal |
+| tt_lowv_hot | tt | 1.71 V | 85 C | nominal |
+| ff_lowv_cold | ff | 1.71 V | -40 C | nominal |
 
 ## Rows (limits of the specification and the project's own residue row)
 
-| row (bench.figure) | limit | sf | fs | ff_lowv_hot | ss_cold_rclow | ff_hot_rchigh | ff_cold |
-|---|---|---|---|---|---|---|---|
-| well_bias (ramp.forward_bias_v, V) | <= 0.3 | 0.2889 | 0.2865 | 0.2729 | 0.2952 | 0.2954 | 0.2939 |
-| sample_sfdr (sample.sfdr_dbc, dBc) | >= 46 | 81.3 | 82.8 | 71.4 | 80.5 | 71.4 | 85.1 |
-| sleep (sleep.i_avdd_ua, uA) | <= 2 | 0.015 | 0.064 | 1.014 | 0.013 | 1.395 | 0.016 |
-| residue (residue.residue_lsb, LSB) | <= 0.05 | 0.0017 | 0.0118 | 0.0055 | 0.0244 | 0.0034 | 0.0022 |
+The ramp, sample and residue benches simulate no part of the sequencer; their figures are from the first run at
+the six first crossings, on the schematics with the comparator bank by its LVS schematic (the design of
+2026-12-20). The sleep figures are from `signoff sim tests/crossed.toml sleep --corner ... --samples 0` on the
+drawn bank's extraction with the sequencer of commit 3693ca3.
 
-Every row holds at every crossing. The sleep current is highest at ff_hot_rchigh (1.40 uA), the same as at the
-locked ff_hot corner (1.40 uA in CI): the resistors' and capacitors' corner does not move it.
+| row (bench.figure) | limit | sf | fs | ff_lowv_hot | ss_cold_rclow | ff_hot_rchigh | ff_cold | tt_lowv_cold | tt_lowv_hot | ff_lowv_cold |
+|---|---|---|---|---|---|---|---|---|---|---|
+| well_bias (ramp.forward_bias_v, V) | <= 0.3 | 0.2889 | 0.2865 | 0.2729 | 0.2952 | 0.2954 | 0.2939 | | | |
+| sample_sfdr (sample.sfdr_dbc, dBc) | >= 46 | 81.3 | 82.8 | 71.4 | 80.5 | 71.4 | 85.1 | | | |
+| sleep (sleep.i_avdd_ua, uA) | <= 2 | 0.015 | 0.070 | 1.077 | 0.013 | 1.479 | 0.016 | 0.013 | 0.195 | 0.014 |
+| residue (residue.residue_lsb, LSB) | <= 0.05 | 0.0017 | 0.0118 | 0.0055 | 0.0244 | 0.0034 | 0.0022 | | | |
+
+Every row holds at every crossing where it was run. The sleep current is highest at ff_hot_rchigh, 1.48 uA, the
+same as at the locked ff_hot corner: the resistors' and capacitors' corner does not move it.
 
 ## Block benches (no row; read against the block's budget)
 
-| figure | budget | sf | fs | ff_lowv_hot | ss_cold_rclow | ff_hot_rchigh | ff_cold |
-|---|---|---|---|---|---|---|---|
-| comparator.t_p3p5_ns (decision at 1/4 LSB) | 0.40 | 0.538 | 0.377 | 0.433 | 0.662 | 0.369 | 0.325 |
-| comparator.t_path_ns (1/4 + 3/4 + 4 x 7/4 LSB) | | 2.89 | 1.98 | 2.26 | 3.57 | 1.93 | 1.72 |
-| comparator.tail_over_mv | | 45.0 | 48.4 | 44.5 | 38.5 | 44.8 | 44.3 |
-| comparator.e_fj | 150 | 239 | 289 | 277 | 195 | 350 | 283 |
-| dacstep.t_settle_ns (16-unit step to 3.5 mV, both sides) | 0.30 | 0.335 | 0.331 | 0.338 | 0.513 | 0.284 | 0.262 |
-| dacstep.start_margin_ns (replica start less settling) | > 0 | +0.160 | +0.076 | **-0.038** | +0.126 | +0.032 | +0.058 |
-| sequencer.stages_fired_min (of 6, input 0.1 V) | 6 | 6 | 6 | 6 | **4** | 6 | 6 |
-| sequencer.t_last_fired_ns (window 8.0 ns) | | 7.52 | 6.64 | 6.36 | 7.64 | 5.57 | 5.10 |
-| sequencer.bbm_overlaps | 0 | 1 | 1 | 1 | 0 | 1 | 1 |
-| sequencer.pd_faults, wake_faults | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+The comparator figures are from the first run (schematic; the comparator has not changed since). The DAC-step
+and sequencer figures are from `signoff sim tests/crossed.toml dacstep` and `sequencer --corner ... --samples 0`
+on the drawn bank's extraction with the sequencer of commit 3693ca3. The DAC-step bench steps each of the five
+groups in turn; its start margin is the least of the five, from the group's fired flag to the next
+comparator's clock less the group's settling to 3.5 mV.
 
-## What failed, and where it stands
+| figure | budget | sf | fs | ff_lowv_hot | ss_cold_rclow | ff_hot_rchigh | ff_cold | tt_lowv_cold | tt_lowv_hot | ff_lowv_cold |
+|---|---|---|---|---|---|---|---|---|---|---|
+| comparator.t_p3p5_ns (decision at 1/4 LSB) | 0.40 | 0.538 | 0.377 | 0.433 | 0.662 | 0.369 | 0.325 | | | |
+| comparator.t_path_ns (1/4 + 3/4 + 4 x 7/4 LSB) | | 2.89 | 1.98 | 2.26 | 3.57 | 1.93 | 1.72 | | | |
+| comparator.e_fj | 150 | 239 | 289 | 277 | 195 | 350 | 283 | | | |
+| dacstep.t_settle_ns (16-unit step to 3.5 mV, both sides) | 0.30 | 0.341 | 0.338 | 0.342 | 0.514 | 0.287 | 0.264 | 0.393 | 0.379 | 0.328 |
+| dacstep.start_margin_ns (least of the five groups) | > 0 | +0.049 | +0.008 | +0.030 | +0.016 | +0.033 | +0.038 | +0.043 | +0.023 | +0.046 |
+| sequencer.stages_fired_min (of 6, input 0.1 V) | 6 | 6 | 6 | 6 | **5** | 6 | 6 | 6 | 6 | 6 |
+| sequencer.t_last_fired_ns (input 0.1 V; 7.2 is 90 % of the window) | 7.2 | 6.75 | 5.90 | 6.10 | 7.39 | 5.22 | 4.67 | 7.10 | 6.95 | 5.90 |
+| sequencer.t_last_fired_cal_1mv_ns (six stages at 1 mV, cal = 1) | 7.2 | 7.25 | 6.25 | 6.73 | four stages | 5.74 | 4.85 | 7.49 | 7.55 | 6.15 |
+| sequencer.bbm_overlaps | 0 | 1 | 1 | 1 | 0 | 1 | 1 | 1 | 1 | 1 |
+| sequencer.pd_faults, wake_faults | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
 
-- **sf: the chain fired only five of six stages in the 8.0 ns conversion** (first run: sequencer bench, 1.32 ns
-  a stage): the slow NMOS slow the sequencer's gates and the comparator's latch (0.54 ns at 1/4 LSB). Mended by
-  the sequencer's change (the DAC driver takes up and dn from the flag fp instead of the SR latch; the replica's
-  load for the 16-unit group only): the sequencer bench now fires six of six, the last at 7.52 ns (1.18 ns a
-  stage), and the convert bench at sf gives 0 missing codes and 0 LSB (100 MS/s). Kept as a row of the
-  project's own in tests/crossed.toml, crossed_sf_stages (sequencer bench at sf, all six stages).
-- **ff_lowv_hot and ff_hot_rchigh: the replica started the next comparator before the 16-unit step had settled
-  to 3.5 mV** (first run, DAC-step bench: -0.075 ns and -0.003 ns). At ff_lowv_hot the low supply slows the
-  transmission gates' step while the replica, charged from vrefp, is not slowed as much. After the sequencer's
-  change the margins are -0.038 ns and +0.032 ns, and the convert bench at ff_lowv_hot gives 0 missing codes
-  and 0 LSB (100 MS/s): the first comparison after the step still decides right (at the locked ff_hot corner,
-  -0.023 ns, likewise). Kept as a row of the project's own in tests/crossed.toml, crossed_ff_lowv_hot_codes
-  (convert bench at ff_lowv_hot, which `make crossed` runs).
-- **ss_cold_rclow: four of six stages**, as at the locked ss_cold corner (convert rows pending there).
-- **Every crossing: one break-before-make overlap** (up0/dn0 when a stage fires right at clk_g's rise), the
-  same as at the locked corners (doc/failures.md, Sequencer); open.
+## Kept rows and what stands
+
+- **sf: the chain once fired only five of six stages** (first run: 1.32 ns a stage). Kept as the row
+  crossed_sf_stages of tests/crossed.toml (sequencer bench at sf): six of six, the last at 6.75 ns.
+- **ff_lowv_hot: the replica once started the next comparator before the 16-unit step had settled** (-0.075 ns
+  in the first run). Each group's replica is now sized at every corner and crossing, the resistor and
+  capacitor corners among them, and every margin is positive. Kept as the row crossed_ff_lowv_hot_codes
+  (convert bench at ff_lowv_hot, 100 MS/s): 0 missing codes, 0 LSB (`signoff sim tests/crossed.toml convert
+  --corner ff_lowv_hot,tt_lowv_cold,tt_lowv_hot --samples 0 --at fs_mhz=100`, extracted bank, commit 3693ca3).
+- **tt_lowv_cold and tt_lowv_hot: the typical process on 1.71 V lost bit 0** before the chain's sixth pass:
+  the sequencer bench's last flag came 7.94 and 7.74 ns into the 8.0 ns phase, and the staircase missed 32 and
+  31 codes, every one odd. Kept as the rows crossed_tt_lowv_codes, crossed_tt_lowv_error,
+  crossed_tt_lowv_stages and crossed_tt_lowv_last_fired: 0 missing codes and 0 LSB at both temperatures (the
+  same convert run), six stages by 7.10 and 6.95 ns.
+- **ff_cold and ff_lowv_cold**, the fast process at the cold end with either supply: 0 missing codes, 0 LSB
+  (`signoff sim tests/crossed.toml convert --corner ff_cold,ff_lowv_cold --samples 0 --at fs_mhz=100`,
+  extracted bank, commit 3693ca3); no row holds them.
+- **ss_cold_rclow: five of six stages**, as at the locked ss_cold corner (convert rows pending there).
+- **Calibration at 1 mV takes longer than 90 % of the window at sf and at tt on 1.71 V** (7.25 to 7.55 ns,
+  six stages, the code right), and fires four of six at ss_cold_rclow (signoff/pending, sequencer-cal-path).
+- **One break-before-make overlap** (up0/dn0 when a stage fires right at clk_g's rise) at every crossing but
+  ss_cold_rclow, as at tt and ff_hot (signoff/pending, sequencer-bbm).
 - The comparator's decision at 1/4 LSB and its energy exceed their budgets at most crossings, as at the locked
   corners (doc/failures.md, Comparator).
-
-## The two kept rows on the drawn bank's extraction
-
-tests/crossed.toml includes signoff/dibulk.toml, so once the bank's [[cell]] took its layout key, `make
-crossed` simulates the drawn bank's extraction. Both rows kept above were run again on it (the redrawn bank of
-2026-12-20): `signoff sim tests/crossed.toml sequencer --corner sf --samples 0` gave six of six stages, the last
-fired flag 7.83 ns into the 8.0 ns conversion (1.23 ns a stage; 7.52 ns on the bank's schematic), and
-`signoff sim tests/crossed.toml convert --corner ff_lowv_hot --samples 0 --at fs_mhz=100` 0 missing codes and
-0 LSB. Both rows are met; the other figures above are from the bank's schematic and were not run again.
-
-
-## The typical and fast processes at the low supply
-
-Three more crossings put the low supply at both ends of the temperature range: tt_lowv_cold (tt, 1.71 V,
--40 C), tt_lowv_hot (tt, 1.71 V, 85 C) and ff_lowv_cold (ff, 1.71 V, -40 C), resistors and capacitors nominal.
-Runs on the drawn bank's extraction: `signoff sim tests/crossed.toml sequencer --corner
-tt,tt_lowv_cold,tt_lowv_hot,ff_lowv_cold --samples 0` and `signoff sim tests/crossed.toml convert --corner
-tt_lowv_cold,tt_lowv_hot --samples 0 --at fs_mhz=100`, on the design of 2026-12-20.
-
-| figure | limit | tt | tt_lowv_cold | tt_lowv_hot | ff_lowv_cold |
-|---|---|---|---|---|---|
-| convert.missing_codes | 0 | 0 (CI) | **32** | **31** | |
-| convert.max_error_lsb | 1 | 0 (CI) | 1 | 1 | |
-| sequencer.stages_fired_min (input 0.1 V) | 6 | 6 | 6 | 6 | 6 |
-| sequencer.t_last_fired_ns (input 0.1 V) | 7.2 | 7.07 | **7.94** | **7.74** | 6.37 |
-| sequencer.d_code (63 expected) | | 63 | **62** | 63 | 63 |
-
-At the typical process on 1.71 V the chain runs past clk rising: comparator 0 fires after the register has
-taken the code, so bit 0 reads 0 and every odd code of the staircase is missing. The rows
-crossed_tt_lowv_codes, crossed_tt_lowv_error, crossed_tt_lowv_stages and crossed_tt_lowv_last_fired in
-tests/crossed.toml hold these two crossings; the codes and the last fired flag fail there.

@@ -13,8 +13,8 @@ Every bottom plate is then moved to vcm, which leaves the inverted input on the 
 
 Six StrongARM comparators, one per bit, then decide in turn. Comparator 5 is started by the sequencer's
 phase generator; when its output pair splits, the sequencer sets a fired flag, moves DAC group 5 (16 units) up
-or down by half the reference, resets the comparator and, once a replica of the group's bottom-plate load has
-followed the step, starts comparator 4. The chain runs without a clock down to comparator 0, and the output
+or down by half the reference, resets the comparator and, once a replica driven by the group's own driver edge
+has passed the time that the group's step takes to settle, starts comparator 4. The chain runs without a clock down to comparator 0, and the output
 register takes the six decisions on the next rising edge of clk. The switching is Vcm-based: a group moves from
 vcm to vrefp or vrefn, so the references see only the steps.
 
@@ -130,15 +130,13 @@ in signoff/pending with its reason.
 | top-plate residue (the project's own) | charge one decision leaves after reset, larger of q = 1 and q = 0 | 0.018 LSB | 0.023 LSB | 0.028 LSB | 0.05 LSB | extracted bank, CI | met |
 | systematic offset (the project's own) | largest of the six comparators, no mismatch | 0.175 mV | 0.475 mV | 0.375 mV | 1 mV | extracted bank, CI (signoff/dibulk_bank.toml) | met |
 
-The conversion at ss_cold fails because the asynchronous chain reaches only four of the six stages within
-the 8 ns conversion phase. It also fails at the typical process on a 1.71 V supply: at -40 C and at 85 C
-comparator 0 fires after clk rises in most conversions (the last fired flag 7.94 and 7.74 ns into the 8.0 ns
-phase at 0.1 V, sequencer bench), bit 0 reads 0 and every odd code is missing (32 and 31 codes, convert bench
-at tt, 1.71 V, -40 C and 85 C, extracted bank; `make crossed`). The trim range falls short at tt and ff_hot because the input pair decides at a
-high overdrive there, where its threshold moves only 0.08 to 0.10 mV for each mV of well. The calibration
-row fails for the chain too: in calibration the next comparator still waits for the replica after each
-decision, so the last comparator is often undecided when clk rises and its votes lean to 0. All three are the
-next design step (doc/failures.md gives the recorded attempts).
+The conversion at ss_cold fails because the asynchronous chain reaches only five of the six stages within the
+8 ns conversion phase: there each decision takes 0.65 ns at 0.1 V and its sensing 0.29 ns (sequencer bench).
+At the typical and fast processes the staircase converts without a missing code at the ends of the supply and
+temperature ranges, on 1.71 V at -40 C and 85 C too, where the last fired flag at 0.1 V comes 7.10 and 6.95 ns
+into the 8.0 ns phase (convert and sequencer benches at the crossed corners, `make crossed`, extracted bank). The trim range falls short at tt and ff_hot
+because the input pair decides at a high overdrive there, where its threshold moves only 0.08 to 0.10 mV for
+each mV of well. Both are the next design steps (doc/failures.md gives the recorded attempts).
 
 Other figures of the blocks, read from CI's logs: the offset before trim has a standard deviation of 6.7 /
 7.7 / 8.2 mV at tt / ss_cold / ff_hot over the trim bench's 20 samples; the extracted bank decides at its
@@ -149,35 +147,34 @@ threshold plus or minus 3.5 mV in 0.484 / 0.731 / 0.411 ns.
 The power bench (`make power`, benches/power.tcl) simulates the lane exactly as the sine bench drives it, with
 each block's avdd pins on a supply of their own and the sequencer's rails split further, and averages over 16
 conversions at tt. The figures below are from `signoff sim signoff/dibulk.toml power --corner tt` on the
-extracted bank, with the circuits of commit 2dd5959 (the leaves' redraw after it left every netlist
-unchanged).
+extracted bank, with the circuits of commit 3693ca3.
 
 | block | power (mW) | the architecture's budget (mW) |
 |---|---|---|
-| sequencer and output register | 0.610 | 0.20 |
-| comparator bank | 0.184 | 0.10 |
+| sequencer and output register | 0.609 | 0.20 |
+| comparator bank | 0.182 | 0.10 |
 | samplers (two) | 0.061 | 0.20 |
 | trim string and selectors | 0.044 | 0.05 |
 | CDAC switch drivers (avdd) | 0.042 | 0.05 (DAC, with the references) |
-| references (vrefp, vrefn, vcm, less the replicas) | 0.009 | |
-| bias and power-down | 0.023 | |
-| total | 0.971 | 0.60 |
+| references (vrefp, vrefn, vcm) | 0.009 | |
+| bias and power-down | 0.025 | |
+| total | 0.970 | 0.60 |
 
 The total agrees with the sine bench's 0.972 mW in CI. Of the 0.37 mW over the plan, the sequencer takes
-0.41 mW beyond its budget and the comparator bank 0.084 mW, while the samplers stay 0.14 mW under theirs. The
+0.41 mW beyond its budget and the comparator bank 0.082 mW, while the samplers stay 0.14 mW under theirs. The
 sequencer's share by rail is:
 
 | sequencer rail | power (mW) | what it feeds |
 |---|---|---|
-| gated logic rail vg | 0.314 | the six stages' sensing and fired flags, the DAC drivers' logic, the output flip-flops |
-| phase generator (always on) | 0.175 | wake-up latches, phi_top, phi_in, cm, clr, the conversion enable |
-| stages' clock gates (always on) | 0.054 | the comparators' clock NANDs |
-| DAC drivers' rail vdac | 0.052 | up and dn into the CDACs' switch gates |
-| DAC drivers' avdd | 0.012 | the replica drivers |
-| replicas (vrefp) | 0.004 | the replicas of the bottom-plate load |
+| gated logic rail vg | 0.307 | the six stages' sensing and fired flags, the DAC drivers' logic and replicas, the output flip-flops |
+| phase generator (always on) | 0.174 | wake-up latches, phi_top, phi_in, cm, clr, the start of stage 5 |
+| stages' clock gates (always on) | 0.066 | the comparators' clock NANDs |
+| DAC drivers' rail vdac | 0.051 | up and dn into the CDACs' switch gates |
+| DAC drivers' avdd | 0.012 | the fpb inverters |
 
-The gated logic rail and the phase generator are the sequencer's largest loads: the named cut of the next
-design step is there, since the lane must stay at or under 0.95 mW while its chain gets faster.
+The chain's sixth pass made it faster at the same power (0.970 mW against 0.971 mW before, the same bench).
+The gated logic rail and the phase generator are the sequencer's largest loads, so a cut toward the
+architecture's aim of 0.95 mW would be made there; it is not made yet.
 
 ## Area
 
@@ -187,7 +184,7 @@ design step is there, since the lane must stay at or under 0.95 mW while its cha
 | CDACs (two) | about 2,000 | estimate: 64 units at a 4 um pitch, switches |
 | trim DAC with the well capacitors | about 4,000 | estimate: twelve 0.5 pF MIMs, string, selectors |
 | samplers (two) | about 800 | estimate: two 0.4 pF bootstrap MIMs, switches |
-| sequencer | about 1,500 | estimate: 357 MOSFETs |
+| sequencer | about 1,500 | estimate: 347 MOSFETs and five replica MIMs |
 | reference and vcm decoupling | about 3,300 | estimate: three 32 x 32 um MIMs with spacing |
 | total of the lane | about 0.0146 mm2 | the bank drawn, the rest estimated |
 | dibulk_cal | 11,726 of cells in a 40,393 um2 core (25 % utilization) | OpenROAD, CI |
@@ -248,8 +245,8 @@ The drawn comparator bank (layout/dibulk_comparator_bank.tcl, drawn by `make plo
 | dibulk_trim_select (x6) | xschem/dibulk_trim_select.sch (+ .sym) | 44 | 16:1 PMOS tree, sign steering to wl or wr, 0.5 pF well capacitors returned to avdd |
 | dibulk_trim_dac | spice/dibulk_trim_dac.spice | 265 | the string and six selectors |
 | dibulk_bias | xschem/dibulk_bias.sch (+ .sym) | 8 | power-down: clock-stopping NAND, string enable |
-| dibulk_sequencer | spice/dibulk_sequencer.spice over xschem/dibulk_seq_*.sch | 357 | phases, the asynchronous chain (six stages), DAC drivers with replicas, output flip-flops, high-Vt headers |
-| dibulk_lane | spice/dibulk_lane.spice | 900 | the lane |
+| dibulk_sequencer | spice/dibulk_sequencer.spice over xschem/dibulk_seq_*.sch | 347 | phases, the asynchronous chain (six stages), DAC drivers with their replicas (a MIM a group), output flip-flops, high-Vt headers |
+| dibulk_lane | spice/dibulk_lane.spice | 890 | the lane |
 | dibulk_cal | rtl/dibulk_cal.sv | standard cells | the power-on offset search |
 
 ## Interface notes
@@ -258,10 +255,10 @@ The drawn comparator bank (layout/dibulk_comparator_bank.tcl, drawn by `make plo
 - dibulk_cdac has one more port than its plan, `vnw`: the n-well of its reference transmission gates' PMOS.
   One cell serves both sides (P: vrefa = vrefp; N: vrefa = vrefn), so the well cannot be either reference
   port; the lane ties it to vrefp.
-- dibulk_sequencer's ports: `avdd avss pd en clk_g cal vrefp phi_top phi_in clr clkc5..clkc0 outp5..outp0
+- dibulk_sequencer's ports: `avdd avss pd en clk_g cal phi_top phi_in clr clkc5..clkc0 outp5..outp0
   outn5..outn0 q5..q0 qb5..qb0 up4..up0 dn4..dn0 cm5..cm0 d5..d0`. `up_j` and `dn_j` move DAC group `bp(j+1)`
   (the 16-unit group is bp5, moved by up4 and dn4 after d5); `cm_k` ties bp_k to vcm; `clkc_k` high holds
-  comparator k in reset; vrefp feeds the replicas of the bottom-plate load.
+  comparator k in reset.
 - The comparator bank's `inp` is the N side's top plate and `inn` the P side's: bottom-plate sampling inverts
   the held voltage, so q = 1 still means vinp > vinn.
 - The sequencer resets a comparator once its fired flag is set and its SR latch holds q.

@@ -89,58 +89,55 @@ operating point for the wells.
 
 ## Figures
 
-From the model bench, `signoff sim signoff/dibulk.toml model --corner C`, on the working tree of 2026-12-21
-(on commit 2dd5959), the drawn bank's extraction in every run. "With noise" is the model with its estimated
-noise; "quiet" is the same record without noise; "nominal" is the model as the transistor benches run the lane
-(no mismatch, trim code 0, no noise). The transistors' figures are the convert and sine rows of CI on the
-extracted bank, and the sequencer bench run on the same working tree (every comparator at one input).
+From the model bench, `signoff sim signoff/dibulk.toml model --corner C`, on commit 3693ca3, the drawn bank's
+extraction in every run. "With noise" is the model with its estimated noise; "quiet" is the same record without
+noise; "nominal" is the model as the transistor benches run the lane (no mismatch, trim code 0, no noise). The
+transistors' figures are the convert bench's staircase (`signoff sim` on the same commit) and the sequencer
+bench (`signoff sim tests/crossed.toml sequencer`, same commit; every comparator at one input).
 
 | figure | tt | ss_cold | ff_hot | transistors |
 |---|---|---|---|---|
 | SNDR with noise (dB) | 36.26 | 24.10 | 36.25 | |
-| SNDR quiet (dB) | 36.48 | 24.04 | 36.47 | sine bench at tt: 36.96 |
+| SNDR quiet (dB) | 36.48 | 24.04 | 36.47 | |
 | SNDR nominal (dB) | 36.50 | 24.04 | 36.51 | |
-| staircase: missing codes / largest error (LSB) | 0 / 0 | 48 / 3 | 0 / 0 | convert bench: 0 / 0, 48 / 3, 0 / 0 |
-| the same, nominal | 0 / 0 | 48 / 3 | 0 / 0 | |
-| last fired flag at 3.5 mV (ns after clk_g falls; stages) | 6.785 (5) | 6.392 (3) | 6.703 (6) | 6.831 (5), 6.452 (3), 6.702 (6) |
-| the same at 0.3 mV | 7.249 (5) | 6.651 (3) | 7.508 (6) | 7.251 (5), 6.713 (3), 7.473 (6) |
-| the same at 100 mV | 7.096 (6) | 7.213 (4) | 5.777 (6) | 7.068 (6), 7.206 (4), 5.737 (6) |
+| staircase: missing codes / largest error (LSB) | 0 / 0 | 47 / 3 | 0 / 0 | convert bench: 0 / 0, 44 / 3, 0 / 0 |
+| the same, nominal | 0 / 0 | 47 / 3 | 0 / 0 | |
+| last fired flag at 3.5 mV (ns after clk_g falls; stages) | 7.063 (6) | 7.324 (4) | 5.971 (6) | 7.098 (6), 7.432 (4), 5.987 (6) |
+| the same at 0.3 mV | 7.620 (6) | 7.667 (4) | 6.776 (6) | 7.648 (6), 7.789 (4), 6.937 (6) |
+| the same at 100 mV | 6.178 (6) | 7.676 (5) | 5.060 (6) | 6.171 (6), 7.689 (5), 5.050 (6) |
 | alpha | 0.8157 | 0.8395 | 0.7850 | |
 | comparator noise (mV rms at the comparator, estimate) | 0.609 | 0.419 | 0.769 | |
-| kT/C (mV rms at the comparator, estimate) | 0.151 | 0.123 | 0.180 | |
 | kick, q = 1 / q = 0 (mV at the comparator) | -0.248 / 0.257 | -0.387 / 0.397 | -0.393 / 0.380 | |
 | mean trim step (mV) | 1.99 | 2.66 | 1.54 | |
-| CPU of the bench (s) | 112 | 102 | 101 | |
+| wall time of the bench (s, beside other runs) | 148 | 79 | 83 | |
 
-At ss_cold the model loses its last bits as the transistors do: its chain fires three or four of the six stages
-within the conversion phase, and its staircase misses the same 48 codes with the same 3 LSB of error. The last
-fired flag agrees with the sequencer bench within 0.07 ns, with the same number of stages, at every corner and
-input; note that in both every comparator sees the small input, which is harder than the lane's worst path.
+At ss_cold the model loses its last bits as the transistors do: its chain fires four or five of the six stages
+within the conversion phase, and its staircase misses 47 codes with 3 LSB of error, against the convert bench's
+44 codes and 3 LSB. The last fired flag agrees with the sequencer bench within 0.16 ns, with the same number of
+stages, at every corner and input; note that in both every comparator sees the small input, which is harder
+than the lane's worst path.
 
-Without noise the model's SNDR at tt is 0.48 dB below the transistors' sine bench (36.48 against 36.96 dB),
-within the 1.5 dB of the specification. The noise estimate costs 0.2 dB. With the engine's codes the residual
-thresholds are under a trim step, and the quiet and nominal records differ by 0.02 dB at tt.
+The model's SNDR without noise at tt is compared with the transistors' sine bench in CI (the model_agreement
+goal, within 1.5 dB). The noise estimate costs 0.2 dB. With the engine's codes the residual thresholds are under
+a trim step, and the quiet and nominal records differ by 0.02 dB at tt.
 
-The calibration conversions are the model's other worst path. With all six thresholds within a few tenths of a
-millivolt of zero, six slow decisions and the chain's 0.47 ns from each fired flag to the next clock at tt
-(the replica still sets the start in calibration) take comparator 0 past clk rising, so it reads 0. The logic
-bench on the tt parameters (tests/cases/model_params_tt.txt) shows it in three of its directed cases, in which
-every threshold ends 0.2 mV above zero at the code that the sixth step must keep: comparator 0 keeps the code
-below. With 0.30 ns from the fired flag to the next clock in calibration the same cases end at the expected
-codes.
+The calibration conversions are the model's other worst path: all six thresholds within a few tenths of a
+millivolt of zero, so six slow decisions fall in one conversion. With cal = 1 the chain starts each comparator
+from the previous fired flag (0.22 ns at tt in the chain deck), so at tt and ff_hot every comparator decides
+before clk rises, and the logic bench on the tt parameters (tests/cases/model_params_tt.txt) passes every case.
 
 ## Records
 
 These records are too long for CI and are run on the model by `make linearity` and `make calibration`, which
 write the two sections below. At tt and ff_hot the calibrated model's largest DNL and INL stay under a fifth of
-an LSB, and every residual stays under the 3 mV of the trim row. At ss_cold the chain reaches only three or four
-stages, so the ramp loses the codes of the last bits, and in calibration comparators 1 and 0 never fire before
-clk rises. They read 0 in every counted decision, and the search ends them at code -15, tens of millivolts from
-zero. This is the calibration's second worst path, which the transistors' sequencer bench shows too (three
-stages fired at 1 mV with cal = 1 at ss_cold).
+an LSB, and every residual stays under the 3 mV of the trim row. At ss_cold the chain reaches only four or five
+stages, so the ramp loses the codes of the last bit, and in calibration comparator 0 never fires before clk
+rises. It reads 0 in every counted decision, and the search ends it at code -15, tens of millivolts from zero.
+This is the calibration's second worst path, which the transistors' sequencer bench shows too (four stages
+fired at 1 mV with cal = 1 at ss_cold).
 
 <!-- linearity: begin -->
-Written by `make linearity` (benches/model/records.tcl) on 2026-12-21, commit 75733b8 with uncommitted changes.
+Written by `make linearity` (benches/model/records.tcl) on 2026-12-21, commit d9e1b5a.
 Each corner's parameters come from its model bench run. The model is calibrated at power-on from the offset
 draw of seed 4711, then converts a ramp of 16384 samples from 2 LSB below the full scale to
 2 LSB above it, with the estimated noise.
@@ -148,20 +145,20 @@ draw of seed 4711, then converts a ramp of 16384 samples from 2 LSB below the fu
 | corner | largest DNL (LSB) | largest INL (LSB) | inner codes missing | calibration (conversions) |
 |---|---|---|---|---|
 | tt | 0.12 | 0.14 | 0 | 590 |
-| ss_cold | 4.76 | 3.00 | 47 | 590 |
+| ss_cold | 3.04 | 2.84 | 45 | 590 |
 | ff_hot | 0.16 | 0.18 | 0 | 590 |
 <!-- linearity: end -->
 
 <!-- calibration: begin -->
-Written by `make calibration` (benches/model/records.tcl) on 2026-12-21, commit 75733b8 with uncommitted changes.
+Written by `make calibration` (benches/model/records.tcl) on 2026-12-21, commit d9e1b5a.
 Each corner's parameters come from its model bench run. dibulk_cal calibrates the model at power-on, with the
 estimated noise, for 20 offset draws a corner (seeds 5101 to 5120, six comparators each).
 The residual is the threshold at the final code.
 
 | corner | offset sigma (mV) | mean residual (mV) | largest residual (mV) | above 3.0 mV | at code +-15 |
 |---|---|---|---|---|---|
-| tt | 6.7 | 0.541 | 1.759 | 0 | 0 |
-| ss_cold | 7.7 | 14.065 | 57.005 | 40 | 40 |
+| tt | 6.7 | 0.547 | 1.759 | 0 | 0 |
+| ss_cold | 7.7 | 7.365 | 51.726 | 20 | 20 |
 | ff_hot | 8.2 | 0.470 | 1.483 | 0 | 0 |
 <!-- calibration: end -->
 

@@ -25,7 +25,7 @@ stands in signoff/pending with its reason; CI prints that list.
 
 Benches that no row uses are left out of `signoff run` and run by make targets: `make blocks` (comparator,
 dvth, dacstep, sequencer, residue, trimkick at the three corners), `make power` (power by block at tt), `make
-curves` (the datasheet's curves), `make crossed` (six crossed corners, doc/crossed_corners.md), and the model's
+curves` (the datasheet's curves), `make crossed` (nine crossed corners, doc/crossed_corners.md), and the model's
 long records `make linearity` and `make calibration` (doc/model.md).
 
 The project's own measurements (code checking, spectra, the trim search, the supply split of the power bench,
