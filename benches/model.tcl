@@ -377,8 +377,7 @@ if {[catch {exec iverilog -g2012 -o $image [file join $root model dibulk_lane.sv
     fail "iverilog failed: $message"
 }
 set arguments [list +dibulk_params=$params_file +dibulk_seed=$model_noise_seed +period_ns=$period_ns +track_ns=$track_ns]
-foreach k {0 1 2 3 4 5} value $draw { lappend arguments +draw$k=[format %.6f $value] }
-if {[catch {exec vvp -n $image {*}$arguments 2>@1} output]} { fail "vvp failed: [lindex [split $output \n] end]" }
+if {[catch {modelparams::run_vvp $image [concat $arguments [modelparams::draw_arguments $draw]]} output]} { fail $output }
 set channel [open model_run.log w]
 puts $channel $output
 close $channel
@@ -404,6 +403,17 @@ if {[catch {
     }
 } message]} { fail "model run: $message" }
 
+# ---- residual offset after the power-on calibration
+set records_image [file join $dir model_records.vvp]
+if {[catch {exec iverilog -g2012 -o $records_image [file join $root model dibulk_lane.sv] [file join $root rtl dibulk_cal.sv] \
+        [file join $here model dibulk_model_records.sv] 2>@1} message]} {
+    fail "iverilog failed on the records bench: $message"
+}
+if {[catch {modelparams::calibration_residual [list modelparams::run_vvp $records_image] $arguments \
+        [dict get $offset_sigma_mv $corner]} residual]} {
+    fail "calibration residual: $residual"
+}
+
 # ---- figures
 puts "note: the model's noise is an estimate from .noise (comparator [format %.3f $noise_mv] mV rms, kT/C [format %.3f $ktc_mv] mV rms, at the comparator)"
 puts [format "sndr_db = %.2f" $sndr(sine_noise)]
@@ -425,3 +435,7 @@ puts [format "noise_mv = %.4f" $noise_mv]
 puts [format "kick_q1_mv = %.4f" [lindex $kick 0]]
 puts [format "kick_q0_mv = %.4f" [lindex $kick 1]]
 puts [format "trim_step_mv = %.4f" [expr {([lindex $curve end] - [lindex $curve 0]) / 30.0}]]
+puts [format "cal_residual_mv = %.3f" [dict get $residual largest_mv]]
+puts [format "cal_residual_mean_mv = %.3f" [dict get $residual mean_mv]]
+puts "cal_residual_over = [dict get $residual over]"
+puts "cal_codes_at_end = [dict get $residual ends]"

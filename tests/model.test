@@ -277,4 +277,84 @@ test model-records-2 {a ramp without its counts is an error} -body {
     list [dict get [modelparams::records_run $text 0] calibration] [catch {modelparams::records_run $text 1} message] $message
 } -result {590 1 {0 code counts, 64 expected}}
 
+# ---- residual offset after the power-on calibration
+# A records run in calibration mode with the given {code theta_mv} of comparators 0 .. 5
+proc calibration_output {trimmed} {
+    set text "record: calibration 1 412\n"
+    foreach k {0 1 2 3 4 5} pair $trimmed { append text "record: trimmed $k [lindex $pair 0] [lindex $pair 1]\n" }
+    return "${text}record: end\n"
+}
+
+# Stands in for vvp: serves OUTPUTS one a run and keeps each run's plusargs
+proc served_runner {outputs} {
+    set ::served $outputs
+    set ::plusargs {}
+    return served_run
+}
+proc served_run {arguments} {
+    lappend ::plusargs $arguments
+    set ::served [lassign $::served output]
+    return $output
+}
+
+set large {{-15 -3.5} {2 0.5} {-7 -2.9} {9 3.1} {-3 -1.0} {0 0.0}}
+set small {{15 0.5} {-1 -0.5} {2 0.25} {-2 -0.25} {3 1.0} {-3 -1.0}}
+
+test model-residual-1 {largest first: -3.5 mV on comparator 0 of the first draw, -2.9 under the limit and 3.1 over it} -body {
+    set outputs [concat [list [calibration_output $large]] [lrepeat 19 [calibration_output $small]]]
+    set residual [modelparams::calibration_residual [served_runner $outputs] {+period_ns=10.0} 6.7]
+    list [format %.3f [dict get $residual largest_mv]] [format %.4f [dict get $residual mean_mv]] \
+        [dict get $residual over] [dict get $residual ends]
+} -result {3.500 0.6458 2 20}
+
+test model-residual-2 {largest last: -3.5 mV on comparator 5 of the last draw} -body {
+    set outputs [concat [lrepeat 19 [calibration_output $small]] [list [calibration_output [lreverse $large]]]]
+    set residual [modelparams::calibration_residual [served_runner $outputs] {+period_ns=10.0} 6.7]
+    list [format %.3f [dict get $residual largest_mv]] [format %.4f [dict get $residual mean_mv]] \
+        [dict get $residual over] [dict get $residual ends]
+} -result {3.500 0.6458 2 20}
+
+test model-residual-3 {twenty runs in calibration mode, the draws of seeds 5101 to 5120 at the sigma given} -body {
+    modelparams::calibration_residual [served_runner [lrepeat 20 [calibration_output $small]]] {+period_ns=10.0} 6.7
+    set first [lindex $::plusargs 0]
+    set last [lindex $::plusargs end]
+    list [llength $::plusargs] [lrange $first 0 1] \
+        [expr {[lindex $first 2] eq "+draw0=[format %.6f [lindex [modelparams::draw_offsets 5101 6.7 6] 0]]"}] \
+        [expr {[lindex $last 7] eq "+draw5=[format %.6f [lindex [modelparams::draw_offsets 5120 6.7 6] 5]]"}]
+} -result {20 {+period_ns=10.0 +mode=calibration} 1 1}
+
+test model-residual-4 {a garbled threshold in one run fails the whole, naming its seed} -body {
+    set garbled [string map {" 0.25\n" " 0.2x5\n"} [calibration_output $small]]
+    set outputs [concat [lrepeat 6 [calibration_output $small]] [list $garbled] [lrepeat 13 [calibration_output $small]]]
+    modelparams::calibration_residual [served_runner $outputs] {} 6.7
+} -returnCodes error -match glob -result {draw of seed 5107: bad line 'record: trimmed 2 2 0.2x5'}
+
+test model-residual-5 {a run cut short after five comparators fails} -body {
+    set text [calibration_output $small]
+    set cut [string range $text 0 [expr {[string first "record: trimmed 5" $text] - 1}]]
+    modelparams::calibration_residual [served_runner [lrepeat 20 $cut]] {} 6.7
+} -returnCodes error -match glob -result {draw of seed 5101: *ended early}
+
+test model-residual-6 {five trimmed comparators before the end fail} -body {
+    set text [string map {"record: trimmed 5 -3 -1.0\n" ""} [calibration_output $small]]
+    modelparams::calibration_residual [served_runner [lrepeat 20 $text]] {} 6.7
+} -returnCodes error -match glob -result {*5 comparators trimmed, 6 expected}
+
+test model-residual-7 {a calibration that did not finish fails} -body {
+    set unfinished [string map {"calibration 1 412" "calibration 0 2000"} [calibration_output $small]]
+    modelparams::calibration_residual [served_runner [lrepeat 20 $unfinished]] {} 6.7
+} -returnCodes error -result {draw of seed 5101: dibulk_cal did not finish in 2000 conversions}
+
+test model-residual-8 {a vvp that fails fails the whole} -body {
+    modelparams::calibration_residual {error "vvp failed: bad image"} {} 6.7
+} -returnCodes error -result {draw of seed 5101: vvp failed: bad image}
+
+test model-residual-9 {a code beyond +-15 is an error} -body {
+    modelparams::records_run [calibration_output {{16 0.5} {0 0} {0 0} {0 0} {0 0} {0 0}}] 0
+} -returnCodes error -match glob -result {bad line 'record: trimmed 0 16 0.5'}
+
+test model-residual-10 {a comparator trimmed twice is an error} -body {
+    modelparams::records_run [string map {"trimmed 1 " "trimmed 0 "} [calibration_output $small]] 0
+} -returnCodes error -result {comparator 0 trimmed twice}
+
 cleanupTests

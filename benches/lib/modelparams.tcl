@@ -5,6 +5,11 @@ namespace eval modelparams {
     variable lsb 0.01875
     variable groups {5 4 3 2 1 0}
     variable boltzmann 1.380649e-23
+
+    # residual after the power-on calibration
+    variable calibration_seed_base 5100
+    variable calibration_samples 20
+    variable residual_limit_mv 3.0
 }
 
 # A SPICE number with an optional scale suffix (16f, 9.245, 1.5e-15, 2meg).
@@ -490,14 +495,19 @@ proc modelparams::records_run {output ramp} {
         switch -- [lindex $fields 0] {
             calibration {
                 lassign $fields - done conversions
-                if {[llength $fields] != 3 || $done ni {0 1}} { error "bad line '$line'" }
+                if {[llength $fields] != 3 || $done ni {0 1} || ![string is integer -strict $conversions]} {
+                    error "bad line '$line'"
+                }
                 if {$done != 1} { error "dibulk_cal did not finish in $conversions conversions" }
                 set calibration $conversions
             }
             trimmed {
                 lassign $fields - k code theta
                 if {[llength $fields] != 4 || $k ni {0 1 2 3 4 5} || ![string is integer -strict $code]
-                        || ![string is double -strict $theta]} { error "bad line '$line'" }
+                        || $code < -15 || $code > 15 || ![string is double -strict $theta] || $theta != $theta} {
+                    error "bad line '$line'"
+                }
+                if {[dict exists $trimmed $k]} { error "comparator $k trimmed twice" }
                 dict set trimmed $k [list $code $theta]
             }
             count {
@@ -519,4 +529,48 @@ proc modelparams::records_run {output ramp} {
         dict set result counts [lmap c [lsort -integer [dict keys $counts]] {dict get $counts $c}]
     }
     return $result
+}
+
+# The plusargs of a draw of six offsets (mV), one a comparator.
+proc modelparams::draw_arguments {draw} {
+    if {[llength $draw] != 6} { error "[llength $draw] offsets drawn, 6 expected" }
+    set arguments {}
+    foreach k {0 1 2 3 4 5} value $draw { lappend arguments +draw$k=[format %.6f $value] }
+    return $arguments
+}
+
+# What vvp printed on IMAGE with ARGUMENTS, its errors included. A run that exits non-zero fails.
+proc modelparams::run_vvp {image arguments} {
+    if {[catch {exec vvp -n $image {*}$arguments 2>@1} output]} { error "vvp failed: [lindex [split $output \n] end]" }
+    return $output
+}
+
+# The residual thresholds that dibulk_cal leaves on the model, over the fixed offset draws at SIGMA (mV), one a
+# seed from calibration_seed_base + 1. RUNNER is a command prefix that takes the plusargs of a records run and
+# returns what it printed (modelparams::run_vvp and the image). ARGUMENTS are its plusargs other than the mode
+# and the draw. Returns a dict: largest_mv and mean_mv (|theta| at the final code over every comparator of
+# every draw), over (comparators above residual_limit_mv) and ends (comparators at code +-15).
+proc modelparams::calibration_residual {runner arguments sigma} {
+    variable calibration_seed_base
+    variable calibration_samples
+    variable residual_limit_mv
+    set largest 0.0
+    set total 0.0
+    set count 0
+    set over 0
+    set ends 0
+    for {set sample 1} {$sample <= $calibration_samples} {incr sample} {
+        set seed [expr {$calibration_seed_base + $sample}]
+        set plusargs [concat $arguments +mode=calibration [draw_arguments [draw_offsets $seed $sigma 6]]]
+        if {[catch {records_run [{*}$runner $plusargs] 0} run]} { error "draw of seed $seed: $run" }
+        dict for {k trimmed} [dict get $run trimmed] {
+            lassign $trimmed code theta
+            set largest [expr {max($largest, abs($theta))}]
+            set total [expr {$total + abs($theta)}]
+            incr count
+            if {abs($theta) > $residual_limit_mv} { incr over }
+            if {abs($code) == 15} { incr ends }
+        }
+    }
+    return [dict create largest_mv $largest mean_mv [expr {$total / double($count)}] over $over ends $ends]
 }

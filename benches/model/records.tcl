@@ -21,12 +21,9 @@ foreach tool {signoff iverilog vvp git} {
 set corners {tt ss_cold ff_hot}
 set offset_sigma_mv {tt 6.7 ss_cold 7.7 ff_hot 8.2}
 set offset_draw_seed 4711
-set calibration_seed_base 5100
-set samples 20
 set ramp_samples [expr {64 * 256}]
 set model_noise_seed 2207
 set period_ns 10.0
-set limit_mv 3.0
 cd $root
 file mkdir $out
 
@@ -40,15 +37,6 @@ set track_ns [expr {$track_share * $period_ns}]
 set image [file join $out model_records.vvp]
 if {[catch {exec iverilog -g2012 -o $image model/dibulk_lane.sv rtl/dibulk_cal.sv benches/model/dibulk_model_records.sv 2>@1} message]} {
     fail "iverilog failed: $message"
-}
-
-proc run_records {params seed draw ramp} {
-    global image period_ns track_ns ramp_samples model_noise_seed
-    set arguments [list +dibulk_params=$params +dibulk_seed=$model_noise_seed +period_ns=$period_ns +track_ns=$track_ns \
-        +mode=[expr {$ramp ? "ramp" : "calibration"}] +ramp_samples=$ramp_samples]
-    foreach k {0 1 2 3 4 5} value $draw { lappend arguments +draw$k=[format %.6f $value] }
-    if {[catch {exec vvp -n $image {*}$arguments 2>@1} output]} { error "vvp failed: [lindex [split $output \n] end]" }
-    return [modelparams::records_run $output $ramp]
 }
 
 set rows {}
@@ -66,30 +54,19 @@ foreach corner $corners {
     close $channel
     if {![regexp -line {^sndr_quiet_db = } $text] || ![file exists $params]} { fail "the model bench failed at $corner (see $log)" }
     set sigma [dict get $offset_sigma_mv $corner]
+    set arguments [list +dibulk_params=$params +dibulk_seed=$model_noise_seed +period_ns=$period_ns +track_ns=$track_ns]
     if {[catch {
         if {$mode eq "linearity"} {
-            set run [run_records $params $offset_draw_seed [modelparams::draw_offsets $offset_draw_seed $sigma 6] 1]
+            set draw [modelparams::draw_arguments [modelparams::draw_offsets $offset_draw_seed $sigma 6]]
+            set output [modelparams::run_vvp $image [concat $arguments +mode=ramp +ramp_samples=$ramp_samples $draw]]
+            set run [modelparams::records_run $output 1]
             set result [modelparams::histogram_linearity [dict get $run counts]]
             lappend rows [format "| %s | %.2f | %.2f | %d | %d |" $corner [dict get $result dnl_max] \
                 [dict get $result inl_max] [dict get $result missing] [dict get $run calibration]]
         } else {
-            set worst 0.0
-            set over 0
-            set total 0.0
-            set ends 0
-            for {set sample 1} {$sample <= $samples} {incr sample} {
-                set seed [expr {$calibration_seed_base + $sample}]
-                set run [run_records $params $seed [modelparams::draw_offsets $seed $sigma 6] 0]
-                dict for {k trimmed} [dict get $run trimmed] {
-                    lassign $trimmed code theta
-                    set worst [expr {max($worst, abs($theta))}]
-                    set total [expr {$total + abs($theta)}]
-                    if {abs($theta) > $limit_mv} { incr over }
-                    if {abs($code) == 15} { incr ends }
-                }
-            }
-            lappend rows [format "| %s | %.1f | %.3f | %.3f | %d | %d |" $corner $sigma [expr {$total / (6.0 * $samples)}] \
-                $worst $over $ends]
+            set residual [modelparams::calibration_residual [list modelparams::run_vvp $image] $arguments $sigma]
+            lappend rows [format "| %s | %.1f | %.3f | %.3f | %d | %d |" $corner $sigma [dict get $residual mean_mv] \
+                [dict get $residual largest_mv] [dict get $residual over] [dict get $residual ends]]
         }
     } message]} { fail "$corner: $message" }
 }
@@ -107,10 +84,13 @@ if {$mode eq "linearity"} {
         "| corner | largest DNL (LSB) | largest INL (LSB) | inner codes missing | calibration (conversions) |" \
         "|---|---|---|---|---|" {*}$rows]
 } else {
+    set seed_base $modelparams::calibration_seed_base
+    set samples $modelparams::calibration_samples
+    set limit_mv $modelparams::residual_limit_mv
     set section [list $run \
         "Each corner's parameters come from its model bench run. dibulk_cal calibrates the model at power-on, with the" \
-        "estimated noise, for $samples offset draws a corner (seeds [expr {$calibration_seed_base + 1}] to\
-        [expr {$calibration_seed_base + $samples}], six comparators each)." \
+        "estimated noise, for $samples offset draws a corner (seeds [expr {$seed_base + 1}] to\
+        [expr {$seed_base + $samples}], six comparators each)." \
         "The residual is the threshold at the final code." "" \
         "| corner | offset sigma (mV) | mean residual (mV) | largest residual (mV) | above $limit_mv mV | at code +-15 |" \
         "|---|---|---|---|---|---|" {*}$rows]

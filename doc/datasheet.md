@@ -113,7 +113,8 @@ in signoff/pending with its reason.
 | missing codes (model) | the model's own staircase, the lane's chain timing at the corner | 0 | 48 | 0 | 0 at tt and ff_hot (the project's own) | model, CI | met where held |
 | largest code error at 125 MS/s | the staircase at 125 MS/s | 1 LSB (32 codes missing) | | | 1 LSB (stretch) | extracted bank, CI | printed, gates nothing |
 | trim range | smaller correction of codes +15 and -15, least of 20 mismatch samples | 28.7 mV | 38.9 mV | 21.6 mV | 30 mV | extracted bank, CI | fails at tt and ff_hot |
-| residual offset | after the search, worst of 20 samples | 1.05 mV | 1.24 mV | 0.91 mV | 3 mV | extracted bank, CI | met |
+| residual offset | after the trim bench's search of comparator 0, worst of 20 samples | 1.05 mV | 1.24 mV | 0.91 mV | 3 mV | extracted bank, CI | met on the bench |
+| residual offset (lane) | after dibulk_cal's power-on calibration of the lane, worst of 20 offset draws of six comparators | 1.76 mV | 51.7 mV | 1.48 mV | 3 mV | model, `signoff sim` of the model bench on the circuits of commit 3693ca3 | fails at ss_cold |
 | well forward bias | largest rise of a source above its well: supply ramp, decisions, power-down | 0.287 V | 0.277 V | 0.280 V | 0.3 V | extracted bank, CI | met |
 | sampler SFDR | switch with its DAC load, 49.22 MHz at -1 dBFS | 89.7 dBc | 88.0 dBc | 68.8 dBc | 46 dBc | extracted bank as load, CI | met |
 | wake-up | first code within 1 LSB and every well within half a step after pd falls | 146.7 ns | 176.7 ns | 120.5 ns | 200 ns | extracted bank, CI | met |
@@ -137,6 +138,13 @@ temperature ranges, on 1.71 V at -40 C and 85 C too, where the last fired flag a
 into the 8.0 ns phase (convert and sequencer benches at the crossed corners, `make crossed`, extracted bank). The trim range falls short at tt and ff_hot
 because the input pair decides at a high overdrive there, where its threshold moves only 0.08 to 0.10 mV for
 each mV of well. Both are the next design steps (doc/failures.md gives the recorded attempts).
+
+The residual offset that the lane's own calibration leaves fails at ss_cold, although the trim bench meets it.
+In a calibration conversion every comparator sits within about a millivolt of its threshold, so each decision
+is slow (1.25 ns at ss_cold), and with the chain starting each comparator from the previous fired flag only four
+of the six fire before clk rises (sequencer bench at 1 mV, extracted bank). dibulk_cal counts a comparator that
+never fires as q = 0 and ends it at code -15, tens of millivolts from zero (the model's calibration of 20 offset
+draws). The trim bench searches comparator 0 alone and reads it up to 6.5 ns after the edge, so it cannot see this.
 
 Other figures of the blocks, read from CI's logs: the offset before trim has a standard deviation of 6.7 /
 7.7 / 8.2 mV at tt / ss_cold / ff_hot over the trim bench's 20 samples; the extracted bank decides at its

@@ -19,7 +19,8 @@ stands in signoff/pending with its reason; CI prints that list.
 | ramp | bank, trim DAC and bias; supply ramp, decisions at full-scale codes, power-down | forward_bias_v |
 | trim (command) | one comparator of the extracted bank with the string and its selector; 20 mismatch samples | range_mv, residual_mv |
 | residue | samplers, DACs and bank; the charge one decision leaves on the top plates | residue_lsb |
-| model (command) | block simulations at the corner, then the real-number model in Icarus | sndr_db, sndr_quiet_db, missing_codes |
+| sequencer | the sequencer with the bank and the bias; fixed inputs, power-down, wake-up, a calibration conversion at 1 mV | stages_fired_cal_1mv, t_last_fired_cal_1mv_ns |
+| model (command) | block simulations at the corner, then the real-number model in Icarus; its power-on calibration on 20 offset draws | sndr_db, sndr_quiet_db, missing_codes, cal_residual_mv |
 | logic (command, no corners) | dibulk_cal against the model in Icarus, random and directed seeds; the reset test | pass_pct, reset_unknown_outputs |
 | flow (command, no corners) | dibulk_cal through OpenROAD-flow-scripts, sky130hd | setup_slack_ns, hold_slack_ns, route_violations, leakage_nw |
 
