@@ -3,7 +3,9 @@
 // thresholds with noise, each decision stepping the DAC by its group's weight and leaving its signed kick on the
 // top plates. Each stage is timed as the chain runs on transistors (decision time against the comparator's own
 // input, sensing, fired flag to the next start across its group's step), and a bit whose fired flag comes after
-// clk rising reads 0, together with every later bit. With cal = 1 the inputs are parked and the DAC frozen.
+// clk rising reads 0, together with every later bit. With cal = 1 the inputs are parked, the DAC frozen and the
+// top plates held on vcm: the six comparators start side by side, each decision moves the thresholds of those
+// still deciding by the neighbour kick, and a bit reads 0 only where its own fired flag comes after clk rising.
 `timescale 1ns / 1ps
 
 module dibulk_lane (
@@ -35,9 +37,10 @@ module dibulk_lane (
     real decision_mv [TABLE_POINTS];    // decision time against |v - theta| at the comparator, rising
     real decision_q0_ns [TABLE_POINTS];
     real decision_q1_ns [TABLE_POINTS];
-    real first_start_ns, sensing_ns, fired_to_start_cal_ns;
+    real first_start_ns, sensing_ns;
     real fired_to_start_ns [COMPARATORS]; // fired flag k to the next clock, k = 5 .. 1 (groups 16 .. 1)
-    real first_start_cal_ns;            // clk falling to comparator 5's clock with cal = 1
+    real calibration_start_ns [COMPARATORS]; // clk falling to comparator k's clock with cal = 1
+    real calibration_kick_mv;           // threshold shift from one earlier neighbour's decision, q = 1 positive
     real register_ns;                   // clk rising to the output register's clock
 
     // Derived
@@ -55,13 +58,14 @@ module dibulk_lane (
     int conversions = 0;
 
     // Parameter file: each line a key and its values, # starting a comment
-    localparam int KEYS = 16;
+    localparam int KEYS = 17;
     string key_names [KEYS] = '{"vref_v", "sampler_poly_v", "dac_group_ff", "top_parasitic_ff", "bottom_parasitic_ff",
                                 "offset_mv", "trim_curve_mv", "kick_mv", "noise_mv", "sampler_noise_mv", "decision_mv",
-                                "decision_q1_ns", "decision_q0_ns", "chain_ns", "first_start_cal_ns", "register_ns"};
+                                "decision_q1_ns", "decision_q0_ns", "chain_ns", "calibration_start_ns",
+                                "calibration_kick_mv", "register_ns"};
     int  key_counts [KEYS] = '{3, 4, GROUPS, 1, 1, COMPARATORS, CODES, 2, 1, 1, TABLE_POINTS, TABLE_POINTS,
-                               TABLE_POINTS, 8, 1, 1};
-    bit  key_optional [KEYS] = '{0, 0, 0, 0, 1, 0, 0, 0, 0, 1, 0, 0, 0, 0, 1, 1};
+                               TABLE_POINTS, 7, COMPARATORS, 1, 1};
+    bit  key_optional [KEYS] = '{0, 0, 0, 0, 1, 0, 0, 0, 0, 1, 0, 0, 0, 0, 0, 0, 1};
     bit  key_seen [KEYS];
     real values [CODES];
     string parameter_path, token, rest;
@@ -125,10 +129,10 @@ module dibulk_lane (
                     sensing_ns = values[1];
                     // after comparators 5 .. 1: values 2 .. 6
                     for (int k = 1; k < COMPARATORS; k++) fired_to_start_ns[k] = values[7 - k];
-                    fired_to_start_cal_ns = values[7];
                 end
-                14: first_start_cal_ns = values[0];
-                15: register_ns = values[0];
+                14: foreach (calibration_start_ns[i]) calibration_start_ns[i] = values[i];
+                15: calibration_kick_mv = values[0];
+                16: register_ns = values[0];
             endcase
         end
         $fclose(parameter_file);
@@ -138,7 +142,6 @@ module dibulk_lane (
         foreach (decision_mv[i])
             if (decision_mv[i] <= 0.0 || (i > 0 && decision_mv[i] <= decision_mv[i - 1]))
                 $fatal(1, "dibulk_lane: %s: decision_mv must rise from above 0", parameter_path);
-        if (!key_seen[14]) first_start_cal_ns = first_start_ns;
     endtask
 
     // Charge balance on one side's top plate
@@ -200,6 +203,14 @@ module dibulk_lane (
         sampler_noise_mv = mv;
     endtask
 
+    task set_calibration_kick_mv(input real mv);
+        calibration_kick_mv = mv;
+    endtask
+
+    task set_calibration_start_ns(input int k, input real ns);
+        calibration_start_ns[k] = ns;
+    endtask
+
     // Decision time against |v - theta| at the comparator, in mV
     function automatic real table_ns(input int q, input int i);
         return q ? decision_q1_ns[i] : decision_q0_ns[i];
@@ -226,6 +237,7 @@ module dibulk_lane (
     real  fall_time;
     logic [5:0] bits;
     bit   converted = 1'b0;
+    bit   calibrating = 1'b0;
 
     // Every comparator at one fixed input and the DAC out of the loop, as the sequencer bench drives the bank
     bit   inputs_held = 1'b0;
@@ -240,38 +252,81 @@ module dibulk_lane (
         inputs_held = 1'b0;
     endtask
 
+    function automatic real comparator_input_mv(input real x);
+        return inputs_held ? held_input_mv : 1000.0 * x;
+    endfunction
+
+    // Calibration: the decisions land in the order of their fired flags. A decision that a kick hastens to
+    // before the kick's own fired flag is held at that flag, since the kick cannot act before it lands.
+    task automatic calibration_decisions(input real x);
+        real overdrive_mv [COMPARATORS];
+        bit  pending [COMPARATORS];
+        real shift_mv, landed_ns, earliest_ns, fired, overdrive;
+        int  next, q;
+        for (int k = COMPARATORS - 1; k >= 0; k--) begin
+            overdrive_mv[k] = comparator_input_mv(x) + noise_mv * gaussian() - theta_mv(k);
+            pending[k] = 1'b1;
+        end
+        shift_mv = 0.0;
+        landed_ns = 0.0;
+        repeat (COMPARATORS) begin
+            next = -1;
+            earliest_ns = 0.0;
+            for (int k = COMPARATORS - 1; k >= 0; k--)
+                if (pending[k]) begin
+                    overdrive = overdrive_mv[k] - shift_mv;
+                    fired = calibration_start_ns[k] + sensing_ns
+                            + decision_ns(overdrive > 0.0, (overdrive < 0.0) ? -overdrive : overdrive);
+                    if (next < 0 || fired < earliest_ns) begin
+                        next = k;
+                        earliest_ns = fired;
+                    end
+                end
+            q = (overdrive_mv[next] - shift_mv > 0.0);
+            bits[next] = q;
+            fired_ns[next] = (earliest_ns > landed_ns) ? earliest_ns : landed_ns;
+            landed_ns = fired_ns[next];
+            pending[next] = 1'b0;
+            shift_mv += q ? calibration_kick_mv : -calibration_kick_mv;
+        end
+    endtask
+
     always @(negedge clk) begin
-        real vin, x, v, theta, overdrive, start;
+        real vin, x, v, overdrive, start;
         int  q;
         if (loaded && pd === 1'b0) begin
             fall_time = $realtime;
             bits = '0;
+            calibrating = (cal === 1'b1);
 
             // Sample and hold
             vin = vinp - vinn;
             v = sampler_poly_v[0] + vin * (sampler_poly_v[1] + vin * (sampler_poly_v[2] + vin * sampler_poly_v[3]));
-            x = (cal === 1'b1) ? 0.0 : alpha * v;
+            x = calibrating ? 0.0 : alpha * v;
             x += sampler_noise_mv * gaussian() / 1000.0;
 
-            // Decisions along the chain
-            start = (cal === 1'b1) ? first_start_cal_ns : first_start_ns;
-            for (int k = COMPARATORS - 1; k >= 0; k--) begin
-                theta = theta_mv(k);
-                if (inputs_held) overdrive = held_input_mv + noise_mv * gaussian() - theta;
-                else             overdrive = 1000.0 * x + noise_mv * gaussian() - theta;
-                q = (overdrive > 0.0);
-                bits[k] = q;
-                fired_ns[k] = start + decision_ns(q, (overdrive < 0.0) ? -overdrive : overdrive) + sensing_ns;
-                x += kick_mv[q] / 1000.0;
-                if (cal !== 1'b1) x -= (q ? 1.0 : -1.0) * weight_v[k];
-                if (k > 0) start = fired_ns[k] + ((cal === 1'b1) ? fired_to_start_cal_ns : fired_to_start_ns[k]);
+            if (calibrating)
+                calibration_decisions(x);
+            else begin
+                // Decisions along the chain
+                start = first_start_ns;
+                for (int k = COMPARATORS - 1; k >= 0; k--) begin
+                    overdrive = comparator_input_mv(x) + noise_mv * gaussian() - theta_mv(k);
+                    q = (overdrive > 0.0);
+                    bits[k] = q;
+                    fired_ns[k] = start + decision_ns(q, (overdrive < 0.0) ? -overdrive : overdrive) + sensing_ns;
+                    x += kick_mv[q] / 1000.0;
+                    x -= (q ? 1.0 : -1.0) * weight_v[k];
+                    if (k > 0) start = fired_ns[k] + fired_to_start_ns[k];
+                end
             end
             converted = 1'b1;
         end else
             converted = 1'b0;
     end
 
-    // Output register: a stage whose fired flag comes after clk rising never loads its bit, nor do later ones
+    // Output register: a stage whose fired flag comes after clk rising never loads its bit, nor do later stages of
+    // the chain
     always @(posedge clk or posedge pd) begin
         real elapsed;
         if (pd === 1'b1) begin
@@ -285,8 +340,8 @@ module dibulk_lane (
                 if (fired_ns[k] <= elapsed) begin
                     decided[k] = 1'b1;
                     stages_fired++;
-                    last_fired_ns = fired_ns[k];
-                end else
+                    if (fired_ns[k] > last_fired_ns) last_fired_ns = fired_ns[k];
+                end else if (!calibrating)
                     break;
             d <= bits & decided;
             conversions++;

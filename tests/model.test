@@ -171,10 +171,9 @@ test model-table-2 {a magnitude without one of its decisions is an error} -body 
 # ---- chain
 test model-chain-1 {the chain at tt: first start, sensing, fired flag to the next clock, decisions} -body {
     set chain [modelparams::chain [modelparams::figures [case_text model_chain_tt.txt] chain]]
-    lmap key {first_start first_start_cal sensing fired_to_start_16 fired_to_start_8 fired_to_start_4
-        fired_to_start_2 fired_to_start_1 fired_to_start_cal register last_fired decision decision_small
-        clock_delay} {format %.4f [dict get $chain $key]}
-} -result {1.0540 0.6171 0.2114 0.5736 0.4434 0.4429 0.4435 0.4417 0.4681 0.1321 7.0832 0.4266 0.5817 0.1307}
+    lmap key {first_start sensing fired_to_start_16 fired_to_start_8 fired_to_start_4 fired_to_start_2
+        fired_to_start_1 register last_fired decision decision_small clock_delay} {format %.4f [dict get $chain $key]}
+} -result {0.8161 0.1999 0.4350 0.3880 0.3492 0.2914 0.2412 0.1415 6.1737 0.4337 0.5818 0.1357}
 
 test model-chain-2 {a stage out of order is an error} -body {
     modelparams::chain [modelparams::figures [case_text model_chain_out_of_order.txt] chain]
@@ -187,6 +186,120 @@ test model-chain-3 {a chain cut short is an error} -body {
 test model-chain-4 {a chain without one group's clock is an error} -body {
     modelparams::chain [modelparams::figures [case_text model_chain_group_missing.txt] chain]
 } -returnCodes error -match glob -result {*no figure '1 clock_1'*}
+
+test model-chain-5 {calibration at tt: six starts side by side, comparator 5 first, comparator 4 last} -body {
+    set chain [modelparams::chain [modelparams::figures [case_text model_chain_tt.txt] chain]]
+    lmap ns [dict get $chain calibration_start] {format %.4f $ns}
+} -result {0.6937 0.7142 0.7385 0.7551 0.7737 0.5249}
+
+# The tt log with one figure of conversion 2 replaced
+proc chain_with {name value} {
+    set text [case_text model_chain_tt.txt]
+    if {![regsub -line "^chain: 2 $name = \\S+\$" $text "chain: 2 $name = $value" text]} { error "no line 2 $name" }
+    return $text
+}
+
+test model-chain-6 {calibration: an output after its fired flag is an error} -body {
+    modelparams::chain [modelparams::figures [chain_with output_2 1.95E-08] chain]
+} -returnCodes error -result {chain: stage 2 of conversion 2 is out of order}
+
+test model-chain-7 {calibration: a clock before clk_g falls is an error} -body {
+    modelparams::chain [modelparams::figures [chain_with clock_0 1.71E-08] chain]
+} -returnCodes error -result {chain: stage 0 of conversion 2 starts before clk_g falls}
+
+test model-chain-8 {calibration: a fired flag after clk rises is an error} -body {
+    set text [string map {"chain: 2 output_4 = 1.83836E-08" "chain: 2 output_4 = 3.0E-08"
+        "chain: 2 fired_4 = 1.85914E-08" "chain: 2 fired_4 = 3.01E-08"} [case_text model_chain_tt.txt]]
+    modelparams::chain [modelparams::figures $text chain]
+} -returnCodes error -result {chain: stage 4 of conversion 2 fires after clk rises}
+
+# ---- neighbour kick in calibration
+# A neighbours log of one side whose comparator 0 decides q = 1 above THETA_V, every neighbour on SIDE; its fired
+# flag at 1.8 ns after clk_g, the neighbours' at FIRED (ns after clk_g, comparators 5 .. 1)
+proc neighbours_log {side theta_v fired {bracket 3e-3} {steps 8}} {
+    set lo [expr {-$bracket}]
+    set hi $bracket
+    set text ""
+    for {set step 1} {$step <= $steps} {incr step} {
+        set mid [expr {($lo + $hi) / 2.0}]
+        set q0 [expr {$mid > $theta_v ? 1 : 0}]
+        append text "neighbours: $side $step vd = [format %.6g $mid]\n"
+        append text "neighbours: $side $step clkg_fall = 2.16E-09\nneighbours: $side $step read = 9.75E-09\n"
+        foreach k {5 4 3 2 1 0} t [concat $fired 1.8] {
+            set q [expr {$k == 0 ? $q0 : $side}]
+            append text "neighbours: $side $step q_$k = [expr {$q ? 1.8 : 1e-6}]\n"
+            append text "neighbours: $side $step qb_$k = [expr {$q ? 1e-6 : 1.8}]\n"
+            append text "neighbours: $side $step fired_$k = [format %.6g [expr {2.16e-9 + $t * 1e-9}]]\n"
+        }
+        if {$q0} { set hi $mid } else { set lo $mid }
+    }
+    return $text
+}
+
+test model-neighbours-1 {the tt log: comparator 0 at +0.762 mV against q = 1, -1.910 mV against q = 0} -body {
+    set found [modelparams::figures [case_text model_neighbours_tt.txt] neighbours]
+    set up [modelparams::neighbour_threshold $found 1 3e-3 8 1.8]
+    set down [modelparams::neighbour_threshold $found 0 3e-3 8 1.8]
+    list [format %.4f [expr {1e3 * [lindex $up 0]}]] [lindex $up 1] [format %.4f [expr {1e3 * [lindex $down 0]}]] \
+        [lindex $down 1] [format %.4f [modelparams::neighbour_kick $up $down]]
+} -result {0.7617 5.0 -1.9102 5.0 0.2672}
+
+test model-neighbours-2 {known thresholds: -0.8 mV with three neighbours before, +0.4 mV with five} -body {
+    set found [modelparams::figures "[neighbours_log 1 -0.0008 {1.0 1.6 1.7 1.9 2.0}][neighbours_log 0 0.0004 {1.0 1.1 1.2 1.3 1.4}]" neighbours]
+    set up [modelparams::neighbour_threshold $found 1 3e-3 8 1.8]
+    set down [modelparams::neighbour_threshold $found 0 3e-3 8 1.8]
+    list [expr {abs([lindex $up 0] + 0.0008) < 1.2e-5}] [lindex $up 1] [expr {abs([lindex $down 0] - 0.0004) < 1.2e-5}] \
+        [lindex $down 1] [format %.2f [modelparams::neighbour_kick $up $down]]
+} -result {1 3.0 1 5.0 -0.15}
+
+test model-neighbours-3 {the kick's sign follows the thresholds, in both orders} -body {
+    list [format %.4f [modelparams::neighbour_kick {0.0005 5} {-0.0005 3}]] \
+        [format %.4f [modelparams::neighbour_kick {-0.0005 3} {0.0005 5}]]
+} -result {0.1250 -0.1250}
+
+test model-neighbours-4 {a neighbour that decided against its tilted well is an error} -body {
+    set text [regsub -line {^neighbours: 1 3 q_3 = \S+$} [case_text model_neighbours_tt.txt] {neighbours: 1 3 q_3 = 2e-06}]
+    set text [regsub -line {^neighbours: 1 3 qb_3 = \S+$} $text {neighbours: 1 3 qb_3 = 1.8}]
+    modelparams::neighbour_threshold [modelparams::figures $text neighbours] 1 3e-3 8 1.8
+} -returnCodes error -result {neighbours: comparator 3 decided q = 0 at step 3 of side 1}
+
+test model-neighbours-5 {the sides swapped: every neighbour decided against the side} -body {
+    set text [string map {"neighbours: 0 " "neighbours: 1 "} [neighbours_log 0 -0.0008 {1.0 1.6 1.7 1.9 2.0}]]
+    modelparams::neighbour_threshold [modelparams::figures $text neighbours] 1 3e-3 8 1.8
+} -returnCodes error -result {neighbours: comparator 5 decided q = 0 at step 1 of side 1}
+
+test model-neighbours-6 {a latch that never set is a missing decision} -body {
+    set text [string map {"neighbours: 0 5 q_0 = " "neighbours: 0 5 q_0 = 1e-6 "} [neighbours_log 0 0.0004 {1.0 1.1 1.2 1.3 1.4}]]
+    set text [regsub -line {^(neighbours: 0 5 q_0 = 1e-6) \S+$} $text {\1}]
+    set text [regsub -line {^neighbours: 0 5 qb_0 = \S+$} $text {neighbours: 0 5 qb_0 = 2e-6}]
+    modelparams::neighbour_threshold [modelparams::figures $text neighbours] 0 3e-3 8 1.8
+} -returnCodes error -match glob -result {neighbours: comparator 0 at step 5 of side 0: neither output rose*}
+
+test model-neighbours-7 {a fired flag missing from the log is an error} -body {
+    set text [regsub -line {^neighbours: 1 8 fired_2 = \S+\n} [case_text model_neighbours_tt.txt] ""]
+    modelparams::neighbour_threshold [modelparams::figures $text neighbours] 1 3e-3 8 1.8
+} -returnCodes error -match glob -result {*no figure '1 8 fired_2'*}
+
+test model-neighbours-8 {a garbled fired flag or a failed measure fails the extraction} -body {
+    set garbled [regsub -line {^(neighbours: 1 4 fired_1 = )\S+$} [case_text model_neighbours_tt.txt] {\1}]
+    set unmeasured "[case_text model_neighbours_tt.txt] meas tran tf when v(xseq.fired0)=0.9 rise=1 failed!\n"
+    list [catch {modelparams::figures $garbled neighbours} message] $message \
+        [catch {modelparams::figures $unmeasured neighbours} message] $message
+} -result {1 {neighbours: garbled line 'neighbours: 1 4 fired_1 = '} 1 {ngspice: meas tran tf when v(xseq.fired0)=0.9 rise=1 failed!}}
+
+test model-neighbours-9 {a difference that the decisions do not ask for is an error} -body {
+    set text [string map {"neighbours: 0 4 vd = -0.001875" "neighbours: 0 4 vd = -0.000375"} [case_text model_neighbours_tt.txt]]
+    modelparams::neighbour_threshold [modelparams::figures $text neighbours] 0 3e-3 8 1.8
+} -returnCodes error -match glob -result {neighbours: step 4 of side 0 at -0.3750 mV, the bisection asks for -1.8750 mV}
+
+test model-neighbours-10 {a fired flag after the read is an error} -body {
+    set text [regsub -line {^(neighbours: 1 2 fired_4 = )\S+$} [case_text model_neighbours_tt.txt] {\19.8E-09}]
+    modelparams::neighbour_threshold [modelparams::figures $text neighbours] 1 3e-3 8 1.8
+} -returnCodes error -result {neighbours: comparator 4 fired outside the conversion (step 2 of side 1)}
+
+test model-neighbours-11 {no neighbour before comparator 0 on either side is an error} -body {
+    modelparams::neighbour_kick {-0.0008 0.0} {0.0004 0.0}
+} -returnCodes error -result {no neighbour fired before comparator 0}
 
 test model-level-1 {levelled at 10 and 100 mV: +50 ps at and below 10 mV, none at 100 mV, half between} -body {
     set table {{1 10 31.6227766 100} {0.50 0.40 0.35 0.30} {0.52 0.41 0.35 0.30}}
@@ -357,4 +470,82 @@ test model-residual-10 {a comparator trimmed twice is an error} -body {
     modelparams::records_run [string map {"trimmed 1 " "trimmed 0 "} [calibration_output $small]] 0
 } -returnCodes error -result {comparator 0 trimmed twice}
 
+# ---- the lane model in calibration (Icarus)
+set root [file dirname $here]
+set conversion_image [file join [temporaryDirectory] model_conversion.vvp]
+set lane_parameters [file join $here cases model_params_tt.txt]
+
+# One calibration conversion of the model on the tt parameters (PARAMETERS, a file): each comparator's
+# threshold from THETAS (mV, comparators 0 .. 5) and the plusargs EXTRA. Returns {bit fired_ns decided} of
+# comparators 0 .. 5.
+proc calibration_conversion {thetas extra {parameters {}}} {
+    if {$parameters eq ""} { set parameters $::lane_parameters }
+    if {![file exists $::conversion_image]} {
+        exec iverilog -g2012 -o $::conversion_image [file join $::root model dibulk_lane.sv] \
+            [file join $::root benches model dibulk_model_conversion.sv] 2>@1
+    }
+    set arguments [list +dibulk_params=$parameters {*}$extra]
+    foreach k {0 1 2 3 4 5} theta $thetas { lappend arguments +theta$k=$theta }
+    set result {}
+    set ended 0
+    foreach line [split [modelparams::run_vvp $::conversion_image $arguments] \n] {
+        if {$line eq "conversion: end"} { set ended 1; continue }
+        if {![string match "conversion: *" $line]} continue
+        lassign [lrange $line 1 end] k bit fired decided
+        if {$k != [llength $result]} { error "comparator $k out of order" }
+        lappend result [list $bit [format %.4f $fired] $decided]
+    }
+    if {!$ended || [llength $result] != 6} { error "the conversion ended early" }
+    return $result
+}
+
+# The calibration starts of the tt parameters (ns, comparators 0 .. 5)
+proc calibration_starts {} {
+    regexp -line {^calibration_start_ns\s+(.*)$} [case_text model_params_tt.txt] - starts
+    return $starts
+}
+
+set neighbours_up {-0.9 -20 -20 -20 -20 -20}
+set neighbours_down {0.9 20 20 20 20 20}
+
+test model-lane-1 {calibration at 20 mV: each comparator fires from its own start, every bit kept} -body {
+    set result [calibration_conversion [lrepeat 6 -20] {+kick=0}]
+    set starts [calibration_starts]
+    set decide {}
+    foreach r $result start $starts { lappend decide [format %.3f [expr {[lindex $r 1] - $start}]] }
+    list [lmap r $result {lindex $r 0}] [lmap r $result {lindex $r 2}] [llength [lsort -unique $decide]] \
+        [format %.4f [expr {[lindex $result 0 1] - [lindex $result 5 1]}]]
+} -result {{1 1 1 1 1 1} {1 1 1 1 1 1} 1 0.1688}
+
+test model-lane-2 {calibration: a start too late for the register loses that bit alone} -body {
+    set result [calibration_conversion [lrepeat 6 -20] {+start2=9.0}]
+    list [lmap r $result {lindex $r 0}] [lmap r $result {lindex $r 2}]
+} -result {{1 1 0 1 1 1} {1 1 0 1 1 1}}
+
+test model-lane-3 {the kick: five q = 1 decisions of 0.2 mV each move comparator 0 from -0.9 to +0.1 mV} -body {
+    lmap kick {0.0 0.2 -0.2} {
+        lindex [calibration_conversion $neighbours_up [list +start0=3.0 +kick=$kick]] 0 0
+    }
+} -result {1 0 1}
+
+test model-lane-4 {the kick: q = 0 decisions move comparator 0 from +0.9 to -0.1 mV} -body {
+    lmap kick {0.0 0.2 -0.2} {
+        lindex [calibration_conversion $neighbours_down [list +start0=3.0 +kick=$kick]] 0 0
+    }
+} -result {0 1 0}
+
+test model-lane-5 {the kick: a decision after comparator 0's own does not move it} -body {
+    set before [calibration_conversion $neighbours_up {+start0=3.0 +kick=0.2}]
+    set after [calibration_conversion $neighbours_up {+start0=3.0 +start5=5.0 +kick=0.2}]
+    list [lindex $before 0 0] [lindex $after 0 0] [expr {[lindex $after 5 1] > [lindex $after 0 1]}]
+} -result {0 1 1}
+
+test model-lane-6 {a parameter file without the calibration kick fails} -body {
+    set path [makeFile [regsub -line {^calibration_kick_mv .*\n} [case_text model_params_tt.txt] ""] model_params_no_kick.txt]
+    calibration_conversion [lrepeat 6 -20] {} $path
+} -cleanup {
+    removeFile model_params_no_kick.txt
+} -returnCodes error -match glob -result {vvp failed:*}
+
+file delete $conversion_image
 cleanupTests

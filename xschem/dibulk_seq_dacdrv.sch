@@ -4,12 +4,13 @@ K {}
 V {}
 S {}
 E {}
-T {dibulk_seq_dacdrv: the DAC driver of one group (both CDAC sides) and the start of the next stage.} -200 -420 0 0 0.3 0.3 {}
-T {When the stage fires, cm falls (the group leaves vcm), fdb falls (the driver edge) and up or dn rises (up from fpb = NOT fp, dn from NOT fp;} -200 -390 0 0 0.3 0.3 {}
-T {fp is the stage flag set only when outp won, with fired, so neither waits for the SR latch). up and dn sit on vdac, which frz (pd OR cal) cuts.} -200 -360 0 0 0.3 0.3 {}
-T {The same fdb edge charges the replica node rep from vg into the group's replica MIM (at the SPICE level); the next comparator starts when rep} -200 -330 0 0 0.3 0.3 {}
-T {crosses its clock gate's threshold: the start follows the group's own driver edge, after its step has settled at every corner. In calibration MRC1 and MRC2} -200 -300 0 0 0.3 0.3 {}
-T {charge rep at once. Gated devices on vg; every stack two high.} -200 -270 0 0 0.3 0.3 {}
+T {dibulk_seq_dacdrv: the DAC driver of one group (both CDAC sides) and the start of the next stage.} -200 -450 0 0 0.3 0.3 {}
+T {When the stage fires, cm falls (the group leaves vcm), fdb falls (the driver edge) and up or dn rises (up from fpb = NOT fp, dn from NOT fp;} -200 -420 0 0 0.3 0.3 {}
+T {fp is the stage flag set only when outp won, with fired, so neither waits for the SR latch). up and dn sit on vdac, which frz (pd OR cal) cuts.} -200 -390 0 0 0.3 0.3 {}
+T {The same fdb edge charges the replica node rep from vg into the group's replica MIM (at the SPICE level); the next comparator starts when rep} -200 -360 0 0 0.3 0.3 {}
+T {crosses its clock gate's threshold: the start follows the group's own driver edge, after its step has settled at every corner. In calibration cstb falls} -200 -330 0 0 0.3 0.3 {}
+T {at the conversion start: MRS raises rep and MRNC holds MRN off, so every comparator starts at once.} -200 -300 0 0 0.3 0.3 {}
+T {Gated devices on vg; every stack two high.} -200 -270 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MCP1 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 0 2 0 {name=l0 sig_type=std_logic lab=vg}
 T {MCP1 4/0.15: cal holds cm high} 345 -25 0 0 0.2 0.2 {}
@@ -188,31 +189,29 @@ C {sky130_fd_pr/nfet_01v8.sym} 1300 1160 0 0 {name=MRN W=0.84 L=0.15 nf=1 mult=1
 C {devices/lab_pin.sym} 1320 1160 2 0 {name=l38 sig_type=std_logic lab=avss}
 T {MRN 0.84/0.15: empties the replica at track start, so a comparator still running is reset} 1345 1135 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1320 970 0 0 {name=l39 sig_type=std_logic lab=vg}
-C {devices/lab_pin.sym} 1320 1190 0 0 {name=l40 sig_type=std_logic lab=avss}
 N 1150 80 1150 1080 {}
 N 1150 1080 1280 1080 {}
 N 1280 1000 1280 1080 {}
 N 1280 1080 1280 1160 {}
 N 1320 1030 1320 1080 {}
 N 1320 1080 1320 1130 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1850 900 0 0 {name=MRC1 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1870 900 2 0 {name=l41 sig_type=std_logic lab=vg}
-C {devices/lab_pin.sym} 1870 870 0 0 {name=l42 sig_type=std_logic lab=vg}
-C {devices/lab_pin.sym} 1830 900 0 0 {name=l43 sig_type=std_logic lab=calb}
-T {MRC1 3/0.15: calibration: the DAC is frozen, so the next comparator
-starts from the fired flag: a strong path charges rep at once} 1895 875 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1850 1000 0 0 {name=MRC2 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1870 1000 2 0 {name=l44 sig_type=std_logic lab=vg}
-T {MRC2 3/0.15: as MRC1, on fdb} 1895 975 0 0 0.2 0.2 {}
-N 1870 930 1870 970 {lab=nrc}
-N 1280 940 1280 1000 {}
-N 1280 940 1810 940 {}
-N 1810 940 1810 1000 {}
-N 1810 1000 1830 1000 {}
+N 1320 1190 1320 1230 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1260 0 0 {name=MRNC W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 1260 2 0 {name=l40 sig_type=std_logic lab=avss}
+C {devices/lab_pin.sym} 1320 1290 0 0 {name=l45 sig_type=std_logic lab=avss}
+C {devices/lab_pin.sym} 1280 1260 0 0 {name=l46 sig_type=std_logic lab=cstb}
+T {MRNC 1.5/0.15: foot of MRN: cstb holds it off in calibration, so MRS raises rep without a fight} 1345 1235 0 0 0.2 0.2 {}
 N 1320 1080 1870 1080 {lab=rep}
 N 1870 1030 1870 1080 {}
-N 1870 1080 2000 1080 {}
-C {devices/opin.sym} 2000 1080 0 0 {name=p6 lab=rep}
+N 1870 1080 2320 1080 {}
+N 2320 1080 2450 1080 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1850 1000 0 0 {name=MRS W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1870 1000 2 0 {name=l41 sig_type=std_logic lab=vg}
+C {devices/lab_pin.sym} 1870 970 0 0 {name=l42 sig_type=std_logic lab=vg}
+C {devices/lab_pin.sym} 1830 1000 0 0 {name=l43 sig_type=std_logic lab=cstb}
+T {MRS 3/0.15: cstb: the calibration start, so every comparator starts at once;
+its drain is part of rep's load, with which the replica MIMs were sized} 1895 975 0 0 0.2 0.2 {}
+C {devices/opin.sym} 2450 1080 0 0 {name=p6 lab=rep}
 C {devices/iopin.sym} -600 -240 0 0 {name=p7 lab=avdd}
 C {devices/iopin.sym} -600 -200 0 0 {name=p8 lab=vg}
 C {devices/iopin.sym} -600 -160 0 0 {name=p9 lab=vdac}
@@ -221,5 +220,6 @@ C {devices/ipin.sym} -600 -80 0 0 {name=p11 lab=frz}
 C {devices/ipin.sym} -600 -40 0 0 {name=p12 lab=cmall}
 C {devices/ipin.sym} -600 0 0 0 {name=p13 lab=cmallb}
 C {devices/ipin.sym} -600 40 0 0 {name=p14 lab=calb}
+C {devices/ipin.sym} -600 80 0 0 {name=p15 lab=cstb}
 N 1220 480 1300 480 {lab=fpb}
 N 1300 480 1300 60 {lab=fpb}

@@ -270,56 +270,128 @@ proc modelparams::decision_table {measured magnitudes} {
 }
 
 # The chain's figures (ns) from the chain deck: conversion 1 normal at 100 mV, conversion 2 with cal = 1 at
-# 3.5 mV. Returns a dict: first_start (clk falling at the pin to comparator 5's clock), first_start_cal, sensing
-# (output at vdd/2 to the fired flag, the mean of every stage of both), fired_to_start_16, fired_to_start_8,
-# fired_to_start_4, fired_to_start_2 and fired_to_start_1 (across each group's step: comparator k's fired flag
-# to comparator k-1's clock in conversion 1, k = 5 .. 1), fired_to_start_cal (the mean after 5 .. 1 in
-# calibration), register (clk rising at the pin to clk_g rising, the output register's edge), last_fired
-# (comparator 0's fired flag after clk_g falls in conversion 1), decision and decision_small (clock at vdd/2 to
-# the winning output at vdd/2, the mean of the six stages of conversions 1 and 2) and clock_delay (clk falling
-# at the pin to clk_g falling).
+# 3.5 mV, where every comparator starts at once. Returns a dict: first_start (clk falling at the pin to
+# comparator 5's clock), sensing (output at vdd/2 to the fired flag, the mean of every stage of both),
+# fired_to_start_16, fired_to_start_8, fired_to_start_4, fired_to_start_2 and fired_to_start_1 (across each
+# group's step: comparator k's fired flag to comparator k-1's clock in conversion 1, k = 5 .. 1),
+# calibration_start (clk falling at the pin to each comparator's clock in conversion 2, comparators 0 .. 5),
+# register (clk rising at the pin to clk_g rising, the output register's edge), last_fired (comparator 0's fired
+# flag after clk_g falls in conversion 1), decision and decision_small (clock at vdd/2 to the winning output at
+# vdd/2, the mean of the six stages of conversions 1 and 2) and clock_delay (clk falling at the pin to clk_g
+# falling).
 proc modelparams::chain {found} {
     set conversions {1 2}
     foreach n $conversions {
         lassign [pick $found chain [list "$n clk_fall" "$n clk_rise" "$n clkg_fall" "$n clkg_rise"]] \
             clk_fall($n) clk_rise($n) clkg_fall($n) clkg_rise($n)
-        set previous $clk_fall($n)
         foreach k {5 4 3 2 1 0} {
             lassign [pick $found chain [list "$n clock_$k" "$n output_$k" "$n fired_$k"]] \
                 clock($n,$k) output($n,$k) fired($n,$k)
-            if {!($previous < $clock($n,$k) && $clock($n,$k) < $output($n,$k) && $output($n,$k) < $fired($n,$k))} {
+            if {!($clock($n,$k) < $output($n,$k) && $output($n,$k) < $fired($n,$k))} {
                 error "chain: stage $k of conversion $n is out of order"
             }
-            set previous $fired($n,$k)
         }
-        if {$fired($n,0) > $clk_rise($n)} { error "chain: conversion $n ends after clk rises" }
     }
+
+    # conversion 1: each stage after the one before
+    set previous $clk_fall(1)
+    foreach k {5 4 3 2 1 0} {
+        if {$clock(1,$k) <= $previous} { error "chain: stage $k of conversion 1 is out of order" }
+        set previous $fired(1,$k)
+    }
+    if {$fired(1,0) > $clk_rise(1)} { error "chain: conversion 1 ends after clk rises" }
+
+    # conversion 2: every stage within the conversion phase
+    foreach k {5 4 3 2 1 0} {
+        if {$clock(2,$k) <= $clkg_fall(2)} { error "chain: stage $k of conversion 2 starts before clk_g falls" }
+        if {$fired(2,$k) > $clk_rise(2)} { error "chain: stage $k of conversion 2 fires after clk rises" }
+    }
+
     set ns 1e9
     set sensing 0.0
     foreach n $conversions {
         foreach k {5 4 3 2 1 0} { set sensing [expr {$sensing + $fired($n,$k) - $output($n,$k)}] }
     }
-    set calibration 0.0
-    foreach k {5 4 3 2 1} { set calibration [expr {$calibration + $clock(2,[expr {$k - 1}]) - $fired(2,$k)}] }
-    foreach n {1 2} {
+    foreach n $conversions {
         set decision($n) 0.0
         foreach k {5 4 3 2 1 0} { set decision($n) [expr {$decision($n) + $output($n,$k) - $clock($n,$k)}] }
     }
     return [dict create \
         first_start [expr {$ns * ($clock(1,5) - $clk_fall(1))}] \
-        first_start_cal [expr {$ns * ($clock(2,5) - $clk_fall(2))}] \
         sensing [expr {$ns * $sensing / 12.0}] \
         fired_to_start_16 [expr {$ns * ($clock(1,4) - $fired(1,5))}] \
         fired_to_start_8 [expr {$ns * ($clock(1,3) - $fired(1,4))}] \
         fired_to_start_4 [expr {$ns * ($clock(1,2) - $fired(1,3))}] \
         fired_to_start_2 [expr {$ns * ($clock(1,1) - $fired(1,2))}] \
         fired_to_start_1 [expr {$ns * ($clock(1,0) - $fired(1,1))}] \
-        fired_to_start_cal [expr {$ns * $calibration / 5.0}] \
+        calibration_start [lmap k {0 1 2 3 4 5} {expr {$ns * ($clock(2,$k) - $clk_fall(2))}}] \
         register [expr {$ns * ($clkg_rise(1) - $clk_rise(1))}] \
         last_fired [expr {$ns * ($fired(1,0) - $clkg_fall(1))}] \
         decision [expr {$ns * $decision(1) / 6.0}] \
         decision_small [expr {$ns * $decision(2) / 6.0}] \
         clock_delay [expr {$ns * ($clkg_fall(1) - $clk_fall(1))}]]
+}
+
+# Comparator 0's threshold in calibration from the neighbours deck, one side: SIDE 1 where comparators 5 .. 1
+# decided q = 1, 0 where they decided q = 0. The deck's bisection is retraced from +-BRACKET (V) over STEPS steps:
+# every step must give each comparator's decision from its latch and its fired flag between clk_g falling and
+# the read, comparators 5 .. 1 on SIDE, and the difference that comparator 0's earlier decisions ask for.
+# Returns {threshold_v neighbours}, neighbours the mean count of comparators 5 .. 1 whose fired flag came before
+# comparator 0's over the second half of the steps, where comparator 0 is near its threshold. Near the
+# threshold its fired flag moves by tens of picoseconds from step to step, past a neighbour's or not, so a
+# single step's count would not do.
+proc modelparams::neighbour_threshold {found side bracket steps vdd} {
+    if {$side ni {0 1}} { error "side '$side' is neither 0 nor 1" }
+    if {$steps < 2} { error "neighbours: a bisection of $steps steps has no second half" }
+    set range [list [expr {-$bracket}] $bracket]
+    set before 0
+    set counted 0
+    for {set step 1} {$step <= $steps} {incr step} {
+        set prefix "$side $step"
+        lassign [pick $found neighbours [list "$prefix vd" "$prefix clkg_fall" "$prefix read"]] vd clkg_fall read
+        set mid [expr {([lindex $range 0] + [lindex $range 1]) / 2.0}]
+        # ngspice echoes six digits
+        if {abs($vd - $mid) > 1e-4 * $bracket} {
+            error "neighbours: step $step of side $side at [format %.4f [expr {$vd * 1e3}]] mV,\
+                the bisection asks for [format %.4f [expr {$mid * 1e3}]] mV"
+        }
+        foreach k {5 4 3 2 1 0} {
+            lassign [pick $found neighbours [list "$prefix q_$k" "$prefix qb_$k" "$prefix fired_$k"]] \
+                latch latchb fired($k)
+            if {[catch {decision $latch $latchb $vdd} q($k)]} {
+                error "neighbours: comparator $k at step $step of side $side: $q($k)"
+            }
+            if {!($fired($k) > $clkg_fall && $fired($k) < $read)} {
+                error "neighbours: comparator $k fired outside the conversion (step $step of side $side)"
+            }
+        }
+        foreach k {5 4 3 2 1} {
+            if {$q($k) != $side} {
+                error "neighbours: comparator $k decided q = $q($k) at step $step of side $side"
+            }
+        }
+        set range [bisect $range $q(0)]
+        if {2 * $step > $steps} {
+            foreach k {5 4 3 2 1} {
+                if {$fired($k) < $fired(0)} { incr before }
+            }
+            incr counted
+        }
+    }
+    return [list [expr {([lindex $range 0] + [lindex $range 1]) / 2.0}] [expr {$before / double($counted)}]]
+}
+
+# The kick of one neighbour's decision on a comparator's threshold in calibration (mV, q = 1 raising it where
+# positive), from comparator 0's {threshold_v neighbours} with the neighbours at q = 1 (UP) and at q = 0 (DOWN):
+# the thresholds' difference over the decisions that came before comparator 0's in both.
+proc modelparams::neighbour_kick {up down} {
+    lassign $up theta_up count_up
+    lassign $down theta_down count_down
+    foreach value [list $theta_up $count_up $theta_down $count_down] {
+        if {![string is double -strict $value] || $value != $value} { error "neighbour kick from '$up' and '$down'" }
+    }
+    if {$count_up + $count_down <= 0} { error "no neighbour fired before comparator 0" }
+    return [expr {1e3 * ($theta_up - $theta_down) / ($count_up + $count_down)}]
 }
 
 # The decision-time table (as modelparams::decision_table gives it) levelled to the sequencer's own clock edge:
@@ -379,8 +451,8 @@ proc modelparams::draw_offsets {seed sigma n} {
 # a list of comment lines that lead it; COMMENTS a dict key -> comment line written above that key.
 proc modelparams::file_text {parameters header comments} {
     set order {vref_v sampler_poly_v dac_group_ff top_parasitic_ff bottom_parasitic_ff offset_mv trim_curve_mv
-        kick_mv noise_mv sampler_noise_mv decision_mv decision_q1_ns decision_q0_ns chain_ns first_start_cal_ns
-        register_ns}
+        kick_mv noise_mv sampler_noise_mv decision_mv decision_q1_ns decision_q0_ns chain_ns calibration_start_ns
+        calibration_kick_mv register_ns}
     set text ""
     foreach line $header { append text "# $line\n" }
     foreach key $order {
@@ -391,7 +463,7 @@ proc modelparams::file_text {parameters header comments} {
             if {![string is double -strict $value] || $value != $value} { error "parameter $key: '$value' is not a number" }
             lappend values [format %.6g $value]
         }
-        append text [format "%-20s%s\n" $key [join $values " "]]
+        append text [format "%-19s %s\n" $key [join $values " "]]
     }
     return $text
 }

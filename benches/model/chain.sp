@@ -2,10 +2,11 @@
 * includes this after the corner's header, netlists and the sequencer's SPICE level.
 * The bank's inputs come from sources through 50 ohm, so every comparator sees the same input: +0.1 V in the first
 * conversion, +3.5 mV (1/4 LSB at the comparators) in the second. Nothing parks the bank's inputs here, so the
-* second conversion gives both the chain in calibration and the decisions at 3.5 mV. clk: high for the lane's track phase (benches/clock.inc) in
-* each 15 ns period, so the slow corner's chain finishes within the conversion phase (its gaps do not depend on
-* the phase's length); pd low throughout. The first conversion is a normal one; cal rises in the next track
-* phase, so the second runs with the DAC frozen.
+* second conversion gives both each comparator's start in calibration and the decisions at 3.5 mV. clk: high for
+* the lane's track phase (benches/clock.inc) in each 15 ns period, so the slow corner's chain finishes within the
+* conversion phase (its gaps do not depend on the phase's length); pd low throughout. The first conversion is a
+* normal one; cal rises in the next track phase, so in the second the DAC is frozen and the six comparators start
+* side by side.
 * Loads as the sequencer bench has them: up, dn, cm 20 fF; phi_top, phi_in 100 fF; d 5 fF.
 * Prints, for conversions 1 and 2: the clock edges at the pin (clk at vdd/2) and of clk_g, and for each stage
 * its clock falling, its winning output (the higher of outp and outn) rising through vdd/2 and its fired flag
