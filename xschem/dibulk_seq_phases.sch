@@ -272,9 +272,9 @@ outer one hvt: off in power-down} 165 775 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 120 900 0 0 {name=MTPB W=16 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 140 900 2 0 {name=l53 sig_type=std_logic lab=avdd}
 T {MTPB 16/0.15: as MTPA} 165 875 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 120 1060 0 0 {name=MTNA W=12 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 120 1060 0 0 {name=MTNA W=8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 140 1060 2 0 {name=l54 sig_type=std_logic lab=avss}
-T {MTNA 12/0.15: phi_top falls fast into about 110 fF
+T {MTNA 8/0.15: phi_top falls fast into about 110 fF
 of sampler gates: the sampling instant; in series with MTNC} 165 945 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 1060 0 0 {name=MTNB W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 1060 2 0 {name=l55 sig_type=std_logic lab=avss}
@@ -301,20 +301,20 @@ T {MTPC 4/0.15: calh: holds phi_top high in calibration} 525 775 0 0 0.2 0.2 {}
 N 500 830 500 850 {}
 N 500 850 140 850 {}
 N 140 1090 140 1150 {}
-C {sky130_fd_pr/nfet_01v8.sym} 120 1180 0 0 {name=MTNC W=24 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 120 1180 0 0 {name=MTNC W=48 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 140 1180 2 0 {name=l57 sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 140 1210 0 0 {name=l126 sig_type=std_logic lab=avss}
-T {MTNC 24/0.15: calh: off in calibration,
-so phi_top stays high; with MTNA (12 in
-series with 24) an 8 um pull-down} 165 1155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -400 880 0 0 {name=MKHP W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {MTNC 48/0.15: calh: off in calibration,
+so phi_top stays high; wide, so the sampling
+edge keeps its speed with clkgb's load unchanged} 165 1155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -400 880 0 0 {name=MKHP W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -380 880 2 0 {name=l127 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} -380 850 0 0 {name=l128 sig_type=std_logic lab=avdd}
-T {MKHP 1/0.15: calh = NOT cal} -355 855 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -400 1040 0 0 {name=MKHN W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MKHP 2/0.15: calh = NOT cal, into MTNC and MTPC} -355 855 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -400 1040 0 0 {name=MKHN W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -380 1040 2 0 {name=l129 sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} -380 1070 0 0 {name=l130 sig_type=std_logic lab=avss}
-T {MKHN 0.5/0.15: as MKHP} -355 1015 0 0 0.2 0.2 {}
+T {MKHN 1/0.15: as MKHP} -355 1015 0 0 0.2 0.2 {}
 N -380 910 -380 960 {}
 N -380 960 -380 1010 {}
 N -420 880 -420 960 {}
