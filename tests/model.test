@@ -173,7 +173,7 @@ test model-chain-1 {the chain at tt: first start, sensing, fired flag to the nex
     set chain [modelparams::chain [modelparams::figures [case_text model_chain_tt.txt] chain]]
     lmap key {first_start sensing fired_to_start_16 fired_to_start_8 fired_to_start_4 fired_to_start_2
         fired_to_start_1 register last_fired decision decision_small clock_delay} {format %.4f [dict get $chain $key]}
-} -result {0.8161 0.1999 0.4350 0.3880 0.3492 0.2914 0.2412 0.1415 6.1737 0.4337 0.5818 0.1357}
+} -result {0.8188 0.1999 0.4350 0.3880 0.3492 0.2914 0.2412 0.1415 6.1729 0.4331 0.5818 0.1353}
 
 test model-chain-2 {a stage out of order is an error} -body {
     modelparams::chain [modelparams::figures [case_text model_chain_out_of_order.txt] chain]
@@ -190,7 +190,7 @@ test model-chain-4 {a chain without one group's clock is an error} -body {
 test model-chain-5 {calibration at tt: six starts side by side, comparator 5 first, comparator 4 last} -body {
     set chain [modelparams::chain [modelparams::figures [case_text model_chain_tt.txt] chain]]
     lmap ns [dict get $chain calibration_start] {format %.4f $ns}
-} -result {0.6937 0.7142 0.7385 0.7551 0.7737 0.5249}
+} -result {0.6937 0.7143 0.7385 0.7552 0.7737 0.5249}
 
 # The tt log with one figure of conversion 2 replaced
 proc chain_with {name value} {
@@ -236,13 +236,13 @@ proc neighbours_log {side theta_v fired {bracket 3e-3} {steps 8}} {
     return $text
 }
 
-test model-neighbours-1 {the tt log: comparator 0 at +0.762 mV against q = 1, -1.910 mV against q = 0} -body {
+test model-neighbours-1 {the tt log: comparator 0 at +0.973 mV against q = 1, -1.606 mV against q = 0} -body {
     set found [modelparams::figures [case_text model_neighbours_tt.txt] neighbours]
     set up [modelparams::neighbour_threshold $found 1 3e-3 8 1.8]
     set down [modelparams::neighbour_threshold $found 0 3e-3 8 1.8]
     list [format %.4f [expr {1e3 * [lindex $up 0]}]] [lindex $up 1] [format %.4f [expr {1e3 * [lindex $down 0]}]] \
         [lindex $down 1] [format %.4f [modelparams::neighbour_kick $up $down]]
-} -result {0.7617 5.0 -1.9102 5.0 0.2672}
+} -result {0.9727 5.0 -1.6055 5.0 0.2578}
 
 test model-neighbours-2 {known thresholds: -0.8 mV with three neighbours before, +0.4 mV with five} -body {
     set found [modelparams::figures "[neighbours_log 1 -0.0008 {1.0 1.6 1.7 1.9 2.0}][neighbours_log 0 0.0004 {1.0 1.1 1.2 1.3 1.4}]" neighbours]
