@@ -31,10 +31,10 @@ its output, not judged by CI. `make crossed` runs each block's shortest bench at
        (1.71 V). dVth/dVwell measured on the chosen lvt input device at three corners and the string's
        segments graded to even the step. A sixth search step compares v* and v* + 1.
      - The trim bench (range_mv, residual_mv) at tt, ss_cold and ff_hot, 20 mismatch samples each, on the
-       drawn bank's extraction (CI: residual at most 1.05 / 1.24 / 0.91 mV); benches/dvth.sp with its table in doc/trim_dvth.md. The
-       logic bench's four cases with each threshold 0.9 step below a code (dr1_below_codes_*): in CI one
-       ends at the expected code and three end one code low on comparator 0, whose calibration decisions run
-       past clk rising (R4.10); they stay in as listed misses (signoff/pending, logic_bench).
+       drawn bank's extraction (CI: residual at most 1.05 / 1.24 / 0.91 mV); benches/dvth.sp with its table in
+       doc/trim_dvth.md. The lane's own search: the model bench's power-on calibration of 20 offset draws
+       (model_cal_residual). The logic bench's four cases with each threshold 0.9 step below a code
+       (dr1_below_codes_*), each ending at the expected code.
    * - DR2
      - valid taken as q or qb of the NOR SR latch is 1 in both hold states, so every stage starts at once
        and a code near mid-scale reads about 63.
@@ -291,6 +291,11 @@ its output, not judged by CI. `make crossed` runs each block's shortest bench at
      - high
      - Full-swing replicas, a MIM a group, read by the next clock gate; faster phases.
      - The crossed_tt_lowv rows, make crossed.
+   * - C.6
+     - ss_cold, cal = 1: the last two comparators never fire, so dibulk_cal ends them at code -15.
+     - high
+     - With cal = 1 all six start together; phi_top holds the top plates on vcm.
+     - Rows sequencer_cal_stages and model_cal_residual.
    * - R4.1
      - ss_cold, sequencer bench on the extracted bank, 0.1 V input: comparator 5 starts 1.18 ns after clk_g
        falls and each stage then takes 1.59 ns (1.91 ns after the 16-unit step): 0.62 ns in the comparator,
@@ -379,12 +384,10 @@ its output, not judged by CI. `make crossed` runs each block's shortest bench at
        (about 0.70 ns each at ss_cold), 7.65 ns against 7.2 ns; comparator 0 then reads 0 in 16 to 31 % of
        the conversions and the search settles 0.2 to 0.5 mV low.
      - medium
-     - Calibration is a second worst path: with cal = 1 the next comparator starts from the fired flag, and
-       six decisions at 1 mV fit within 90 % of the window at every corner.
-     - The sequencer bench's calibration conversion at 1 mV (`signoff sim tests/crossed.toml sequencer`):
-       with cal = 1 each driver charges its replica at once, so six stages fire by 6.55 ns at tt and 5.66 ns
-       at ff_hot, and the logic bench passes every case; four of six at ss_cold, and past 90 % of the window
-       at tt on 1.71 V (signoff/pending, sequencer-cal-path).
+     - Calibration is a second worst path: with cal = 1 the six comparators start together at the conversion
+       start (C.6), each with the whole phase for its decision.
+     - The rows sequencer_cal_stages and sequencer_cal_last_fired (CI) and the sequencer bench at every
+       crossing: six stages by 2.12 ns at ss_cold and by 2.08 ns at every crossing.
    * - R4.11
      - The staircase puts every residue at an odd multiple of 1/2 LSB, while a sine puts about 2 % of the
        conversions below 0.01 LSB, where a chain with 0.3 ns to spare runs out: the SNDR falls from 35.6 to

@@ -98,22 +98,22 @@ rst_n has been low.
 
 | figure | result | run |
 |---|---|---|
-| pass_pct | 100 % (212 of 212 cases) | `signoff sim signoff/dibulk.toml logic` on commit 3693ca3 |
+| pass_pct | 100 % (212 of 212 cases) | `signoff sim signoff/dibulk.toml logic` on commit c4e8308 |
 | reset_unknown_outputs | 0 | the same run |
-| largest residual of a comparator within the range | 2.02 mV (random_054) | the same run, from its log (logic_runs.log) |
+| largest residual of a comparator within the range | 2.06 mV (random_187) | the same run, from its log (logic_runs.log) |
 | conversions from reset release to done | 587 | the same run, case dr5_undisturbed |
-| CPU time | 57 s | the same run |
+| wall time | about 50 s, beside other runs | the same run |
 
 These figures come from the model, not from transistors, with the typical-corner parameters that the model
 bench generated into tests/cases/model_params_tt.txt (noise 0.61 mV rms, an estimate from .noise; a mean trim
-step of 1.99 mV). With cal = 1 the model's chain starts each comparator 0.22 ns after the previous fired flag,
-as the transistors do, so comparator 0 decides well before clk rises at tt (the sequencer bench's calibration
-conversion at 1 mV ends at 6.55 ns of the 8.0 ns phase) and its votes are not biased toward 0. The later
-comparators still see the kicks that the earlier decisions leave on the parked top plates; the engine keeps the
-code whose votes are nearest even, so such a bias goes straight into the residual.
+step of 1.99 mV). With cal = 1 the model starts the six comparators side by side, as the sequencer does, so
+every one decides well before clk rises (the sequencer bench's calibration conversion at 1 mV ends 1.48 ns after
+clk_g falls at tt) and no vote is biased toward 0. The top plates are held on vcm in calibration, but a decision
+still moves the thresholds of the comparators deciding beside it (0.26 mV a decision at tt, q = 1 raising
+them); the engine keeps the code whose votes are nearest even, so such a bias goes straight into the residual.
 
 The planted fault tests/faults/sixth_step_keeps_farther.patch (step 6 keeps the farther code) gives
-pass_pct = 97.17 % in the same bench with the same parameters (`signoff sim signoff/dibulk.toml logic` on a
+pass_pct = 96.23 % in the same bench with the same parameters (`signoff sim signoff/dibulk.toml logic` on a
 patched copy).
 
 ### Flow

@@ -40,7 +40,7 @@ same as at the locked ff_hot corner: the resistors' and capacitors' corner does 
 
 The comparator figures are from the first run (schematic; the comparator has not changed since). The DAC-step
 and sequencer figures are from `signoff sim tests/crossed.toml dacstep` and `sequencer --corner ... --samples 0`
-on the drawn bank's extraction with the sequencer of commit 3693ca3. The DAC-step bench steps each of the five
+on the drawn bank's extraction with the sequencer of commit bd524c7. The DAC-step bench steps each of the five
 groups in turn; its start margin is the least of the five, from the group's fired flag to the next
 comparator's clock less the group's settling to 3.5 mV.
 
@@ -49,11 +49,11 @@ comparator's clock less the group's settling to 3.5 mV.
 | comparator.t_p3p5_ns (decision at 1/4 LSB) | 0.40 | 0.538 | 0.377 | 0.433 | 0.662 | 0.369 | 0.325 | | | |
 | comparator.t_path_ns (1/4 + 3/4 + 4 x 7/4 LSB) | | 2.89 | 1.98 | 2.26 | 3.57 | 1.93 | 1.72 | | | |
 | comparator.e_fj | 150 | 239 | 289 | 277 | 195 | 350 | 283 | | | |
-| dacstep.t_settle_ns (16-unit step to 3.5 mV, both sides) | 0.30 | 0.341 | 0.338 | 0.342 | 0.514 | 0.287 | 0.264 | 0.393 | 0.379 | 0.328 |
-| dacstep.start_margin_ns (least of the five groups) | > 0 | +0.049 | +0.008 | +0.030 | +0.016 | +0.033 | +0.038 | +0.043 | +0.023 | +0.046 |
+| dacstep.t_settle_ns (16-unit step to 3.5 mV, both sides) | 0.30 | 0.339 | 0.336 | 0.341 | 0.512 | 0.286 | 0.263 | 0.391 | 0.377 | 0.327 |
+| dacstep.start_margin_ns (least of the five groups) | > 0 | +0.056 | +0.006 | +0.030 | +0.029 | +0.033 | +0.042 | +0.049 | +0.024 | +0.050 |
 | sequencer.stages_fired_min (of 6, input 0.1 V) | 6 | 6 | 6 | 6 | **5** | 6 | 6 | 6 | 6 | 6 |
-| sequencer.t_last_fired_ns (input 0.1 V; 7.2 is 90 % of the window) | 7.2 | 6.75 | 5.90 | 6.10 | 7.39 | 5.22 | 4.67 | 7.10 | 6.95 | 5.90 |
-| sequencer.t_last_fired_cal_1mv_ns (six stages at 1 mV, cal = 1) | 7.2 | 7.25 | 6.25 | 6.73 | four stages | 5.74 | 4.85 | 7.49 | 7.55 | 6.15 |
+| sequencer.t_last_fired_ns (input 0.1 V; 7.2 is 90 % of the window) | 7.2 | 6.76 | 5.87 | 6.07 | 7.40 | 5.19 | 4.67 | 7.10 | 6.92 | 5.91 |
+| sequencer.t_last_fired_cal_1mv_ns (six stages at 1 mV, cal = 1) | 7.2 | 1.61 | 1.42 | 1.50 | 2.08 | 1.28 | 1.12 | 1.68 | 1.68 | 1.41 |
 | sequencer.bbm_overlaps | 0 | 1 | 1 | 1 | 0 | 1 | 1 | 1 | 1 | 1 |
 | sequencer.pd_faults, wake_faults | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
 
@@ -70,14 +70,15 @@ comparator's clock less the group's settling to 3.5 mV.
   the sequencer bench's last flag came 7.94 and 7.74 ns into the 8.0 ns phase, and the staircase missed 32 and
   31 codes, every one odd. Kept as the rows crossed_tt_lowv_codes, crossed_tt_lowv_error,
   crossed_tt_lowv_stages and crossed_tt_lowv_last_fired: 0 missing codes and 0 LSB at both temperatures (the
-  same convert run), six stages by 7.10 and 6.95 ns.
+  same convert run), six stages by 7.10 and 6.92 ns (sequencer bench, commit bd524c7).
 - **ff_cold and ff_lowv_cold**, the fast process at the cold end with either supply: 0 missing codes, 0 LSB
   (`signoff sim tests/crossed.toml convert --corner ff_cold,ff_lowv_cold --samples 0 --at fs_mhz=100`,
   extracted bank, commit 3693ca3); no row holds them.
 - **ss_cold_rclow: five of six stages**, as at the locked ss_cold corner (convert rows pending there).
-- **Calibration at 1 mV takes longer than 90 % of the window at sf and at tt on 1.71 V** (7.25 to 7.55 ns,
-  six stages, the code right), and fires four of six at ss_cold_rclow (signoff/pending, sequencer-cal-path).
-- **One break-before-make overlap** (up0/dn0 when a stage fires right at clk_g's rise) at every crossing but
-  ss_cold_rclow, as at tt and ff_hot (signoff/pending, sequencer-bbm).
+- **Calibration at 1 mV** fires all six stages within 2.08 ns at every crossing, since the six comparators start
+  side by side with cal = 1; the rows sequencer_cal_stages and sequencer_cal_last_fired of signoff/dibulk.toml
+  hold it at each.
+- **One break-before-make overlap** (up0/dn0, or cm1 and dn0, when a stage fires right at clk_g's rise) at every
+  crossing but ss_cold_rclow, as at the locked corners (signoff/pending, sequencer-bbm).
 - The comparator's decision at 1/4 LSB and its energy exceed their budgets at most crossings, as at the locked
   corners (doc/failures.md, Comparator).

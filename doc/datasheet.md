@@ -28,9 +28,12 @@ front-end sampler, time-skew and bandwidth-mismatch calibration, and 3-stage pip
 comparator offsets are calibrated through the bulk node", section II.B.3, here on the wells of a bulk process.
 
 At power-on, the calibration engine dibulk_cal (standard cells on dvdd) holds cal high. The lane then keeps its
-inputs parked and its DACs frozen at vcm, so each comparator decides the sign of its own trimmed offset. The
-engine binary-searches the six trim codes from counted decisions, keeps the nearer of the last two codes, and
-then releases cal. The codes are held through later power-downs.
+inputs parked and its DACs frozen at vcm, so each comparator decides the sign of its own trimmed offset. In a
+calibration conversion the six comparators start together rather than down the chain, because every one of them
+decides near zero input and six such decisions in a row would not fit the conversion phase; phi_top stays high
+meanwhile, so the top plates sit on vcm and one comparator's kick drains away instead of biasing the others.
+The engine binary-searches the six trim codes from counted decisions, keeps the nearer of the last two codes,
+and then releases cal. The codes are held through later power-downs.
 
 ```
               +-----------+ bpp5..0 +---------+ top_p
@@ -113,8 +116,8 @@ in signoff/pending with its reason.
 | missing codes (model) | the model's own staircase, the lane's chain timing at the corner | 0 | 48 | 0 | 0 at tt and ff_hot (the project's own) | model, CI | met where held |
 | largest code error at 125 MS/s | the staircase at 125 MS/s | 1 LSB (32 codes missing) | | | 1 LSB (stretch) | extracted bank, CI | printed, gates nothing |
 | trim range | smaller correction of codes +15 and -15, least of 20 mismatch samples | 28.7 mV | 38.9 mV | 21.6 mV | 30 mV | extracted bank, CI | fails at tt and ff_hot |
-| residual offset | after the trim bench's search of comparator 0, worst of 20 samples | 1.05 mV | 1.24 mV | 0.91 mV | 3 mV | extracted bank, CI | met on the bench |
-| residual offset (lane) | after dibulk_cal's power-on calibration of the lane, worst of 20 offset draws of six comparators | 1.76 mV | 51.7 mV | 1.48 mV | 3 mV | model, `signoff sim` of the model bench on the circuits of commit 3693ca3 | fails at ss_cold |
+| residual offset | after the trim bench's search of comparator 0, worst of 20 samples | 1.05 mV | 1.24 mV | 0.91 mV | 3 mV | extracted bank, CI | met |
+| residual offset (lane) | after dibulk_cal's power-on calibration of the lane, worst of 20 offset draws of six comparators | 1.76 mV | 1.72 mV | 1.49 mV | 3 mV | model, the model bench in `make calibration` on commit bd524c7 | met |
 | well forward bias | largest rise of a source above its well: supply ramp, decisions, power-down | 0.287 V | 0.277 V | 0.280 V | 0.3 V | extracted bank, CI | met |
 | sampler SFDR | switch with its DAC load, 49.22 MHz at -1 dBFS | 89.7 dBc | 88.0 dBc | 68.8 dBc | 46 dBc | extracted bank as load, CI | met |
 | wake-up | first code within 1 LSB and every well within half a step after pd falls | 146.7 ns | 176.7 ns | 120.5 ns | 200 ns | extracted bank, CI | met |
@@ -134,17 +137,17 @@ in signoff/pending with its reason.
 The conversion at ss_cold fails because the asynchronous chain reaches only five of the six stages within the
 8 ns conversion phase: there each decision takes 0.65 ns at 0.1 V and its sensing 0.29 ns (sequencer bench).
 At the typical and fast processes the staircase converts without a missing code at the ends of the supply and
-temperature ranges, on 1.71 V at -40 C and 85 C too, where the last fired flag at 0.1 V comes 7.10 and 6.95 ns
+temperature ranges, on 1.71 V at -40 C and 85 C too, where the last fired flag at 0.1 V comes 7.10 and 6.92 ns
 into the 8.0 ns phase (convert and sequencer benches at the crossed corners, `make crossed`, extracted bank). The trim range falls short at tt and ff_hot
 because the input pair decides at a high overdrive there, where its threshold moves only 0.08 to 0.10 mV for
 each mV of well. Both are the next design steps (doc/failures.md gives the recorded attempts).
 
-The residual offset that the lane's own calibration leaves fails at ss_cold, although the trim bench meets it.
-In a calibration conversion every comparator sits within about a millivolt of its threshold, so each decision
-is slow (1.25 ns at ss_cold), and with the chain starting each comparator from the previous fired flag only four
-of the six fire before clk rises (sequencer bench at 1 mV, extracted bank). dibulk_cal counts a comparator that
-never fires as q = 0 and ends it at code -15, tens of millivolts from zero (the model's calibration of 20 offset
-draws). The trim bench searches comparator 0 alone and reads it up to 6.5 ns after the edge, so it cannot see this.
+The residual offset is given twice. The trim bench searches comparator 0 alone on transistors; the lane's own
+figure is the model's power-on calibration of 20 offset draws, with each corner's chain timing and the kick that
+a decision leaves on the comparators still deciding beside it (0.26 / 0.14 / 0.34 mV a decision at tt / ss_cold
+/ ff_hot, measured on transistors by the model bench). In a calibration conversion at 1 mV all six comparators
+fire 1.48 / 2.12 / 1.26 ns after clk_g falls (sequencer bench, extracted bank, commit bd524c7) and by 2.08 ns at
+every crossed corner (`signoff sim tests/crossed.toml sequencer`), well before clk rises.
 
 Other figures of the blocks, read from CI's logs: the offset before trim has a standard deviation of 6.7 /
 7.7 / 8.2 mV at tt / ss_cold / ff_hot over the trim bench's 20 samples; the extracted bank decides at its
@@ -155,32 +158,31 @@ threshold plus or minus 3.5 mV in 0.484 / 0.731 / 0.411 ns.
 The power bench (`make power`, benches/power.tcl) simulates the lane exactly as the sine bench drives it, with
 each block's avdd pins on a supply of their own and the sequencer's rails split further, and averages over 16
 conversions at tt. The figures below are from `signoff sim signoff/dibulk.toml power --corner tt` on the
-extracted bank, with the circuits of commit 3693ca3.
+extracted bank, with the circuits of commit bd524c7.
 
 | block | power (mW) | the architecture's budget (mW) |
 |---|---|---|
-| sequencer and output register | 0.609 | 0.20 |
-| comparator bank | 0.182 | 0.10 |
+| sequencer and output register | 0.603 | 0.20 |
+| comparator bank | 0.181 | 0.10 |
 | samplers (two) | 0.061 | 0.20 |
 | trim string and selectors | 0.044 | 0.05 |
 | CDAC switch drivers (avdd) | 0.042 | 0.05 (DAC, with the references) |
 | references (vrefp, vrefn, vcm) | 0.009 | |
 | bias and power-down | 0.025 | |
-| total | 0.970 | 0.60 |
+| total | 0.964 | 0.60 |
 
-The total agrees with the sine bench's 0.972 mW in CI. Of the 0.37 mW over the plan, the sequencer takes
-0.41 mW beyond its budget and the comparator bank 0.082 mW, while the samplers stay 0.14 mW under theirs. The
+The total agrees with the sine bench's 0.959 mW (`signoff sim` on the same circuits). Of the 0.37 mW over the plan,
+the sequencer takes 0.41 mW beyond its budget and the comparator bank 0.082 mW, while the samplers stay 0.14 mW under theirs. The
 sequencer's share by rail is:
 
 | sequencer rail | power (mW) | what it feeds |
 |---|---|---|
-| gated logic rail vg | 0.307 | the six stages' sensing and fired flags, the DAC drivers' logic and replicas, the output flip-flops |
-| phase generator (always on) | 0.174 | wake-up latches, phi_top, phi_in, cm, clr, the start of stage 5 |
+| gated logic rail vg | 0.298 | the six stages' sensing and fired flags, the DAC drivers' logic and replicas, the output flip-flops |
+| phase generator (always on) | 0.176 | wake-up latches, phi_top, phi_in, cm, clr, the starts of stage 5 and of calibration |
 | stages' clock gates (always on) | 0.066 | the comparators' clock NANDs |
 | DAC drivers' rail vdac | 0.051 | up and dn into the CDACs' switch gates |
 | DAC drivers' avdd | 0.012 | the fpb inverters |
 
-The chain's sixth pass made it faster at the same power (0.970 mW against 0.971 mW before, the same bench).
 The gated logic rail and the phase generator are the sequencer's largest loads, so a cut toward the
 architecture's aim of 0.95 mW would be made there; it is not made yet.
 
@@ -192,7 +194,7 @@ architecture's aim of 0.95 mW would be made there; it is not made yet.
 | CDACs (two) | about 2,000 | estimate: 64 units at a 4 um pitch, switches |
 | trim DAC with the well capacitors | about 4,000 | estimate: twelve 0.5 pF MIMs, string, selectors |
 | samplers (two) | about 800 | estimate: two 0.4 pF bootstrap MIMs, switches |
-| sequencer | about 1,500 | estimate: 347 MOSFETs and five replica MIMs |
+| sequencer | about 1,500 | estimate: 355 MOSFETs and five replica MIMs |
 | reference and vcm decoupling | about 3,300 | estimate: three 32 x 32 um MIMs with spacing |
 | total of the lane | about 0.0146 mm2 | the bank drawn, the rest estimated |
 | dibulk_cal | 11,726 of cells in a 40,393 um2 core (25 % utilization) | OpenROAD, CI |
@@ -253,8 +255,8 @@ The drawn comparator bank (layout/dibulk_comparator_bank.tcl, drawn by `make plo
 | dibulk_trim_select (x6) | xschem/dibulk_trim_select.sch (+ .sym) | 44 | 16:1 PMOS tree, sign steering to wl or wr, 0.5 pF well capacitors returned to avdd |
 | dibulk_trim_dac | spice/dibulk_trim_dac.spice | 265 | the string and six selectors |
 | dibulk_bias | xschem/dibulk_bias.sch (+ .sym) | 8 | power-down: clock-stopping NAND, string enable |
-| dibulk_sequencer | spice/dibulk_sequencer.spice over xschem/dibulk_seq_*.sch | 347 | phases, the asynchronous chain (six stages), DAC drivers with their replicas (a MIM a group), output flip-flops, high-Vt headers |
-| dibulk_lane | spice/dibulk_lane.spice | 890 | the lane |
+| dibulk_sequencer | spice/dibulk_sequencer.spice over xschem/dibulk_seq_*.sch | 355 | phases, the asynchronous chain (six stages), DAC drivers with their replicas (a MIM a group), output flip-flops, high-Vt headers |
+| dibulk_lane | spice/dibulk_lane.spice | 898 | the lane |
 | dibulk_cal | rtl/dibulk_cal.sv | standard cells | the power-on offset search |
 
 ## Interface notes
@@ -270,3 +272,4 @@ The drawn comparator bank (layout/dibulk_comparator_bank.tcl, drawn by `make plo
 - The comparator bank's `inp` is the N side's top plate and `inn` the P side's: bottom-plate sampling inverts
   the held voltage, so q = 1 still means vinp > vinn.
 - The sequencer resets a comparator once its fired flag is set and its SR latch holds q.
+- With cal = 1 phi_top stays high through the conversion, and every comparator starts at the conversion start.

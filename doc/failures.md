@@ -397,7 +397,7 @@ capacitance-only extraction, the bank bench) and scratch decks on its extraction
   strong two-PMOS path in each driver (MRC1, MRC2) charges the replica node at once, so the next clock follows
   the fired flag by 0.22 ns at tt (the model bench's chain deck); the calibration conversion at 1 mV then fires
   six stages by 6.52 ns at tt, and the logic bench passes every case. Still four of six at ss_cold, where six
-  decisions at 1 mV take about 0.96 ns each (signoff/pending, sequencer-cal-path).
+  decisions at 1 mV take about 0.96 ns each; replaced by the calibration start below.
 - **phi_in and all six cm are on together for about 0.2 ns when cal falls during track** (sequencer bench, at
   every corner). Cause: both are switched from calb and nothing orders them. Fix, not built yet: phi_in waits
   for cm to fall. Open.
@@ -444,6 +444,30 @@ capacitance-only extraction, the bank bench) and scratch decks on its extraction
   driver rails sag), and MIMs tuned at nominal resistors and capacitors left the 8-unit step 0.012 ns early at
   ff_hot, whose low MIM speeds the replicas while the steps do not (both enlarged); a longer replica PMOS
   (L = 0.35 and 0.5 um) tracked the steps' temperature worse. Power at tt stays 0.970 mW (power bench).
+- **Calibration at ss_cold: the last comparators never fired, so dibulk_cal ended them at code -15** (sequencer
+  bench, a calibration conversion at 1 mV: four of six stages; the model's power-on calibration of 20 offset
+  draws: 20 of 120 residuals above 3 mV, the largest 51.7 mV). The trim bench met the row (1.24 mV) because it
+  searches comparator 0 alone and reads it up to 6.5 ns after the edge. Cause: with cal = 1 the chain still
+  started each comparator from the previous fired flag, and each decision near zero input took 1.25 ns at
+  ss_cold. Fix: with cal = 1 the six comparators start together. cstb = NAND(cal, cv) raises every replica node
+  at the conversion start through a 3/0.15 PMOS (MRS), a foot on the replica's pull-down (MRNC) keeps the two
+  from fighting, and phi_top stays high, so the top plates sit on vcm. Starting them together on floating top
+  plates was not enough: comparator 0's threshold moved by +-4.6 mV at tt when the five others all decided one
+  way (a one-off deck, extracted bank), because their kicks stay on the plates. With the plates held on vcm it
+  moves 0.26 / 0.14 / 0.34 mV for each such decision at tt / ss_cold / ff_hot (the model bench's neighbours
+  deck), and the model applies that. A first cut kept MRC1 and MRC2 and put a 0.42 um start device in series
+  with MRC1: the comparators then started 0.39 to 1.30 ns apart at tt, the kick came out smaller and of the
+  other sign (-0.10 mV), and the lane had 908 MOSFETs against its 900. MRS now takes MRC2's place on rep, so the
+  replicas keep their load and the lane has 898; MRC2's gate load left fdb, so dn rises a few picoseconds
+  sooner and the cm1/dn0 overlap of the other corners now shows at ss_cold too (sequencer-bbm). The first hold of
+  phi_top widened MTNA from 8 to 12 um over a 24 um MTNC: the heavier clkgb cost the sine bench 0.5 dB at tt
+  (35.53 against 36.08 dB; 36.18 dB with clkgb's inverter widened to match), so MTNA stays 8 um over a 48 um
+  MTNC and clkgb keeps its load (sine bench 36.01 dB at commit bd524c7). Results: six of six fire by 1.48 / 2.12
+  / 1.26 ns at tt / ss_cold / ff_hot in the sequencer bench's calibration conversion and by 2.08 ns at every
+  crossing (commit bd524c7); the lane with cal high and trim codes 0 fired all six in each of eight conversions,
+  the last 1.70 / 2.38 ns after clk fell at tt / ss_cold (a scratch lane deck on the first hold, extracted bank);
+  residuals after the lane's own calibration 1.76 / 1.72 / 1.49 mV (make calibration, commit bd524c7); the logic
+  bench still passes every case.
 - **clr reaches only 1.49 to 1.52 V 0.6 ns after clk_g rises at ss_cold** (sequencer bench's track check, 5
   faults, against 0.9 of vdd). Cause not traced yet; every comparator's clock is back high by then, so no
   decision is disturbed. Open.

@@ -37,8 +37,16 @@ Each stage is timed as the sequencer runs it:
 The decision time t_dec is a table against the comparator's own overdrive, interpolated in ln |v - theta|
 and extended below its first point along its first segment. A stage whose fired flag comes later than clk
 rising plus the output register's clock delay loads no bit, and neither does any later stage, so its bit and
-every later bit read 0. With cal = 1 the inputs are parked (x = 0), the DAC is frozen (no w_k), every start
-follows the fired flag by t_cal and the first start is t_first_cal. pd = 1 stops conversions and holds d at 0.
+every later bit read 0. pd = 1 stops conversions and holds d at 0.
+
+With cal = 1 the inputs are parked (x = 0), the DAC is frozen (no w_k) and the top plates are held on vcm, so no
+kick(q) stays on them. The six comparators start side by side, each at its own start_k = t_cal,k, and their
+decisions are taken in the order of their fired flags. A decision moves the thresholds of the comparators that
+are still deciding:
+
+    theta_j <- theta_j + k_cal (2 q_k - 1)      for every j not yet decided
+
+A bit is lost only where its own fired flag comes after the register's clock.
 
 ## Ports and hooks
 
@@ -74,8 +82,10 @@ drawn bank's extraction, the other blocks' schematics). The decks are in benches
 | decision_mv, decision_q1_ns, decision_q0_ns | t_dec | clock at vdd/2 to the winning output at vdd/2, at 0.1 to 100 mV from each comparator's own threshold, each comparator once a transient (bank deck), levelled to the chain deck's decisions at 3.5 and 100 mV, which the sequencer's own clock edge makes |
 | noise_mv | rms of n_k | .noise of comparator 5 with its clock low and its outputs held near avss by noiseless resistors (the pair integrating), input-referred, from 100 kHz to 1/(2 T_int), T_int the time from its clock to both outputs at a tenth of vdd at 100 mV (noise deck, KLU off) |
 | sampler_noise_mv | rms of n_ktc | sqrt(2 kT / (C_array + C_top)) at the corner's temperature |
-| chain_ns | t_first, t_sense, t_16, t_8, t_4, t_2, t_1, t_cal | the sequencer with the bank and the bias, one conversion at 100 mV and one with cal = 1 at 3.5 mV (chain deck); t_16 .. t_1 from the first, comparator k's fired flag to comparator k-1's clock across the step of k's own group (k = 5 .. 1); t_sense the mean over every stage of both, t_cal over the five steps of the second |
-| first_start_cal_ns, register_ns | t_first_cal; clk rising to the register's clock | the same run |
+| chain_ns | t_first, t_sense, t_16, t_8, t_4, t_2, t_1 | the sequencer with the bank and the bias, one conversion at 100 mV and one with cal = 1 at 3.5 mV (chain deck); t_16 .. t_1 from the first, comparator k's fired flag to comparator k-1's clock across the step of k's own group (k = 5 .. 1); t_sense the mean over every stage of both |
+| calibration_start_ns | t_cal,0 .. t_cal,5 | clk falling to each comparator's clock in the second conversion of the same run |
+| calibration_kick_mv | k_cal | comparator 0's threshold with the top plates held on vcm, bisected while the other five, their wells tilted by 0.25 V, all decide q = 1 and then all q = 0: half the difference over the neighbours that fired before comparator 0 (neighbours deck) |
+| register_ns | clk rising to the register's clock | the chain deck |
 
 The offsets before trim are the bank's own plus a fixed draw (seed 4711) at the offset sigma that the trim
 bench's 20 mismatch samples show on the extracted bank in CI: 6.7, 7.7 and 8.2 mV at tt, ss_cold and ff_hot.
@@ -89,31 +99,34 @@ operating point for the wells.
 
 ## Figures
 
-From the model bench, `signoff sim signoff/dibulk.toml model --corner C`, on commit 3693ca3, the drawn bank's
+From the model bench, `signoff sim signoff/dibulk.toml model --corner C`, on commit bd524c7 (the runs of `make
+calibration`), the drawn bank's
 extraction in every run. "With noise" is the model with its estimated noise; "quiet" is the same record without
 noise; "nominal" is the model as the transistor benches run the lane (no mismatch, trim code 0, no noise). The
-transistors' figures are the convert bench's staircase (`signoff sim` on the same commit) and the sequencer
-bench (`signoff sim tests/crossed.toml sequencer`, same commit; every comparator at one input).
+transistors' figures are the convert bench's staircase and the sequencer bench (`signoff sim` on the circuits
+of the same commit; in the sequencer bench every comparator sees one input).
 
 | figure | tt | ss_cold | ff_hot | transistors |
 |---|---|---|---|---|
-| SNDR with noise (dB) | 36.26 | 24.10 | 36.25 | |
+| SNDR with noise (dB) | 36.26 | 24.10 | 36.21 | |
 | SNDR quiet (dB) | 36.48 | 24.04 | 36.47 | |
 | SNDR nominal (dB) | 36.50 | 24.04 | 36.51 | |
-| staircase: missing codes / largest error (LSB) | 0 / 0 | 47 / 3 | 0 / 0 | convert bench: 0 / 0, 44 / 3, 0 / 0 |
+| staircase: missing codes / largest error (LSB) | 0 / 0 | 47 / 3 | 0 / 0 | convert bench: 0 / 0, 46 / 3, 0 / 0 |
 | the same, nominal | 0 / 0 | 47 / 3 | 0 / 0 | |
-| last fired flag at 3.5 mV (ns after clk_g falls; stages) | 7.063 (6) | 7.324 (4) | 5.971 (6) | 7.098 (6), 7.432 (4), 5.987 (6) |
-| the same at 0.3 mV | 7.620 (6) | 7.667 (4) | 6.776 (6) | 7.648 (6), 7.789 (4), 6.937 (6) |
-| the same at 100 mV | 6.178 (6) | 7.676 (5) | 5.060 (6) | 6.171 (6), 7.689 (5), 5.050 (6) |
+| last fired flag at 3.5 mV (ns after clk_g falls; stages) | 7.072 (6) | 7.360 (4) | 5.951 (6) | 7.140 (6), 7.481 (4), 5.995 (6) |
+| the same at 0.3 mV | 7.629 (6) | 7.703 (4) | 6.756 (6) | 7.688 (6), 7.842 (4), 6.953 (6) |
+| the same at 100 mV | 6.186 (6) | 7.726 (5) | 5.042 (6) | 6.163 (6), 7.706 (5), 5.022 (6) |
 | alpha | 0.8157 | 0.8395 | 0.7850 | |
 | comparator noise (mV rms at the comparator, estimate) | 0.609 | 0.419 | 0.769 | |
 | kick, q = 1 / q = 0 (mV at the comparator) | -0.248 / 0.257 | -0.387 / 0.397 | -0.393 / 0.380 | |
 | mean trim step (mV) | 1.99 | 2.66 | 1.54 | |
-| wall time of the bench (s, beside other runs) | 148 | 79 | 83 | |
+| neighbour kick in calibration (mV a decision) | 0.258 | 0.136 | 0.342 | |
+| residual after the power-on calibration, 20 draws: largest / mean (mV) | 1.759 / 0.617 | 1.722 / 0.617 | 1.493 / 0.492 | trim bench, one comparator (CI on 4a3954a): 1.05, 1.24, 0.91 |
+| wall time of the bench (s, beside other runs) | 115 | 66 | 63 | |
 
 At ss_cold the model loses its last bits as the transistors do: its chain fires four or five of the six stages
 within the conversion phase, and its staircase misses 47 codes with 3 LSB of error, against the convert bench's
-44 codes and 3 LSB. The last fired flag agrees with the sequencer bench within 0.16 ns, with the same number of
+46 codes and 3 LSB. The last fired flag agrees with the sequencer bench within 0.20 ns, with the same number of
 stages, at every corner and input; note that in both every comparator sees the small input, which is harder
 than the lane's worst path.
 
@@ -121,45 +134,45 @@ The model's SNDR without noise at tt is compared with the transistors' sine benc
 goal, within 1.5 dB). The noise estimate costs 0.2 dB. With the engine's codes the residual thresholds are under
 a trim step, and the quiet and nominal records differ by 0.02 dB at tt.
 
-The calibration conversions are the model's other worst path: all six thresholds within a few tenths of a
-millivolt of zero, so six slow decisions fall in one conversion. With cal = 1 the chain starts each comparator
-from the previous fired flag (0.22 ns at tt in the chain deck), so at tt and ff_hot every comparator decides
-before clk rises, and the logic bench on the tt parameters (tests/cases/model_params_tt.txt) passes every case.
+In a calibration conversion all six thresholds sit within a few tenths of a millivolt of zero, so every
+decision is slow. The six start side by side, 0.52 to 0.77 ns after clk falls at tt (chain deck), and each
+decision moves the thresholds of those still deciding by 0.26 / 0.14 / 0.34 mV at tt / ss_cold / ff_hot
+(neighbours deck). The model bench's power-on calibration
+of 20 offset draws leaves at most 1.76 / 1.72 / 1.49 mV (cal_residual_mv), and the logic bench on the tt
+parameters (tests/cases/model_params_tt.txt) passes every case.
 
 ## Records
 
 These records are too long for CI and are run on the model by `make linearity` and `make calibration`, which
 write the two sections below. At tt and ff_hot the calibrated model's largest DNL and INL stay under a fifth of
-an LSB, and every residual stays under the 3 mV of the trim row. At ss_cold the chain reaches only four or five
-stages, so the ramp loses the codes of the last bit, and in calibration comparator 0 never fires before clk
-rises. It reads 0 in every counted decision, and the search ends it at code -15, tens of millivolts from zero.
-This is the calibration's second worst path, which the transistors' sequencer bench shows too (four stages
-fired at 1 mV with cal = 1 at ss_cold).
+an LSB. At ss_cold the chain reaches only four or five stages of a conversion, so the ramp loses the codes of
+the last bit. Every residual stays under the 3 mV of the trim row at every corner, ss_cold included, since the
+calibration's six decisions run side by side.
 
 <!-- linearity: begin -->
-Written by `make linearity` (benches/model/records.tcl) on 2026-12-21, commit d9e1b5a.
+Written by `make linearity` (benches/model/records.tcl) on 2026-12-21, commit bd524c7.
 Each corner's parameters come from its model bench run. The model is calibrated at power-on from the offset
 draw of seed 4711, then converts a ramp of 16384 samples from 2 LSB below the full scale to
 2 LSB above it, with the estimated noise.
 
 | corner | largest DNL (LSB) | largest INL (LSB) | inner codes missing | calibration (conversions) |
 |---|---|---|---|---|
-| tt | 0.12 | 0.14 | 0 | 590 |
-| ss_cold | 3.04 | 2.84 | 45 | 590 |
-| ff_hot | 0.16 | 0.18 | 0 | 590 |
+| tt | 0.17 | 0.16 | 0 | 590 |
+| ss_cold | 3.06 | 3.00 | 46 | 590 |
+| ff_hot | 0.16 | 0.17 | 0 | 590 |
 <!-- linearity: end -->
 
 <!-- calibration: begin -->
-Written by `make calibration` (benches/model/records.tcl) on 2026-12-21, commit d9e1b5a.
+Written by `make calibration` (benches/model/records.tcl) on 2026-12-21, commit bd524c7.
 Each corner's parameters come from its model bench run. dibulk_cal calibrates the model at power-on, with the
 estimated noise, for 20 offset draws a corner (seeds 5101 to 5120, six comparators each).
 The residual is the threshold at the final code.
 
 | corner | offset sigma (mV) | mean residual (mV) | largest residual (mV) | above 3.0 mV | at code +-15 |
 |---|---|---|---|---|---|
-| tt | 6.7 | 0.547 | 1.759 | 0 | 0 |
-| ss_cold | 7.7 | 7.365 | 51.726 | 20 | 20 |
-| ff_hot | 8.2 | 0.470 | 1.483 | 0 | 0 |
+| tt | 6.7 | 0.617 | 1.759 | 0 | 0 |
+| ss_cold | 7.7 | 0.617 | 1.722 | 0 | 0 |
+| ff_hot | 8.2 | 0.492 | 1.493 | 0 | 0 |
 <!-- calibration: end -->
 
 ## Planted fault
