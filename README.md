@@ -36,7 +36,7 @@ simulations. Limits are the specification's; failing rows are shown as failing a
 
 | row | tt | ss_cold | ff_hot | limit | source, run | state |
 |---|---|---|---|---|---|---|
-| missing codes / largest error, 128-cycle staircase, 100 MS/s | 0 / 0 LSB | 48 / 3 LSB | 0 / 0 LSB | 0 / 1 LSB | extracted bank, CI | fails at ss_cold, and at tt on 1.71 V (32 / 1 LSB at -40 C, 31 / 1 LSB at 85 C; extracted bank, make crossed) |
+| missing codes / largest error, 128-cycle staircase, 100 MS/s | 0 / 0 LSB | 48 / 3 LSB | 0 / 0 LSB | 0 / 1 LSB | extracted bank, CI | fails at the slow process on 1.71 V (ss_cold, and at 85 C: 32 / 1 LSB, a scratch convert deck on commit ee96cfd); met at tt on 1.71 V, 0 / 0 LSB at -40 C and 85 C (make crossed, commit 3693ca3) |
 | the same, the model's own staircase | 0 / 0 LSB | 48 / 3 LSB | 0 / 0 LSB | 0 codes at tt and ff_hot (the project's own) | model, CI | met where held |
 | trim range, least of 20 mismatch samples | 28.7 mV | 38.9 mV | 21.6 mV | 30 mV | extracted bank, CI | fails at tt and ff_hot |
 | residual offset after the trim bench's search, worst of 20 | 1.05 mV | 1.24 mV | 0.91 mV | 3 mV | extracted bank, CI | met |
@@ -49,7 +49,7 @@ simulations. Limits are the specification's; failing rows are shown as failing a
 | SNDR, transistors, 49.22 MHz at -1 dBFS | 36.96 dB | | | | extracted bank, CI | printed |
 | SNDR, model with estimated noise | 36.26 dB | 24.10 dB | 36.25 dB | 34 dB | model, CI | fails at ss_cold |
 | model against transistors, no noise | 0.48 dB (36.48 against 36.96 dB) | | | 1.5 dB | model and extracted bank, CI | met |
-| calibration bench, seeds within 3 mV | 98.58 % of 212 | | | 99 % | model and RTL in Icarus, CI | fails |
+| calibration bench, seeds within 3 mV | 100 % of 212 | | | 99 % | model and RTL in Icarus, `signoff sim` on commit c4e8308 | met |
 | dibulk_cal: unknown outputs after reset, slack, routing violations | 0, +0.103 / +0.105 ns, 0 | | | 0, 0 ns, 0 | RTL in Icarus, OpenROAD, CI | met |
 
 The datasheet (doc/datasheet.md) gives every figure with its condition, source and run, the power by block,

@@ -61,8 +61,10 @@ conversions therefore delays done by about N plus the part of the step already s
 is released simply delays the start.
 
 After done, pd has no effect on the engine. cal stays low, done stays high and the codes are held through any
-number of power-downs. The engine's registers are clocked only while cal is high, through a latch-based clock
-gate, so after done only the reset synchroniser, the gate's latch and cal's register still see clk.
+number of power-downs. The residual offset holds at the temperature and supply at which the codes were found,
+and after a change of either a new calibration (rst_n) restores it. The engine's registers are clocked only while
+cal is high, through a latch-based clock gate, so after done only the reset synchroniser, the gate's latch and
+cal's register still see clk.
 
 ## Timing of the flow
 

@@ -111,8 +111,8 @@ in signoff/pending with its reason.
 
 | parameter | condition | tt | ss_cold | ff_hot | limit | source, run | state |
 |---|---|---|---|---|---|---|---|
-| missing codes | 128-cycle staircase, 100 MS/s, two samples a code | 0 | 48 | 0 | 0 | extracted bank, CI | fails at ss_cold, and at tt on 1.71 V (32 at -40 C, 31 at 85 C, make crossed) |
-| largest code error | the same | 0 LSB | 3 LSB | 0 LSB | 1 LSB | extracted bank, CI | fails at ss_cold (1 LSB at tt on 1.71 V) |
+| missing codes | 128-cycle staircase, 100 MS/s, two samples a code | 0 | 48 | 0 | 0 | extracted bank, CI | fails at the slow process on 1.71 V (ss_cold, and at 85 C: 32); 0 at tt on 1.71 V, -40 C and 85 C (make crossed) |
+| largest code error | the same | 0 LSB | 3 LSB | 0 LSB | 1 LSB | extracted bank, CI | fails at ss_cold (1 LSB at the slow process on 1.71 V and 85 C; 0 LSB at tt on 1.71 V, -40 C and 85 C, make crossed) |
 | missing codes (model) | the model's own staircase, the lane's chain timing at the corner | 0 | 48 | 0 | 0 at tt and ff_hot (the project's own) | model, CI | met where held |
 | largest code error at 125 MS/s | the staircase at 125 MS/s | 1 LSB (32 codes missing) | | | 1 LSB (stretch) | extracted bank, CI | printed, gates nothing |
 | trim range | smaller correction of codes +15 and -15, least of 20 mismatch samples | 28.7 mV | 38.9 mV | 21.6 mV | 30 mV | extracted bank, CI | fails at tt and ff_hot |
@@ -126,7 +126,7 @@ in signoff/pending with its reason.
 | SNDR (transistors) | 128 coherent samples, 49.22 MHz at -1 dBFS | 36.96 dB | | | (compared with the model) | extracted bank, CI | printed |
 | SNDR (model) | the same record, comparator noise estimated from .noise | 36.26 dB | 24.10 dB | 36.25 dB | 34 dB | model, CI | fails at ss_cold |
 | SNDR (model, no noise) | the same record | 36.48 dB (0.48 dB below the transistors) | | | within 1.5 dB of the transistors | model, CI | met |
-| calibration | seeds whose six residual offsets end within 3 mV, of 200 and more | 98.58 % of 212 | | | 99 % | model and dibulk_cal in Icarus, CI | fails (three directed cases, comparator 0) |
+| calibration | seeds whose six residual offsets end within 3 mV, of 200 and more | 100 % of 212 | | | 99 % | model and dibulk_cal in Icarus, `signoff sim` on commit c4e8308 | met |
 | logic after reset | outputs of dibulk_cal unknown after reset | 0 | | | 0 | Icarus, CI | met |
 | logic timing | worst setup / hold slack, slow and fast libraries, 5 % derate | +0.103 / +0.105 ns | | | 0 ns (at least) | OpenROAD, CI | met |
 | logic routing | violations after detailed routing | 0 | | | 0 | OpenROAD, CI | met |
@@ -134,8 +134,11 @@ in signoff/pending with its reason.
 | top-plate residue (the project's own) | charge one decision leaves after reset, larger of q = 1 and q = 0 | 0.018 LSB | 0.023 LSB | 0.028 LSB | 0.05 LSB | extracted bank, CI | met |
 | systematic offset (the project's own) | largest of the six comparators, no mismatch | 0.175 mV | 0.475 mV | 0.375 mV | 1 mV | extracted bank, CI (signoff/dibulk_bank.toml) | met |
 
-The conversion at ss_cold fails because the asynchronous chain reaches only five of the six stages within the
-8 ns conversion phase: there each decision takes 0.65 ns at 0.1 V and its sensing 0.29 ns (sequencer bench).
+The conversion fails at the slow process on 1.71 V because the asynchronous chain reaches only five of the six
+stages within the 8 ns conversion phase at ss_cold: there each decision takes 0.65 ns at 0.1 V and its sensing
+0.29 ns (sequencer bench). At the slow process on 1.71 V and 85 C, with resistors and capacitors high, comparator
+0 never fires before clk rises in the staircase, so every odd code is missing (32 codes, 1 LSB; a scratch copy of
+the convert bench's deck at that corner, extracted bank, commit ee96cfd).
 At the typical and fast processes the staircase converts without a missing code at the ends of the supply and
 temperature ranges, on 1.71 V at -40 C and 85 C too, where the last fired flag at 0.1 V comes 7.10 and 6.92 ns
 into the 8.0 ns phase (convert and sequencer benches at the crossed corners, `make crossed`, extracted bank). The trim range falls short at tt and ff_hot
@@ -206,7 +209,8 @@ reset and the input switches open, and puts the sequencer behind its high-Vt hea
 draws 0.013 to 1.48 uA from avdd (worst at ff_hot, sleep row above). When pd falls, the conversion after the
 next full track phase is the first; its code is within 1 LSB, and every well within half a trim step, 120 to
 177 ns after pd falls (wake-up row). The trim string's 24 uA and the six selectors' well capacitors set that
-time; the codes in dibulk_cal are kept through power-down, so no calibration is needed after it.
+time. The codes in dibulk_cal are kept through power-down. The residual offset holds at the temperature and
+supply at which they were found, and after a change of either a new calibration (rst_n) restores it.
 
 ## Calibration
 
