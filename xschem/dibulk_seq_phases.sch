@@ -469,7 +469,7 @@ N 2540 880 2700 880 {}
 C {devices/opin.sym} 2700 880 0 0 {name=p8 lab=cm0}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=MKBP W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1500 2 0 {name=l95 sig_type=std_logic lab=avdd}
-T {MKBP 2/0.15: calb into five cm gates, cm0 and the five replicas' calibration gates} 45 1475 0 0 0.2 0.2 {}
+T {MKBP 2/0.15: calb into the five drivers' cm gates and cm0} 45 1475 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1660 0 0 {name=MKBN W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1660 2 0 {name=l96 sig_type=std_logic lab=avss}
 T {MKBN 1/0.15: as MKBP} 45 1635 0 0 0.2 0.2 {}
