@@ -542,7 +542,8 @@ capacitance-only extraction, the bank bench) and scratch decks on its extraction
   of 30 minutes and 200 CPU-minutes. Cause: this machine runs every bench 1.5 to 1.8 times slower than the one
   of the earlier runs (a nominal trim sample at tt: 54.8 s of CPU against 24 to 36 s), the model, logic and
   flow benches with their faults add about 27 CPU-minutes, and signoff starts the sine run only after the
-  trim samples and the short benches. Open (signoff/pending, ci-time); the lane's cost is the place to cut.
+  trim samples and the short benches. On commit cacf2ea, with the sequencer and model benches added, make check
+  took 1239 s and 119.1 CPU-minutes, within the aims.
 
 ## Calibration engine (dibulk_cal) and its flow
 

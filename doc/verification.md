@@ -63,20 +63,13 @@ klayout, iverilog, yosys, the OpenROAD flow and signoff) and runs `make check`, 
 time and ends with a line `N passed, N failed`. The aim is 30 minutes on 8 cores and at most 200 CPU-minutes,
 so that a machine with 2 cores stays within CI's limit of 120 minutes.
 
-The last runs, `d=$(mktemp -d); git clone . "$d/dibulk" && cd "$d/dibulk" && bash .ci/run` with an empty HOME
-and the locked files beside the clone (so the lock check compared them), were made on commits 34e8953 and
-4a3954a (which changed only documents, pending reasons and the sequencer bench, which no row uses). Both ended
-alike: signoff/dibulk_bank.toml SIGNOFF PASS, signoff/dibulk.toml SIGNOFF OPEN with every failing item in
-signoff/pending, `204 passed, 0 failed`, and the same figures. make check printed `wall 3075 s, CPU 266.3 min`
-on 34e8953, while simulations of the next design step shared the machine for its last 15 minutes, and `wall
-2812 s, CPU 249.8 min` on 4a3954a with the machine to itself: both over the aims. Two causes were measured.
-First, this machine ran every bench 1.5 to 1.8 times slower than the one of the earlier CI runs: the convert
-runs took 1364 to 1385 s against 704 to 854 s, and a nominal trim sample at tt alone took 54.8 s of CPU
-against 24 to 36 s, on the same circuits. Second, the model (three corners, about 105 s each), the logic bench
-(70 s), the flow (547 s of wall time on two threads) and their planted faults add about 27 CPU-minutes. The
-earlier runs of the same lane benches took 1436 to 1475 s and 120 to 130 CPU-minutes on the faster machine.
-signoff starts the benches in the order of the locked rows, so the sine run, which is among the longest,
-starts only after the trim samples, ramp, sample, wakeup and sleep and ends the run. The CI time stands in signoff/pending (ci-time).
+The last run, `d=$(mktemp -d); git clone . "$d/dibulk" && cd "$d/dibulk" && bash .ci/run` with an empty HOME
+and the locked files beside the clone (so the lock check compared them), was made on commit cacf2ea with the
+machine to itself. It ended with signoff/dibulk_bank.toml SIGNOFF PASS, signoff/dibulk.toml SIGNOFF OPEN with
+every failing item in signoff/pending, and `236 passed, 0 failed`; make check printed `wall 1239 s, CPU 119.1
+min`, within the aims. The runs on 34e8953 and 4a3954a took 3075 and 2812 s (266.3 and 249.8 CPU-minutes) on a
+machine that ran every bench 1.5 to 1.8 times slower (a nominal trim sample at tt alone: 54.8 s of CPU against
+24 to 36 s, on the same circuits).
 
 ## Layout of the project
 
