@@ -8,9 +8,9 @@
 #   make blocks     the block benches that no locked row uses (comparator, dvth, dacstep, sequencer, trimkick)
 #                   at the three corners; signoff run leaves them out, so they are run here and read from their logs
 #   make crossed    each block's shortest bench once at each crossed corner of tests/crossed.toml (outside
-#                   CI), and the convert bench at the ends of the supply and temperature ranges (ff_lowv_hot,
-#                   tt_lowv_cold, tt_lowv_hot, ff_cold, ff_lowv_cold: the first three hold rows of
-#                   tests/crossed.toml); the table is kept in doc/crossed_corners.md
+#                   CI), and the convert bench at the ends of the supply and temperature ranges and at the
+#                   slow process on 1.8 V (ff_lowv_hot, ss_rchigh, tt_lowv_cold, tt_lowv_hot, ff_cold, ff_lowv_cold:
+#                   the first four hold rows of tests/crossed.toml); the table is kept in doc/crossed_corners.md
 #   make plots      doc/bank_layout.png, the drawn bank (layout/plot_bank.tcl; needs xvfb-run and netpbm)
 #   make schematics the leaves' schematics as PNGs for the datasheet (doc/schematics.tcl)
 #   make power      power by block at tt (benches/power.tcl), the datasheet's table
@@ -85,11 +85,11 @@ blocks: netlists layout
 	signoff sim signoff/dibulk.toml comparator dvth dacstep sequencer residue trimkick --corner tt,ss_cold,ff_hot \
 	  --out build/blocks
 
-CROSSED := sf,fs,ff_lowv_hot,ss_cold_rclow,ff_hot_rchigh,ff_cold,tt_lowv_cold,tt_lowv_hot,ff_lowv_cold
+CROSSED := sf,fs,ff_lowv_hot,ss_cold_rclow,ss_rchigh,ff_hot_rchigh,ff_cold,tt_lowv_cold,tt_lowv_hot,ff_lowv_cold
 crossed: netlists layout
 	signoff sim tests/crossed.toml comparator dacstep sequencer residue sample sleep ramp --corner $(CROSSED) \
 	  --samples 0 --out build/crossed 2>&1 | tee build/crossed.log
-	signoff sim tests/crossed.toml convert --corner ff_lowv_hot,tt_lowv_cold,tt_lowv_hot,ff_cold,ff_lowv_cold --samples 0 --at fs_mhz=100 \
+	signoff sim tests/crossed.toml convert --corner ff_lowv_hot,ss_rchigh,tt_lowv_cold,tt_lowv_hot,ff_cold,ff_lowv_cold --samples 0 --at fs_mhz=100 \
 	  --out build/crossed_convert 2>&1 | tee -a build/crossed.log
 
 plots: layout

@@ -13,6 +13,7 @@ CPU-minutes, or many samples).
 | fs | fs (fast NMOS, slow PMOS) | 1.80 V | 27 C | nominal |
 | ff_lowv_hot | ff | 1.71 V | 85 C | nominal |
 | ss_cold_rclow | ss | 1.71 V | -40 C | low |
+| ss_rchigh | ss | 1.80 V | 27 C | high |
 | ff_hot_rchigh | ff | 1.89 V | 85 C | high |
 | ff_cold | ff | 1.89 V | -40 C | nominal |
 | tt_lowv_cold | tt | 1.71 V | -40 C | nominal |
@@ -75,6 +76,10 @@ comparator's clock less the group's settling to 3.5 mV.
   (`signoff sim tests/crossed.toml convert --corner ff_cold,ff_lowv_cold --samples 0 --at fs_mhz=100`,
   extracted bank, commit 3693ca3); no row holds them.
 - **ss_cold_rclow: five of six stages**, as at the locked ss_cold corner (convert rows pending there).
+- **ss_rchigh: the slow process on 1.8 V, 27 C, resistors and capacitors high, loses bit 0.** Comparator 0 fires
+  just before clk rises and misses it in 14 conversions: 14 odd codes missing, 1 LSB (`signoff sim
+  tests/crossed.toml convert --corner ss_rchigh --samples 0 --at fs_mhz=100`, extracted bank, commit 70cac28).
+  Held by the rows crossed_ss_rchigh_codes and crossed_ss_rchigh_error; pending.
 - **Calibration at 1 mV** fires all six stages within 2.08 ns at every crossing, since the six comparators start
   side by side with cal = 1; the rows sequencer_cal_stages and sequencer_cal_last_fired of signoff/dibulk.toml
   hold it at each.

@@ -111,8 +111,8 @@ in signoff/pending with its reason.
 
 | parameter | condition | tt | ss_cold | ff_hot | limit | source, run | state |
 |---|---|---|---|---|---|---|---|
-| missing codes | 128-cycle staircase, 100 MS/s, two samples a code | 0 | 46 | 0 | 0 | extracted bank, CI | fails at the slow process on 1.71 V (ss_cold, and at 85 C: 32); 0 at tt on 1.71 V, -40 C and 85 C (make crossed) |
-| largest code error | the same | 0 LSB | 3 LSB | 0 LSB | 1 LSB | extracted bank, CI | fails at ss_cold (1 LSB at the slow process on 1.71 V and 85 C; 0 LSB at tt on 1.71 V, -40 C and 85 C, make crossed) |
+| missing codes | 128-cycle staircase, 100 MS/s, two samples a code | 0 | 46 | 0 | 0 | extracted bank, CI | fails at the slow process on 1.71 V (ss_cold, and at 85 C: 32) and on 1.8 V, 27 C with resistors and capacitors high (14, make crossed, commit 70cac28); 0 at tt on 1.71 V, -40 C and 85 C (make crossed) |
+| largest code error | the same | 0 LSB | 3 LSB | 0 LSB | 1 LSB | extracted bank, CI | fails at ss_cold (1 LSB at the slow process on 1.71 V and 85 C, and on 1.8 V, 27 C; 0 LSB at tt on 1.71 V, -40 C and 85 C, make crossed) |
 | missing codes (model) | the model's own staircase, the lane's chain timing at the corner | 0 | 47 | 0 | 0 at tt and ff_hot (the project's own) | model, CI | met where held |
 | largest code error at 125 MS/s | the staircase at 125 MS/s | 1 LSB (30 codes missing) | | | 1 LSB (stretch) | extracted bank, CI | printed, gates nothing |
 | trim range | smaller correction of codes +15 and -15, least of 20 mismatch samples | 28.7 mV | 38.9 mV | 21.6 mV | 30 mV | extracted bank, CI | fails at tt and ff_hot |
@@ -138,7 +138,11 @@ The conversion fails at the slow process on 1.71 V because the asynchronous chai
 stages within the 8 ns conversion phase at ss_cold: there each decision takes 0.65 ns at 0.1 V and its sensing
 0.29 ns (sequencer bench). At the slow process on 1.71 V and 85 C, with resistors and capacitors high, comparator
 0 never fires before clk rises in the staircase, so every odd code is missing (32 codes, 1 LSB; a scratch copy of
-the convert bench's deck at that corner, extracted bank, commit ee96cfd).
+the convert bench's deck at that corner, extracted bank, commit ee96cfd). At the slow process on 1.8 V and 27 C,
+with resistors and capacitors high, comparator 0 fires just before clk rises and misses it in 14 conversions
+of the staircase, so 14 odd codes are missing (1 LSB; `signoff sim tests/crossed.toml convert --corner
+ss_rchigh`, extracted bank, commit 70cac28): the calibration start's device on each replica node (MRS) slows
+every replica there.
 At the typical and fast processes the staircase converts without a missing code at the ends of the supply and
 temperature ranges, on 1.71 V at -40 C and 85 C too, where the last fired flag at 0.1 V comes 7.10 and 6.92 ns
 into the 8.0 ns phase (convert and sequencer benches at the crossed corners, `make crossed`, extracted bank). The trim range falls short at tt and ff_hot
