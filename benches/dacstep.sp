@@ -58,8 +58,8 @@ Vcmb cmb_s 0 0
 Rcmb cmb_s cmallb 50
 Vclb clb_s 0 {vdd}
 Rclb clb_s calb 50
-Vcs cs_s 0 {vdd}
-Rcs cs_s cstb 50
+Vcl cl_s 0 0
+Rcl cl_s cal 50
 Vfz fz_s 0 0
 Rfz fz_s frz 50
 Vpd pd_s 0 0
@@ -75,11 +75,11 @@ Rclr clr_s clr 50
 Xhg avdd 0 pd vg dibulk_seq_header
 Xhd avdd 0 frz vdac dibulk_seq_header
 .include spice/dibulk_sequencer.spice
-Xdr5 avdd vg vdac 0 frz fired5 fp5 cmall cmallb calb cm5 up4 dn4 rep5 cstb dibulk_seq_dacdrv
-Xdr4 avdd vg vdac 0 frz fired4 fp4 cmall cmallb calb cm4 up3 dn3 rep4 cstb dibulk_seq_dacdrv
-Xdr3 avdd vg vdac 0 frz fired3 fp3 cmall cmallb calb cm3 up2 dn2 rep3 cstb dibulk_seq_dacdrv
-Xdr2 avdd vg vdac 0 frz fired2 fp2 cmall cmallb calb cm2 up1 dn1 rep2 cstb dibulk_seq_dacdrv
-Xdr1 avdd vg vdac 0 frz fired1 fp1 cmall cmallb calb cm1 up0 dn0 rep1 cstb dibulk_seq_dacdrv
+Xdr5 avdd vg vdac 0 frz fired5 fp5 cmall cmallb calb cm5 up4 dn4 rep5 cal dibulk_seq_dacdrv
+Xdr4 avdd vg vdac 0 frz fired4 fp4 cmall cmallb calb cm4 up3 dn3 rep4 cal dibulk_seq_dacdrv
+Xdr3 avdd vg vdac 0 frz fired3 fp3 cmall cmallb calb cm3 up2 dn2 rep3 cal dibulk_seq_dacdrv
+Xdr2 avdd vg vdac 0 frz fired2 fp2 cmall cmallb calb cm2 up1 dn1 rep2 cal dibulk_seq_dacdrv
+Xdr1 avdd vg vdac 0 frz fired1 fp1 cmall cmallb calb cm1 up0 dn0 rep1 cal dibulk_seq_dacdrv
 Xrep 0 rep5 rep4 rep3 rep2 rep1 dibulk_seq_replicas
 * the next stages' clock gates, their comparators idle (outputs low)
 Xst4 avdd vg 0 clr lo lo rep5 fn4 clkc4 fpn4 dibulk_seq_stage

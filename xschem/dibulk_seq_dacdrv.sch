@@ -4,13 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {dibulk_seq_dacdrv: the DAC driver of one group (both CDAC sides) and the start of the next stage.} -200 -450 0 0 0.3 0.3 {}
-T {When the stage fires, cm falls (the group leaves vcm), fdb falls (the driver edge) and up or dn rises (up from fpb = NOT fp, dn from NOT fp;} -200 -420 0 0 0.3 0.3 {}
-T {fp is the stage flag set only when outp won, with fired, so neither waits for the SR latch). up and dn sit on vdac, which frz (pd OR cal) cuts.} -200 -390 0 0 0.3 0.3 {}
-T {The same fdb edge charges the replica node rep from vg into the group's replica MIM (at the SPICE level); the next comparator starts when rep} -200 -360 0 0 0.3 0.3 {}
-T {crosses its clock gate's threshold: the start follows the group's own driver edge, after its step has settled at every corner. In calibration cstb falls} -200 -330 0 0 0.3 0.3 {}
-T {at the conversion start: MRS raises rep and MRNC holds MRN off, so every comparator starts at once.} -200 -300 0 0 0.3 0.3 {}
-T {Gated devices on vg; every stack two high.} -200 -270 0 0 0.3 0.3 {}
+T {dibulk_seq_dacdrv: the DAC driver of one group (both CDAC sides) and the start of the next stage.} -200 -420 0 0 0.3 0.3 {}
+T {When the stage fires, cm falls (the group leaves vcm), fdb falls (the driver edge) and up or dn rises (up from fpb = NOT fp, dn from NOT fp;} -200 -390 0 0 0.3 0.3 {}
+T {fp is the stage flag set only when outp won, with fired, so neither waits for the SR latch). up and dn sit on vdac, which frz (pd OR cal) cuts.} -200 -360 0 0 0.3 0.3 {}
+T {The same fdb edge charges the replica node rep from vg into the group's replica MIM (at the SPICE level); the next comparator starts when rep} -200 -330 0 0 0.3 0.3 {}
+T {crosses its clock gate's threshold: the start follows the group's own driver edge, after its step has settled at every corner. In calibration (cal = 1)} -200 -300 0 0 0.3 0.3 {}
+T {MCAL pulls fdb low at the conversion start, and MRP with MRC1 and MRC2 charge rep at once: every comparator starts together. Gated devices on vg.} -200 -270 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MCP1 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 0 2 0 {name=l0 sig_type=std_logic lab=vg}
 T {MCP1 4/0.15: cal holds cm high} 345 -25 0 0 0.2 0.2 {}
@@ -64,12 +63,13 @@ T {MDPA 0.84/0.15: small: fdb's rise at track start comes from MDPB; only light 
 C {sky130_fd_pr/pfet_01v8.sym} 1020 0 0 0 {name=MDPB W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 0 2 0 {name=l13 sig_type=std_logic lab=vg}
 T {MDPB 3/0.15: fdb rises at track start into the up, dn and replica gates} 1065 -25 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 160 0 0 {name=MDNA W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 160 0 0 {name=MDNA W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 160 2 0 {name=l14 sig_type=std_logic lab=avss}
-T {MDNA 3/0.15: driver edge: fdb falls one gate after fired} 1065 135 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 260 0 0 {name=MDNB W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MDNA 4/0.15: driver edge: fdb falls one gate after fired;
+4 um: fdb also carries MCAL's drain} 1065 135 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 260 0 0 {name=MDNB W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 260 2 0 {name=l15 sig_type=std_logic lab=avss}
-T {MDNB 3/0.15: foot of MD} 1065 235 0 0 0.2 0.2 {}
+T {MDNB 4/0.15: foot of MDNA and MCAL} 1065 235 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l16 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 1040 -30 0 0 {name=l17 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 1040 290 0 0 {name=l18 sig_type=std_logic lab=avss}
@@ -77,7 +77,8 @@ N 920 30 920 80 {}
 N 920 80 1040 80 {}
 N 1040 30 1040 80 {}
 N 1040 80 1040 130 {}
-N 1040 190 1040 230 {}
+N 1040 190 1040 210 {}
+N 1040 210 1040 230 {}
 N 880 0 880 160 {}
 N 880 160 1000 160 {}
 N 1000 0 960 0 {}
@@ -189,29 +190,32 @@ C {sky130_fd_pr/nfet_01v8.sym} 1300 1160 0 0 {name=MRN W=0.84 L=0.15 nf=1 mult=1
 C {devices/lab_pin.sym} 1320 1160 2 0 {name=l38 sig_type=std_logic lab=avss}
 T {MRN 0.84/0.15: empties the replica at track start, so a comparator still running is reset} 1345 1135 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1320 970 0 0 {name=l39 sig_type=std_logic lab=vg}
+C {devices/lab_pin.sym} 1320 1190 0 0 {name=l40 sig_type=std_logic lab=avss}
 N 1150 80 1150 1080 {}
 N 1150 1080 1280 1080 {}
 N 1280 1000 1280 1080 {}
 N 1280 1080 1280 1160 {}
 N 1320 1030 1320 1080 {}
 N 1320 1080 1320 1130 {}
-N 1320 1190 1320 1230 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 1260 0 0 {name=MRNC W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 1260 2 0 {name=l40 sig_type=std_logic lab=avss}
-C {devices/lab_pin.sym} 1320 1290 0 0 {name=l45 sig_type=std_logic lab=avss}
-C {devices/lab_pin.sym} 1280 1260 0 0 {name=l46 sig_type=std_logic lab=cstb}
-T {MRNC 1.5/0.15: foot of MRN: cstb holds it off in calibration, so MRS raises rep without a fight} 1345 1235 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1850 900 0 0 {name=MRC1 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1870 900 2 0 {name=l41 sig_type=std_logic lab=vg}
+C {devices/lab_pin.sym} 1870 870 0 0 {name=l42 sig_type=std_logic lab=vg}
+C {devices/lab_pin.sym} 1830 900 0 0 {name=l43 sig_type=std_logic lab=calb}
+T {MRC1 3/0.15: calibration: with MRC2 and MRP, charges rep at once
+when MCAL pulls fdb low at the conversion start} 1895 875 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1850 1000 0 0 {name=MRC2 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1870 1000 2 0 {name=l44 sig_type=std_logic lab=vg}
+T {MRC2 3/0.15: as MRC1, on fdb; in a conversion the node between the two
+keeps vg from the last one and gives rep a head start when fdb falls} 1895 975 0 0 0.2 0.2 {}
+N 1870 930 1870 970 {lab=nrc}
+N 1280 940 1280 1000 {}
+N 1280 940 1810 940 {}
+N 1810 940 1810 1000 {}
+N 1810 1000 1830 1000 {}
 N 1320 1080 1870 1080 {lab=rep}
 N 1870 1030 1870 1080 {}
-N 1870 1080 2320 1080 {}
-N 2320 1080 2450 1080 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1850 1000 0 0 {name=MRS W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1870 1000 2 0 {name=l41 sig_type=std_logic lab=vg}
-C {devices/lab_pin.sym} 1870 970 0 0 {name=l42 sig_type=std_logic lab=vg}
-C {devices/lab_pin.sym} 1830 1000 0 0 {name=l43 sig_type=std_logic lab=cstb}
-T {MRS 3/0.15: cstb: the calibration start, so every comparator starts at once;
-its drain is part of rep's load, with which the replica MIMs were sized} 1895 975 0 0 0.2 0.2 {}
-C {devices/opin.sym} 2450 1080 0 0 {name=p6 lab=rep}
+N 1870 1080 2000 1080 {}
+C {devices/opin.sym} 2000 1080 0 0 {name=p6 lab=rep}
 C {devices/iopin.sym} -600 -240 0 0 {name=p7 lab=avdd}
 C {devices/iopin.sym} -600 -200 0 0 {name=p8 lab=vg}
 C {devices/iopin.sym} -600 -160 0 0 {name=p9 lab=vdac}
@@ -220,6 +224,17 @@ C {devices/ipin.sym} -600 -80 0 0 {name=p11 lab=frz}
 C {devices/ipin.sym} -600 -40 0 0 {name=p12 lab=cmall}
 C {devices/ipin.sym} -600 0 0 0 {name=p13 lab=cmallb}
 C {devices/ipin.sym} -600 40 0 0 {name=p14 lab=calb}
-C {devices/ipin.sym} -600 80 0 0 {name=p15 lab=cstb}
+C {devices/ipin.sym} -600 80 0 0 {name=p15 lab=cal}
+C {sky130_fd_pr/nfet_01v8.sym} 770 160 0 0 {name=MCAL W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 750 160 0 0 {name=l45 sig_type=std_logic lab=cal}
+C {devices/lab_pin.sym} 790 160 2 0 {name=l46 sig_type=std_logic lab=avss}
+T {MCAL 1/0.15: the calibration start: with cal, fdb falls
+as soon as cmall rises, so rep rises and the next
+comparator starts with this one; it outdrives MDPA
+until fired rises} 560 390 0 0 0.2 0.2 {}
+N 790 130 790 80 {}
+N 790 80 920 80 {}
+N 790 190 790 210 {}
+N 790 210 1040 210 {}
 N 1220 480 1300 480 {lab=fpb}
 N 1300 480 1300 60 {lab=fpb}

@@ -53,9 +53,9 @@ T {dn} 95 92 0 1 0.2 0.2 {}
 B 5 137.5 137 142.5 142 {name=rep dir=out}
 L 7 100 140 140 140 {}
 T {rep} 95 132 0 1 0.2 0.2 {}
-B 5 -142.5 417 -137.5 422 {name=cstb dir=in}
+B 5 -142.5 417 -137.5 422 {name=cal dir=in}
 L 7 -140 420 -100 420 {}
-T {cstb} -95 412 0 0 0.2 0.2 {}
+T {cal} -95 412 0 0 0.2 0.2 {}
 T {@symname} -90 -50 0 0 0.25 0.25 {}
 T {@name} 0 480 0 0 0.2 0.2 {}
 T {DAC driver of one group and the replica that starts the next stage} -90 505 0 0 0.15 0.15 {}

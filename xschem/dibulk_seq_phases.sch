@@ -4,14 +4,13 @@ K {}
 V {}
 S {}
 E {}
-T {dibulk_seq_phases: the phase generator, always on (avdd), static in power-down (clk_g and en held low there).} -200 -480 0 0 0.3 0.3 {}
-T {Latch A (track enable) = en AND (clk_g low OR A): set only after clk_g has been low with en high, so a release of pd in track} -200 -450 0 0 0.3 0.3 {}
-T {skips that partial track phase; latch B (convert enable) = A AND (clk_g high OR B): set by a full track phase after A.} -200 -420 0 0 0.3 0.3 {}
-T {phi_top = (clk_g OR cal) AND A: high through a calibration conversion, so the top plates sit on vcm and a decision's kick drains there.} -200 -390 0 0 0.3 0.3 {}
-T {phi_in follows phi_top (rises and falls after it) unless cal; cmall = plates to vcm (conversion, after phi_in fell).} -200 -360 0 0 0.3 0.3 {}
-T {cvs = NOT cvb starts stage 5 (cvb = NOT(cmall AND B)); cv = NOT cvb stays inside and makes clr, which clears the SR latches and fired} -200 -330 0 0 0.3 0.3 {}
-T {flags in track, rising after clk_g has clocked the register. frz = pd OR cal cuts the DAC drivers rail and holds up/dn low. cm0 = cal OR cmall.} -200 -300 0 0 0.3 0.3 {}
-T {cstb = NAND(cal, cv): low through a calibration conversion, it raises every replica node at the start, so all comparators start at once.} -200 -270 0 0 0.3 0.3 {}
+T {dibulk_seq_phases: the phase generator, always on (avdd), static in power-down (clk_g and en held low there).} -200 -450 0 0 0.3 0.3 {}
+T {Latch A (track enable) = en AND (clk_g low OR A): set only after clk_g has been low with en high, so a release of pd in track} -200 -420 0 0 0.3 0.3 {}
+T {skips that partial track phase; latch B (convert enable) = A AND (clk_g high OR B): set by a full track phase after A.} -200 -390 0 0 0.3 0.3 {}
+T {phi_top = (clk_g OR cal) AND A: high through a calibration conversion, so the top plates sit on vcm and a decision's kick drains there.} -200 -360 0 0 0.3 0.3 {}
+T {phi_in follows phi_top (rises and falls after it) unless cal; cmall = plates to vcm (conversion, after phi_in fell).} -200 -330 0 0 0.3 0.3 {}
+T {cvs = NOT cvb starts stage 5 (cvb = NOT(cmall AND B)); cv = NOT cvb stays inside and makes clr, which clears the SR latches and fired} -200 -300 0 0 0.3 0.3 {}
+T {flags in track, rising after clk_g has clocked the register. frz = pd OR cal cuts the DAC drivers rail and holds up/dn low. cm0 = cal OR cmall.} -200 -270 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MCGP W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 0 2 0 {name=l0 sig_type=std_logic lab=avdd}
 T {MCGP 4/0.15: clkgb drives latch A
@@ -184,8 +183,7 @@ N 1900 260 2060 260 {}
 C {devices/lab_pin.sym} 1980 160 2 0 {name=l43 sig_type=std_logic lab=cmall}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2400 0 0 0 {name=MVP W=6 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 2420 0 2 0 {name=l44 sig_type=std_logic lab=avdd}
-T {MVP 6/0.15: cv into the clr and cstb gates;
-hvt: off in power-down} 2445 -25 0 0 0.2 0.2 {}
+T {MVP 6/0.15: cv into the clr inverter; hvt: off in power-down} 2445 -25 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 160 0 0 {name=MVN W=8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 160 2 0 {name=l45 sig_type=std_logic lab=avss}
 T {MVN 8/0.15: cv falls fast at track start} 2445 135 0 0 0.2 0.2 {}
@@ -209,42 +207,7 @@ N 2720 30 2720 80 {}
 N 2720 80 2720 130 {}
 N 2680 0 2680 80 {}
 N 2680 80 2680 160 {}
-N 2420 80 2600 80 {}
-N 2600 80 2680 80 {}
-N 2600 80 2600 260 {}
-N 2600 260 3100 260 {}
-N 3100 260 3100 720 {}
-N 3100 720 3300 720 {}
-N 3300 720 3300 640 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 380 0 0 {name=MCSPA W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3220 380 2 0 {name=l115 sig_type=std_logic lab=avdd}
-T {MCSPA 2/0.15: cstb = NAND(cal, cv) into the five drivers' MRS and MRNC;
-on avdd: high in power-down, where cv is low} 3245 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3360 380 0 0 {name=MCSPB W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3380 380 2 0 {name=l116 sig_type=std_logic lab=avdd}
-T {MCSPB 2/0.15: as MCSPA} 3405 355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3360 540 0 0 {name=MCSNA W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3380 540 2 0 {name=l117 sig_type=std_logic lab=avss}
-T {MCSNA 2/0.15: cstb falls at the conversion start in calibration} 3405 515 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3360 640 0 0 {name=MCSNB W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3380 640 2 0 {name=l118 sig_type=std_logic lab=avss}
-T {MCSNB 2/0.15: foot of MCSN} 3405 615 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 3220 350 0 0 {name=l119 sig_type=std_logic lab=avdd}
-C {devices/lab_pin.sym} 3380 350 0 0 {name=l120 sig_type=std_logic lab=avdd}
-C {devices/lab_pin.sym} 3380 670 0 0 {name=l121 sig_type=std_logic lab=avss}
-N 3220 410 3220 460 {}
-N 3220 460 3380 460 {}
-N 3380 410 3380 460 {}
-N 3380 460 3380 510 {}
-N 3380 570 3380 610 {}
-N 3180 380 3180 540 {}
-N 3180 540 3340 540 {}
-N 3340 380 3300 380 {}
-N 3300 380 3300 640 {}
-N 3300 640 3340 640 {}
-C {devices/lab_pin.sym} 3180 540 2 0 {name=l122 sig_type=std_logic lab=cal}
-N 3380 460 3540 460 {}
-C {devices/opin.sym} 3540 460 0 0 {name=p16 lab=cstb}
+N 2420 80 2680 80 {}
 N 2720 80 2900 80 {}
 C {devices/opin.sym} 2900 80 0 0 {name=p1 lab=clr}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2400 400 0 0 {name=MSTP W=2 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 -20 100 -20 {}
-L 4 -100 420 100 420 {}
-L 4 -100 -20 -100 420 {}
-L 4 100 -20 100 420 {}
+L 4 -100 380 100 380 {}
+L 4 -100 -20 -100 380 {}
+L 4 100 -20 100 380 {}
 B 5 -142.5 17 -137.5 22 {name=avdd dir=inout}
 L 7 -140 20 -100 20 {}
 T {avdd} -95 12 0 0 0.2 0.2 {}
@@ -56,9 +56,6 @@ T {clr} 95 292 0 1 0.2 0.2 {}
 B 5 137.5 337 142.5 342 {name=frz dir=out}
 L 7 100 340 140 340 {}
 T {frz} 95 332 0 1 0.2 0.2 {}
-B 5 137.5 377 142.5 382 {name=cstb dir=out}
-L 7 100 380 140 380 {}
-T {cstb} 95 372 0 1 0.2 0.2 {}
 T {@symname} -90 -50 0 0 0.25 0.25 {}
-T {@name} 0 440 0 0 0.2 0.2 {}
-T {phase generator, wake-up latches, conversion enable, freeze} -90 465 0 0 0.15 0.15 {}
+T {@name} 0 400 0 0 0.2 0.2 {}
+T {phase generator, wake-up latches, conversion enable, freeze} -90 425 0 0 0.15 0.15 {}
