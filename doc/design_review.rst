@@ -280,8 +280,8 @@ its output, not judged by CI. `make crossed` runs each block's shortest bench at
      - The sequencer bench at ss_cold_rclow (`make crossed`, doc/crossed_corners.md); the convert rows at
        ss_cold (signoff/pending).
    * - C.4
-     - Every crossing, as every locked corner but ss_cold: one break-before-make overlap of up0 and dn0 when a
-       stage fires right at clk_g's rise.
+     - Every corner and crossing: one break-before-make overlap of up0 and dn0 when a stage fires right at
+       clk_g's rise.
      - medium
      - Not mended (doc/failures.md, Sequencer).
      - The sequencer bench's bbm_overlaps at each corner and crossing (make blocks, make crossed);
@@ -296,6 +296,11 @@ its output, not judged by CI. `make crossed` runs each block's shortest bench at
      - high
      - With cal = 1 all six start together; phi_top holds the top plates on vcm.
      - Rows sequencer_cal_stages and model_cal_residual.
+   * - C.7
+     - ss, 1.8 V, 27 C, RC high: 14 codes missing; MRS loaded every replica node.
+     - high
+     - Calibration start moved to the driver's edge (MCAL); MRC1, MRC2 back on rep; MDNA, MDNB 4 um.
+     - Rows crossed_ss_rchigh_codes and crossed_ss_rchigh_error (make crossed).
    * - R4.1
      - ss_cold, sequencer bench on the extracted bank, 0.1 V input: comparator 5 starts 1.18 ns after clk_g
        falls and each stage then takes 1.59 ns (1.91 ns after the 16-unit step): 0.62 ns in the comparator,
@@ -311,7 +316,7 @@ its output, not judged by CI. `make crossed` runs each block's shortest bench at
        logic rail and the next clock gate reads it; the phases are faster. ss_cold still misses the budget.
      - The convert rows at ss_cold (signoff/pending, convert_codes and convert_error); the sequencer bench's
        parts of a stage at every corner (`signoff sim tests/crossed.toml sequencer`; at ss_cold: first start
-       0.86, decision 0.65, sensing 0.29, next clock 0.66 / 0.58 ns, five of six stages by 7.69 ns); the
+       0.88, decision 0.65, sensing 0.30, next clock 0.65 / 0.57 ns, five of six stages by 7.68 ns); the
        DAC-step bench's start margin of each group (positive at every corner and crossing); the model bench,
        whose chain takes these times and loses the same bits at ss_cold.
    * - R4.2

@@ -109,9 +109,9 @@ rst_n has been low.
 These figures come from the model, not from transistors, with the typical-corner parameters that the model
 bench generated into tests/cases/model_params_tt.txt (noise 0.61 mV rms, an estimate from .noise; a mean trim
 step of 1.99 mV). With cal = 1 the model starts the six comparators side by side, as the sequencer does, so
-every one decides well before clk rises (the sequencer bench's calibration conversion at 1 mV ends 1.48 ns after
+every one decides well before clk rises (the sequencer bench's calibration conversion at 1 mV ends 1.39 ns after
 clk_g falls at tt) and no vote is biased toward 0. The top plates are held on vcm in calibration, but a decision
-still moves the thresholds of the comparators deciding beside it (0.26 mV a decision at tt, q = 1 raising
+still moves the thresholds of the comparators deciding beside it (0.27 mV a decision at tt, q = 1 raising
 them); the engine keeps the code whose votes are nearest even, so such a bias goes straight into the residual.
 
 The planted fault tests/faults/sixth_step_keeps_farther.patch (step 6 keeps the farther code) gives

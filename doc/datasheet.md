@@ -111,8 +111,8 @@ in signoff/pending with its reason.
 
 | parameter | condition | tt | ss_cold | ff_hot | limit | source, run | state |
 |---|---|---|---|---|---|---|---|
-| missing codes | 128-cycle staircase, 100 MS/s, two samples a code | 0 | 46 | 0 | 0 | extracted bank, CI | fails at the slow process on 1.71 V (ss_cold, and at 85 C: 32) and on 1.8 V, 27 C with resistors and capacitors high (14, make crossed, commit 70cac28); 0 at tt on 1.71 V, -40 C and 85 C (make crossed) |
-| largest code error | the same | 0 LSB | 3 LSB | 0 LSB | 1 LSB | extracted bank, CI | fails at ss_cold (1 LSB at the slow process on 1.71 V and 85 C, and on 1.8 V, 27 C; 0 LSB at tt on 1.71 V, -40 C and 85 C, make crossed) |
+| missing codes | 128-cycle staircase, 100 MS/s, two samples a code | 0 | 46 | 0 | 0 | extracted bank, CI | fails at the slow process on 1.71 V (ss_cold, and at 85 C: 32); 0 at tt on 1.71 V, -40 C and 85 C, and at the slow process on 1.8 V, 27 C with resistors and capacitors high (make crossed) |
+| largest code error | the same | 0 LSB | 3 LSB | 0 LSB | 1 LSB | extracted bank, CI | fails at ss_cold (1 LSB at the slow process on 1.71 V and 85 C; 0 LSB at tt on 1.71 V, -40 C and 85 C, and at the slow process on 1.8 V, 27 C, make crossed) |
 | missing codes (model) | the model's own staircase, the lane's chain timing at the corner | 0 | 47 | 0 | 0 at tt and ff_hot (the project's own) | model, CI | met where held |
 | largest code error at 125 MS/s | the staircase at 125 MS/s | 1 LSB (30 codes missing) | | | 1 LSB (stretch) | extracted bank, CI | printed, gates nothing |
 | trim range | smaller correction of codes +15 and -15, least of 20 mismatch samples | 28.7 mV | 38.9 mV | 21.6 mV | 30 mV | extracted bank, CI | fails at tt and ff_hot |
@@ -136,16 +136,14 @@ in signoff/pending with its reason.
 
 The conversion fails at the slow process on 1.71 V because the asynchronous chain reaches only five of the six
 stages within the 8 ns conversion phase at ss_cold: there each decision takes 0.65 ns at 0.1 V and its sensing
-0.29 ns (sequencer bench). At the slow process on 1.71 V and 85 C, with resistors and capacitors high, comparator
-0 never fires before clk rises in the staircase, so every odd code is missing (32 codes, 1 LSB; a scratch copy of
-the convert bench's deck at that corner, extracted bank, commit ee96cfd). At the slow process on 1.8 V and 27 C,
-with resistors and capacitors high, comparator 0 fires just before clk rises and misses it in 14 conversions
-of the staircase, so 14 odd codes are missing (1 LSB; `signoff sim tests/crossed.toml convert --corner
-ss_rchigh`, extracted bank, commit 70cac28): the calibration start's device on each replica node (MRS) slows
-every replica there.
+0.30 ns (sequencer bench). At the slow process on 1.71 V and 85 C, with resistors and capacitors high, comparator
+0 never fires before clk rises in the staircase, so every odd code is missing (32 codes, 1 LSB; the convert bench at
+that corner from a scratch configuration beside tests/crossed.toml, extracted bank, commit 0d75300).
 At the typical and fast processes the staircase converts without a missing code at the ends of the supply and
-temperature ranges, on 1.71 V at -40 C and 85 C too, where the last fired flag at 0.1 V comes 7.10 and 6.92 ns
-into the 8.0 ns phase (convert and sequencer benches at the crossed corners, `make crossed`, extracted bank). The trim range falls short at tt and ff_hot
+temperature ranges, on 1.71 V at -40 C and 85 C too, where the last fired flag at 0.1 V comes 7.07 and 6.91 ns
+into the 8.0 ns phase, and so does the slow process on 1.8 V and 27 C with resistors and capacitors high (last
+flag 7.41 ns; convert and sequencer benches at the crossed corners, `make crossed`, extracted bank, commit
+0d75300). The trim range falls short at tt and ff_hot
 because the input pair decides at a high overdrive there, where its threshold moves only 0.08 to 0.10 mV for
 each mV of well. Both are the next design steps (doc/failures.md gives the recorded attempts).
 
@@ -153,7 +151,7 @@ The residual offset is given twice. The trim bench searches comparator 0 alone o
 figure is the model's power-on calibration of 20 offset draws, with each corner's chain timing and the kick that
 a decision leaves on the comparators still deciding beside it (0.26 / 0.14 / 0.34 mV a decision at tt / ss_cold
 / ff_hot, measured on transistors by the model bench). In a calibration conversion at 1 mV all six comparators
-fire 1.48 / 2.12 / 1.26 ns after clk_g falls (sequencer bench, extracted bank, commit bd524c7) and by 2.08 ns at
+fire 1.39 / 2.04 / 1.15 ns after clk_g falls (sequencer bench, extracted bank, commit 0d75300) and by 1.98 ns at
 every crossed corner (`signoff sim tests/crossed.toml sequencer`), well before clk rises.
 
 Other figures of the blocks, read from CI's logs: the offset before trim has a standard deviation of 6.7 /
@@ -165,29 +163,29 @@ threshold plus or minus 3.5 mV in 0.484 / 0.731 / 0.411 ns.
 The power bench (`make power`, benches/power.tcl) simulates the lane exactly as the sine bench drives it, with
 each block's avdd pins on a supply of their own and the sequencer's rails split further, and averages over 16
 conversions at tt. The figures below are from `signoff sim signoff/dibulk.toml power --corner tt` on the
-extracted bank, with the circuits of commit bd524c7.
+extracted bank, with the circuits of commit 0d75300.
 
 | block | power (mW) | the architecture's budget (mW) |
 |---|---|---|
-| sequencer and output register | 0.603 | 0.20 |
+| sequencer and output register | 0.622 | 0.20 |
 | comparator bank | 0.181 | 0.10 |
 | samplers (two) | 0.061 | 0.20 |
 | trim string and selectors | 0.044 | 0.05 |
 | CDAC switch drivers (avdd) | 0.042 | 0.05 (DAC, with the references) |
 | references (vrefp, vrefn, vcm) | 0.009 | |
 | bias and power-down | 0.025 | |
-| total | 0.964 | 0.60 |
+| total | 0.983 | 0.60 |
 
-The total agrees with the sine bench's 0.959 mW in CI. Of the 0.37 mW over the plan,
-the sequencer takes 0.41 mW beyond its budget and the comparator bank 0.082 mW, while the samplers stay 0.14 mW under theirs. The
+The total agrees with the sine bench's 0.978 mW in CI. Of the 0.38 mW over the plan,
+the sequencer takes 0.42 mW beyond its budget and the comparator bank 0.081 mW, while the samplers stay 0.14 mW under theirs. The
 sequencer's share by rail is:
 
 | sequencer rail | power (mW) | what it feeds |
 |---|---|---|
-| gated logic rail vg | 0.298 | the six stages' sensing and fired flags, the DAC drivers' logic and replicas, the output flip-flops |
-| phase generator (always on) | 0.176 | wake-up latches, phi_top, phi_in, cm, clr, the starts of stage 5 and of calibration |
+| gated logic rail vg | 0.316 | the six stages' sensing and fired flags, the DAC drivers' logic and replicas, the output flip-flops |
+| phase generator (always on) | 0.177 | wake-up latches, phi_top, phi_in, cm, clr, the start of stage 5 |
 | stages' clock gates (always on) | 0.066 | the comparators' clock NANDs |
-| DAC drivers' rail vdac | 0.051 | up and dn into the CDACs' switch gates |
+| DAC drivers' rail vdac | 0.052 | up and dn into the CDACs' switch gates |
 | DAC drivers' avdd | 0.012 | the fpb inverters |
 
 The gated logic rail and the phase generator are the sequencer's largest loads, so a cut toward the
@@ -201,7 +199,7 @@ architecture's aim of 0.95 mW would be made there; it is not made yet.
 | CDACs (two) | about 2,000 | estimate: 64 units at a 4 um pitch, switches |
 | trim DAC with the well capacitors | about 4,000 | estimate: twelve 0.5 pF MIMs, string, selectors |
 | samplers (two) | about 800 | estimate: two 0.4 pF bootstrap MIMs, switches |
-| sequencer | about 1,500 | estimate: 355 MOSFETs and five replica MIMs |
+| sequencer | about 1,500 | estimate: 356 MOSFETs and five replica MIMs |
 | reference and vcm decoupling | about 3,300 | estimate: three 32 x 32 um MIMs with spacing |
 | total of the lane | about 0.0146 mm2 | the bank drawn, the rest estimated |
 | dibulk_cal | 11,726 of cells in a 40,393 um2 core (25 % utilization) | OpenROAD, CI |
@@ -263,8 +261,8 @@ The drawn comparator bank (layout/dibulk_comparator_bank.tcl, drawn by `make plo
 | dibulk_trim_select (x6) | xschem/dibulk_trim_select.sch (+ .sym) | 44 | 16:1 PMOS tree, sign steering to wl or wr, 0.5 pF well capacitors returned to avdd |
 | dibulk_trim_dac | spice/dibulk_trim_dac.spice | 265 | the string and six selectors |
 | dibulk_bias | xschem/dibulk_bias.sch (+ .sym) | 8 | power-down: clock-stopping NAND, string enable |
-| dibulk_sequencer | spice/dibulk_sequencer.spice over xschem/dibulk_seq_*.sch | 355 | phases, the asynchronous chain (six stages), DAC drivers with their replicas (a MIM a group), output flip-flops, high-Vt headers |
-| dibulk_lane | spice/dibulk_lane.spice | 898 | the lane |
+| dibulk_sequencer | spice/dibulk_sequencer.spice over xschem/dibulk_seq_*.sch | 356 | phases, the asynchronous chain (six stages), DAC drivers with their replicas (a MIM a group), output flip-flops, high-Vt headers |
+| dibulk_lane | spice/dibulk_lane.spice | 899 | the lane |
 | dibulk_cal | rtl/dibulk_cal.sv | standard cells | the power-on offset search |
 
 ## Interface notes

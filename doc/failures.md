@@ -457,9 +457,9 @@ capacitance-only extraction, the bank bench) and scratch decks on its extraction
   moves 0.26 / 0.14 / 0.34 mV for each such decision at tt / ss_cold / ff_hot (the model bench's neighbours
   deck), and the model applies that. A first cut kept MRC1 and MRC2 and put a 0.42 um start device in series
   with MRC1: the comparators then started 0.39 to 1.30 ns apart at tt, the kick came out smaller and of the
-  other sign (-0.10 mV), and the lane had 908 MOSFETs against its 900. MRS now takes MRC2's place on rep, so the
-  replicas keep their load and the lane has 898; MRC2's gate load left fdb, so dn rises a few picoseconds
-  sooner and the cm1/dn0 overlap of the other corners now shows at ss_cold too (sequencer-bbm). The first hold of
+  other sign (-0.10 mV), and the lane had 908 MOSFETs against its 900. MRS then took MRC2's place on rep (898
+  MOSFETs); MRC2's gate load left fdb, so dn rose a few picoseconds sooner and the cm1/dn0 overlap of the other
+  corners showed at ss_cold too (sequencer-bbm). MRS slowed every replica; the next entry replaces it. The first hold of
   phi_top widened MTNA from 8 to 12 um over a 24 um MTNC: the heavier clkgb cost the sine bench 0.5 dB at tt
   (35.53 against 36.08 dB; 36.18 dB with clkgb's inverter widened to match), so MTNA stays 8 um over a 48 um
   MTNC and clkgb keeps its load (sine bench 36.01 dB at commit bd524c7). Results: six of six fire by 1.48 / 2.12
@@ -468,6 +468,21 @@ capacitance-only extraction, the bank bench) and scratch decks on its extraction
   the last 1.70 / 2.38 ns after clk fell at tt / ss_cold (a scratch lane deck on the first hold, extracted bank);
   residuals after the lane's own calibration 1.76 / 1.72 / 1.49 mV (make calibration, commit bd524c7); the logic
   bench still passes every case.
+- **The staircase at the slow process on 1.8 V, 27 C (resistors and capacitors high) missed 14 odd codes** (1
+  LSB; convert bench at the crossing ss_rchigh, commit 70cac28), where the tree before the calibration start
+  converted it whole. Cause: MRS, off in a conversion, still loaded every replica node, and the node between MRC1
+  and MRC2, which kept vg from the last conversion and gave rep a head start when fdb fell, was gone: the chain
+  ended about 78 ps later there (sequencer bench, conversions 2 to 4), so comparator 0 missed clk's rise. Two
+  attempts: MRS at 0.42 um (30 ps late at ss_cold and ss_rchigh, the DAC-step start margin at fs down to zero);
+  with MDNA and MDNB at 4 um too (still 6 ps late at ss_cold, since MDNB's gate loads cmall). Fix: the
+  calibration start moves to the driver's edge. MCAL (1/0.15, gate cal) beside MDNA pulls fdb low as soon as
+  cmall rises, so MRP with MRC1 and MRC2, back on rep, raise it at once; MRS, MRNC and the cstb NAND are gone
+  (899 MOSFETs). MCAL's drain and the hold of phi_top cost about 15 ps, so MDNA and MDNB go to 4 um. Results
+  (commit 0d75300, extracted bank): the chain ends 12 to 52 ps earlier than before the calibration start at
+  every corner and crossing; 0 codes missing at ss_rchigh; six of six fire by 1.39 / 2.04 / 1.15 ns at tt /
+  ss_cold / ff_hot in the calibration conversion at 1 mV and by 1.98 ns at every crossing; the DAC-step start
+  margin is at least +0.001 ns (ff_hot); the sine bench gives 0.978 mW and 35.64 dB at tt (0.959 mW, 36.01 dB
+  before; 35.81 dB with the pull-down at 3 um); the cm1/dn0 overlap now shows at ss_cold and ss_cold_rclow too.
 - **clr reaches only 1.49 to 1.52 V 0.6 ns after clk_g rises at ss_cold** (sequencer bench's track check, 5
   faults, against 0.9 of vdd). Cause not traced yet; every comparator's clock is back high by then, so no
   decision is disturbed. Open.
