@@ -348,7 +348,7 @@ its output, not judged by CI. `make crossed` runs each block's shortest bench at
        flag to the next start after each group) and adds each comparator's decision time at its own input; a
        comparator still undecided at clk rising leaves its bit and the later ones at 0.
      - The model bench at every corner prints its staircase's missing codes beside the convert row's (CI:
-       0 / 48 / 0 missing codes at tt / ss_cold / ff_hot, as the convert rows; SNDR 36.26 / 24.10 / 36.25 dB); model_sndr at ss_cold stays open beside the convert rows.
+       0 / 46 / 0 missing codes at tt / ss_cold / ff_hot, against the convert rows' 0 / 44 / 0; SNDR 36.12 / 24.10 / 36.21 dB); model_sndr at ss_cold stays open beside the convert rows.
    * - R4.5
      - 0.972 mW at tt against the 1.0 mW limit, while the plan's budget was 0.60 mW; a faster chain and a
        tail bias both add power.
@@ -401,8 +401,8 @@ its output, not judged by CI. `make crossed` runs each block's shortest bench at
      - Decision times measured down to 0.01 LSB; the model's last fired flag compared with the sequencer
        bench's at 1/4 LSB and at 0.3 mV at every corner.
      - The model bench (its decision time down to 0.01 LSB, its last fired flag at 1/4 LSB and 0.3 mV); the
-       sequencer bench's conversions at 3.5 mV and 0.3 mV, every comparator at that input (make blocks): 5 /
-       3 / 6 stages at tt / ss_cold / ff_hot, the last flag at 0.3 mV at 7.25 / 6.71 / 7.47 ns. Not met at tt
+       sequencer bench's conversions at 3.5 mV and 0.3 mV, every comparator at that input (commit 0d75300): 6
+       / 4 / 6 stages at tt / ss_cold / ff_hot, the last flag at 0.3 mV at 7.61 / 7.79 / 6.87 ns. Not met at tt
        and ss_cold (signoff/pending, sequencer-small-inputs).
 
 Checks of the project's own

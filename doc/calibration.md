@@ -100,11 +100,11 @@ rst_n has been low.
 
 | figure | result | run |
 |---|---|---|
-| pass_pct | 100 % (212 of 212 cases) | `signoff sim signoff/dibulk.toml logic` on commit c4e8308 |
+| pass_pct | 100 % (212 of 212 cases) | the logic bench in CI on commit 676fe94 |
 | reset_unknown_outputs | 0 | the same run |
 | largest residual of a comparator within the range | 2.06 mV (random_187) | the same run, from its log (logic_runs.log) |
 | conversions from reset release to done | 587 | the same run, case dr5_undisturbed |
-| wall time | about 50 s, beside other runs | the same run |
+| wall time | about 55 s, beside other runs (its files' times) | the same run |
 
 These figures come from the model, not from transistors, with the typical-corner parameters that the model
 bench generated into tests/cases/model_params_tt.txt (noise 0.61 mV rms, an estimate from .noise; a mean trim

@@ -111,7 +111,7 @@ of the same commit; in the sequencer bench every comparator sees one input).
 | SNDR with noise (dB) | 36.12 | 24.10 | 36.21 | |
 | SNDR quiet (dB) | 36.41 | 24.04 | 36.47 | |
 | SNDR nominal (dB) | 36.50 | 24.04 | 36.51 | |
-| staircase: missing codes / largest error (LSB) | 0 / 0 | 46 / 3 | 0 / 0 | convert bench: 0 / 0, 46 / 3, 0 / 0 |
+| staircase: missing codes / largest error (LSB) | 0 / 0 | 46 / 3 | 0 / 0 | convert bench: 0 / 0, 44 / 3, 0 / 0 (CI on 676fe94) |
 | the same, nominal | 0 / 0 | 46 / 3 | 0 / 0 | |
 | last fired flag at 3.5 mV (ns after clk_g falls; stages) | 7.036 (6) | 7.309 (4) | 5.923 (6) | 7.066 (6), 7.429 (4), 5.952 (6) |
 | the same at 0.3 mV | 7.593 (6) | 7.652 (4) | 6.728 (6) | 7.615 (6), 7.786 (4), 6.868 (6) |
@@ -125,8 +125,8 @@ of the same commit; in the sequencer bench every comparator sees one input).
 | wall time of the bench (s, beside other runs, from its files' times) | 62 | 61 | 62 | |
 
 At ss_cold the model loses its last bits as the transistors do: its chain fires four or five of the six stages
-within the conversion phase, and its staircase misses 46 codes with 3 LSB of error, as the convert bench's
-staircase does. The last fired flag agrees with the sequencer bench within 0.14 ns, with the same number of
+within the conversion phase, and its staircase misses 46 codes with 3 LSB of error, against the convert bench's
+44 codes and 3 LSB. The last fired flag agrees with the sequencer bench within 0.14 ns, with the same number of
 stages, at every corner and input; note that in both every comparator sees the small input, which is harder
 than the lane's worst path.
 
