@@ -1,5 +1,8 @@
 * sleep: the whole lane in power-down with the clock running (transistors); the avdd current averaged over
-* 200 ns after 200 ns of settling, from a transient (an operating point alone can hide a metastable latch).
+* 200 ns after 200 ns of settling, from a transient (an operating point alone can hide a metastable latch),
+* first with cal low (i_avdd_ua) and then, after cal rises at 400 ns and 200 ns more of settling, with cal high
+* (i_avdd_cal_ua, 600 to 800 ns): dibulk_cal holds cal high through its search, and a power-down during
+* calibration keeps it high.
 * Inputs at mid-scale, references on, trim codes at +15 on every comparator (the string is off in
 * power-down, so the code does not matter; full scale puts every selector's tree in a defined state).
 * Also printed: the sequencer's gated rails (vg, the logic behind its high-Vt header; vdac, the DAC drivers),
@@ -22,7 +25,8 @@ Vclk clk_s 0 PULSE({vdd} 0 {track_share*tper} 50p 50p {(1-track_share)*tper-50p}
 Rclk clk_s clk 50
 Vpd pd_s 0 {vdd}
 Rpd pd_s pd 50
-Vcal cal 0 0
+Vcal cal_s 0 PWL(0 0 400n 0 400.05n {vdd})
+Rcal cal_s cal 50
 Vlo lo 0 0
 Vhi hi 0 {vdd}
 .include spice/dibulk_sequencer.spice
@@ -38,12 +42,15 @@ Cd2 d2 0 5f
 Cd1 d1 0 5f
 Cd0 d0 0 5f
 .save i(vavdd) v(avdd) v(xl.xseq.vg) v(xl.xseq.vdac) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
-.tran 50p 400n 0 100p
+.tran 50p 800n 0 100p
 .control
 run
 meas tran iavg avg i(vavdd) from=200n to=400n
 let i_avdd_ua = -iavg*1e6
 echo "i_avdd_ua = $&i_avdd_ua"
+meas tran iavgc avg i(vavdd) from=600n to=800n
+let i_avdd_cal_ua = -iavgc*1e6
+echo "i_avdd_cal_ua = $&i_avdd_cal_ua"
 meas tran vgmax MAX v(xl.xseq.vg) from=200n to=400n
 meas tran vdmax MAX v(xl.xseq.vdac) from=200n to=400n
 let vg_off_v = vgmax
