@@ -259,8 +259,10 @@ C {devices/lab_pin.sym} 70 900 0 0 {name=l60 sig_type=std_logic lab=ab}
 C {devices/lab_pin.sym} 240 1060 0 0 {name=l123 sig_type=std_logic lab=ab}
 C {sky130_fd_pr/pfet_01v8.sym} 480 800 0 0 {name=MTPC W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 500 800 2 0 {name=l124 sig_type=std_logic lab=avdd}
-C {devices/lab_pin.sym} 500 770 0 0 {name=l125 sig_type=std_logic lab=avdd}
-T {MTPC 4/0.15: calh: holds phi_top high in calibration} 525 775 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 500 770 0 0 {name=l125 sig_type=std_logic lab=en}
+T {MTPC 4/0.15: calh: holds phi_top high in calibration. Its source is en,
+not avdd: en is low in power-down, so with cal high there MTPC ties
+this node to 0 V and MTPA, high-Vt and off, alone meets avdd} 525 745 0 0 0.2 0.2 {}
 N 500 830 500 850 {}
 N 500 850 140 850 {}
 N 140 1090 140 1150 {}
