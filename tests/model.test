@@ -173,7 +173,7 @@ test model-chain-1 {the chain at tt: first start, sensing, fired flag to the nex
     set chain [modelparams::chain [modelparams::figures [case_text model_chain_tt.txt] chain]]
     lmap key {first_start sensing fired_to_start_16 fired_to_start_8 fired_to_start_4 fired_to_start_2
         fired_to_start_1 register last_fired decision decision_small clock_delay} {format %.4f [dict get $chain $key]}
-} -result {0.8295 0.2015 0.4198 0.3715 0.3338 0.2755 0.2282 0.1415 6.1258 0.4345 0.5853 0.1357}
+} -result {0.8296 0.2015 0.4192 0.3710 0.3338 0.2755 0.2284 0.1415 6.1290 0.4352 0.5853 0.1357}
 
 test model-chain-2 {a stage out of order is an error} -body {
     modelparams::chain [modelparams::figures [case_text model_chain_out_of_order.txt] chain]
@@ -190,7 +190,7 @@ test model-chain-4 {a chain without one group's clock is an error} -body {
 test model-chain-5 {calibration at tt: six starts side by side, comparator 0 first, comparator 1 last} -body {
     set chain [modelparams::chain [modelparams::figures [case_text model_chain_tt.txt] chain]]
     lmap ns [dict get $chain calibration_start] {format %.4f $ns}
-} -result {0.5460 0.5749 0.6088 0.6316 0.6589 0.5360}
+} -result {0.5460 0.5748 0.6088 0.6316 0.6589 0.5360}
 
 # The tt log with one figure of conversion 2 replaced
 proc chain_with {name value} {
@@ -236,13 +236,13 @@ proc neighbours_log {side theta_v fired {bracket 3e-3} {steps 8}} {
     return $text
 }
 
-test model-neighbours-1 {the tt log: comparator 0 at +0.551 mV against q = 1, -1.840 mV against q = 0} -body {
+test model-neighbours-1 {the tt log: comparator 0 at +0.645 mV against q = 1, -2.098 mV against q = 0} -body {
     set found [modelparams::figures [case_text model_neighbours_tt.txt] neighbours]
     set up [modelparams::neighbour_threshold $found 1 3e-3 8 1.8]
     set down [modelparams::neighbour_threshold $found 0 3e-3 8 1.8]
     list [format %.4f [expr {1e3 * [lindex $up 0]}]] [lindex $up 1] [format %.4f [expr {1e3 * [lindex $down 0]}]] \
         [lindex $down 1] [format %.4f [modelparams::neighbour_kick $up $down]]
-} -result {0.5508 5.0 -1.8398 5.0 0.2391}
+} -result {0.6445 5.0 -2.0977 5.0 0.2742}
 
 test model-neighbours-2 {known thresholds: -0.8 mV with three neighbours before, +0.4 mV with five} -body {
     set found [modelparams::figures "[neighbours_log 1 -0.0008 {1.0 1.6 1.7 1.9 2.0}][neighbours_log 0 0.0004 {1.0 1.1 1.2 1.3 1.4}]" neighbours]

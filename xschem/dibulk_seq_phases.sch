@@ -259,10 +259,9 @@ C {devices/lab_pin.sym} 70 900 0 0 {name=l60 sig_type=std_logic lab=ab}
 C {devices/lab_pin.sym} 240 1060 0 0 {name=l123 sig_type=std_logic lab=ab}
 C {sky130_fd_pr/pfet_01v8.sym} 480 800 0 0 {name=MTPC W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 500 800 2 0 {name=l124 sig_type=std_logic lab=avdd}
-C {devices/lab_pin.sym} 500 770 0 0 {name=l125 sig_type=std_logic lab=en}
-T {MTPC 4/0.15: calh: holds phi_top high in calibration. Its source is en,
-not avdd: en is low in power-down, so with cal high there MTPC ties
-this node to 0 V and MTPA, high-Vt and off, alone meets avdd} 525 745 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 500 770 0 0 {name=l125 sig_type=std_logic lab=avdd}
+T {MTPC 4/0.15: calh: holds phi_top high in calibration; off in
+power-down whatever cal is (calh high), like MTPA} 525 760 0 0 0.2 0.2 {}
 N 500 830 500 850 {}
 N 500 850 140 850 {}
 N 140 1090 140 1150 {}
@@ -275,18 +274,28 @@ edge keeps its speed with clkgb's load unchanged} 165 1155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -400 880 0 0 {name=MKHP W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -380 880 2 0 {name=l127 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} -380 850 0 0 {name=l128 sig_type=std_logic lab=avdd}
-T {MKHP 2/0.15: calh = NOT cal, into MTNC and MTPC} -355 855 0 0 0.2 0.2 {}
+T {MKHP 2/0.15: cal: calh = NAND(cal, en), into MTNC and MTPC:
+low only in calibration while the lane runs} -560 750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 1040 0 0 {name=MKHN W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -380 1040 2 0 {name=l129 sig_type=std_logic lab=avss}
-C {devices/lab_pin.sym} -380 1070 0 0 {name=l130 sig_type=std_logic lab=avss}
-T {MKHN 1/0.15: as MKHP} -355 1015 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -380 1070 0 0 {name=l130 sig_type=std_logic lab=calb}
+T {MKHN 1/0.15: en: passes calb, low with cal, to calh;
+calb's own NMOS (MKBN) is the NAND's second series device} -355 1015 0 0 0.2 0.2 {}
 N -380 910 -380 960 {}
 N -380 960 -380 1010 {}
 N -420 880 -420 960 {}
-N -420 960 -420 1040 {}
 N -480 960 -420 960 {}
 C {devices/lab_pin.sym} -480 960 0 0 {name=l131 sig_type=std_logic lab=cal}
-N -380 960 -60 960 {}
+C {devices/lab_pin.sym} -420 1040 0 0 {name=l132 sig_type=std_logic lab=en}
+C {sky130_fd_pr/pfet_01v8.sym} -250 880 0 0 {name=MKHE W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -230 880 2 0 {name=l133 sig_type=std_logic lab=avdd}
+C {devices/lab_pin.sym} -230 850 0 0 {name=l134 sig_type=std_logic lab=avdd}
+C {devices/lab_pin.sym} -270 880 0 0 {name=l135 sig_type=std_logic lab=en}
+T {MKHE 1/0.15: en: calh high in power-down
+whatever cal is, so MTPC is off there} -205 805 0 0 0.2 0.2 {}
+N -230 910 -230 960 {}
+N -380 960 -230 960 {}
+N -230 960 -60 960 {}
 N -60 720 -60 960 {}
 N -60 960 -60 1180 {}
 N -60 1180 100 1180 {}
