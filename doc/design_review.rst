@@ -212,8 +212,8 @@ its output, not judged by CI. `make crossed` runs each block's shortest bench at
      - 4.57 uA in power-down at ff_hot, 3.18 uA of it the sequencer's leakage.
      - medium
      - The sequencer behind high-Vt headers that pd opens, high-Vt PMOS on its always-on gates.
-     - The sleep row at every corner: 0.023 / 0.013 / 1.48 uA at tt / ss_cold / ff_hot (CI, extracted bank;
-       limit 2 uA);
+     - The sleep row at every corner: 0.024 / 0.013 / 1.48 uA at tt / ss_cold / ff_hot, 1.56 uA at ff_hot
+       with cal high (sleep_cal; extracted bank, commit 22626a9; limit 2 uA);
        the architecture's budget of 1.0 uA is not reached: the bank and the trim DAC leak the rest
        (signoff/pending, sleep-budget).
    * - R3.13
@@ -301,6 +301,11 @@ its output, not judged by CI. `make crossed` runs each block's shortest bench at
      - high
      - Calibration start moved to the driver's edge (MCAL); MRC1, MRC2 back on rep; MDNA, MDNB 4 um.
      - Rows crossed_ss_rchigh_codes and crossed_ss_rchigh_error (make crossed).
+   * - C.8
+     - ff_hot, power-down with cal high: 2.19 uA; MTPC bypassed MTPA, leaving standard-Vt MTPB alone.
+     - low
+     - calh = NAND(cal, en): MTPC is off in power-down whatever cal is, as MTPA.
+     - Row sleep_cal (the sleep bench's cal-high window).
    * - R4.1
      - ss_cold, sequencer bench on the extracted bank, 0.1 V input: comparator 5 starts 1.18 ns after clk_g
        falls and each stage then takes 1.59 ns (1.91 ns after the 16-unit step): 0.62 ns in the comparator,

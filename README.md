@@ -44,7 +44,7 @@ simulations. Limits are the specification's; failing rows are shown as failing a
 | well forward bias | 0.287 V | 0.277 V | 0.280 V | 0.3 V | extracted bank, CI | met |
 | sampler SFDR, 49.22 MHz at -1 dBFS | 89.7 dBc | 88.0 dBc | 68.8 dBc | 46 dBc | schematic sampler, extracted bank as load, CI | met |
 | wake-up to the first good code | 146.7 ns | 176.7 ns | 120.5 ns | 200 ns | extracted bank, CI | met |
-| sleep current, clk running | 0.024 uA | 0.013 uA | 1.48 uA | 2 uA | extracted bank, CI | met with cal low; with cal high 2.19 uA at ff_hot, failing (sleep bench, commit 2921ed3) |
+| sleep current, clk running | 0.024 uA | 0.013 uA | 1.48 uA | 2 uA | extracted bank, CI | met; with cal high 1.56 uA at ff_hot (sleep_cal row, sleep bench, commit 22626a9) |
 | power at 100 MS/s | 0.978 mW | | | 1.0 mW | extracted bank, CI | met |
 | SNDR, transistors, 49.22 MHz at -1 dBFS | 35.64 dB | | | | extracted bank, CI | printed |
 | SNDR, model with estimated noise | 36.12 dB | 24.10 dB | 36.21 dB | 34 dB | model, CI | fails at ss_cold |

@@ -107,7 +107,7 @@ rst_n has been low.
 | wall time | about 55 s, beside other runs (its files' times) | the same run |
 
 These figures come from the model, not from transistors, with the typical-corner parameters that the model
-bench generated into tests/cases/model_params_tt.txt (noise 0.61 mV rms, an estimate from .noise; a mean trim
+bench generated into tests/cases/model_params_tt.txt on commit 0d75300 (noise 0.61 mV rms, an estimate from .noise; a mean trim
 step of 1.99 mV). With cal = 1 the model starts the six comparators side by side, as the sequencer does, so
 every one decides well before clk rises (the sequencer bench's calibration conversion at 1 mV ends 1.39 ns after
 clk_g falls at tt) and no vote is biased toward 0. The top plates are held on vcm in calibration, but a decision

@@ -24,20 +24,22 @@ CPU-minutes, or many samples).
 
 The ramp, sample and residue benches simulate no part of the sequencer; their figures are from the first run at
 the six first crossings, on the schematics with the comparator bank by its LVS schematic (the design of
-2026-12-20). The sleep figures are from `signoff sim tests/crossed.toml sleep --corner ... --samples 0` on the
-drawn bank's extraction with the sequencer of commit 3693ca3. The ss_rchigh column (every row, and the comparator
-figures below) comes from `signoff sim tests/crossed.toml comparator residue sample sleep ramp --corner ss_rchigh
---samples 0` on commit 0d75300, with the drawn bank's extraction.
+2026-12-20). The sleep figures, with cal low and with cal high, are from `signoff sim tests/crossed.toml sleep
+--corner ... --samples 0` on the drawn bank's extraction, commit 22626a9. The rest of the ss_rchigh column, and
+its comparator figures below, comes from `signoff sim tests/crossed.toml comparator residue sample ramp --corner
+ss_rchigh --samples 0` on commit 0d75300, with the drawn bank's extraction.
 
 | row (bench.figure) | limit | sf | fs | ff_lowv_hot | ss_cold_rclow | ss_rchigh | ff_hot_rchigh | ff_cold | tt_lowv_cold | tt_lowv_hot | ff_lowv_cold |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | well_bias (ramp.forward_bias_v, V) | <= 0.3 | 0.2889 | 0.2865 | 0.2729 | 0.2952 | 0.2880 | 0.2954 | 0.2939 | | | |
 | sample_sfdr (sample.sfdr_dbc, dBc) | >= 46 | 81.3 | 82.8 | 71.4 | 80.5 | 90.1 | 71.4 | 85.1 | | | |
-| sleep (sleep.i_avdd_ua, uA) | <= 2 | 0.015 | 0.070 | 1.077 | 0.013 | 0.015 | 1.479 | 0.016 | 0.013 | 0.195 | 0.014 |
+| sleep (sleep.i_avdd_ua, uA) | <= 2 | 0.015 | 0.070 | 1.079 | 0.013 | 0.015 | 1.482 | 0.016 | 0.013 | 0.196 | 0.014 |
+| sleep_cal (sleep.i_avdd_cal_ua, uA, cal high) | <= 2 | 0.015 | 0.072 | 1.135 | 0.013 | 0.015 | 1.562 | 0.016 | 0.013 | 0.204 | 0.014 |
 | residue (residue.residue_lsb, LSB) | <= 0.05 | 0.0017 | 0.0118 | 0.0055 | 0.0244 | 0.0103 | 0.0034 | 0.0022 | | | |
 
-Every row holds at every crossing where it was run. The sleep current is highest at ff_hot_rchigh, 1.48 uA, the
-same as at the locked ff_hot corner: the resistors' and capacitors' corner does not move it.
+Every row holds at every crossing where it was run. The sleep current is highest at ff_hot_rchigh, 1.48 uA with
+cal low and 1.56 uA with cal high, the same as at the locked ff_hot corner: the resistors' and capacitors' corner
+does not move it.
 
 ## Block benches (no row; read against the block's budget)
 

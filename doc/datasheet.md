@@ -121,7 +121,7 @@ in signoff/pending with its reason.
 | well forward bias | largest rise of a source above its well: supply ramp, decisions, power-down | 0.287 V | 0.277 V | 0.280 V | 0.3 V | extracted bank, CI | met |
 | sampler SFDR | switch with its DAC load, 49.22 MHz at -1 dBFS | 89.7 dBc | 88.0 dBc | 68.8 dBc | 46 dBc | extracted bank as load, CI | met |
 | wake-up | first code within 1 LSB and every well within half a step after pd falls | 146.7 ns | 176.7 ns | 120.5 ns | 200 ns | extracted bank, CI | met |
-| sleep current | avdd in power-down, clk running | 0.024 uA | 0.013 uA | 1.48 uA | 2 uA | extracted bank, CI | met with cal low; with cal high 0.026 / 0.013 / 2.19 uA, failing at ff_hot (sleep bench, commit 2921ed3) |
+| sleep current | avdd in power-down, clk running | 0.024 uA | 0.013 uA | 1.48 uA | 2 uA | extracted bank, CI | met; with cal high 0.024 / 0.013 / 1.56 uA (sleep_cal row, sleep bench, commit 22626a9) |
 | power | avdd and the references at 100 MS/s, sine input | 0.978 mW | | | 1.0 mW | extracted bank, CI | met |
 | SNDR (transistors) | 128 coherent samples, 49.22 MHz at -1 dBFS | 35.64 dB | | | (compared with the model) | extracted bank, CI | printed |
 | SNDR (model) | the same record, comparator noise estimated from .noise | 36.12 dB | 24.10 dB | 36.21 dB | 34 dB | model, CI | fails at ss_cold |
@@ -208,7 +208,7 @@ architecture's aim of 0.95 mW would be made there; it is not made yet.
 
 pd (active high) stops clk at the bias block's first gate, opens the trim string, holds every comparator in
 reset and the input switches open, and puts the sequencer behind its high-Vt headers with d low. The lane then
-draws 0.013 to 1.48 uA from avdd with cal low (worst at ff_hot, sleep row above), and up to 2.19 uA with cal high. When pd falls, the conversion after the
+draws 0.013 to 1.48 uA from avdd with cal low and 0.013 to 1.56 uA with cal high (worst at ff_hot, sleep row above). When pd falls, the conversion after the
 next full track phase is the first; its code is within 1 LSB, and every well within half a trim step, 120 to
 177 ns after pd falls (wake-up row). The trim string's 24 uA and the six selectors' well capacitors set that
 time. The codes in dibulk_cal are kept through power-down. The residual offset holds at the temperature and

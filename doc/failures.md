@@ -483,6 +483,17 @@ capacitance-only extraction, the bank bench) and scratch decks on its extraction
   ss_cold / ff_hot in the calibration conversion at 1 mV and by 1.98 ns at every crossing; the DAC-step start
   margin is at least +0.001 ns (ff_hot); the sine bench gives 0.978 mW and 35.64 dB at tt (0.959 mW, 36.01 dB
   before; 35.81 dB with the pull-down at 3 um); the cm1/dn0 overlap now shows at ss_cold and ss_cold_rclow too.
+- **Power-down with cal high drew 2.19 uA at ff_hot** (the sleep bench's cal-high window, commit d13e9d7;
+  1.48 uA with cal low). The sleep bench had held cal at 0, yet dibulk_cal keeps cal high through a power-down
+  during its search. Cause: MTPC, the calibration hold beside MTPA, is on with cal high, so only MTPB
+  (standard Vt, gate ab) blocked the path from avdd into MTNB, which holds phi_top low. Two attempts: MTPB as
+  a high-Vt device (16, 20, 24 um; 1.64 uA, but phi_top's rise came 43 / 60 ps later at tt / ss_cold whatever
+  the width; not landed); MTPC drawing from en, low in power-down (1.64 uA, landed in commit f074dcd, but en
+  restores phi_top slowly after MTNC's drain takes charge from it in the first calibration conversion: 1.51 V
+  against 1.57 V at ss_cold). Fix: calh = NAND(cal, en), MTPC on avdd again: MKHE (en) pulls calh up in
+  power-down, and MKHN (en) passes calb, whose own NMOS is the NAND's second series device. Results (commit
+  22626a9, extracted bank): 1.56 uA at ff_hot with cal high, 1.48 uA with cal low, at most 1.56 uA at every
+  crossing; the sequencer bench as before within 0.1 ps; 900 MOSFETs.
 - **clr reaches only 1.49 to 1.52 V 0.6 ns after clk_g rises at ss_cold** (sequencer bench's track check, 5
   faults, against 0.9 of vdd). Cause not traced yet; every comparator's clock is back high by then, so no
   decision is disturbed. Open.

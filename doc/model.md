@@ -99,7 +99,7 @@ operating point for the wells.
 
 ## Figures
 
-From the model bench, `signoff sim signoff/dibulk.toml model --corner C`, on commit 0d75300 (the runs of `make
+From the model bench, `signoff sim signoff/dibulk.toml model --corner C`, on commit 22626a9 (the runs of `make
 calibration`), the drawn bank's
 extraction in every run. "With noise" is the model with its estimated noise; "quiet" is the same record without
 noise; "nominal" is the model as the transistor benches run the lane (no mismatch, trim code 0, no noise). The
@@ -108,21 +108,21 @@ of the same commit; in the sequencer bench every comparator sees one input).
 
 | figure | tt | ss_cold | ff_hot | transistors |
 |---|---|---|---|---|
-| SNDR with noise (dB) | 36.12 | 24.10 | 36.21 | |
-| SNDR quiet (dB) | 36.41 | 24.04 | 36.47 | |
+| SNDR with noise (dB) | 36.26 | 24.10 | 36.21 | |
+| SNDR quiet (dB) | 36.48 | 24.04 | 36.47 | |
 | SNDR nominal (dB) | 36.50 | 24.04 | 36.51 | |
 | staircase: missing codes / largest error (LSB) | 0 / 0 | 46 / 3 | 0 / 0 | convert bench: 0 / 0, 44 / 3, 0 / 0 (CI on 676fe94) |
 | the same, nominal | 0 / 0 | 46 / 3 | 0 / 0 | |
-| last fired flag at 3.5 mV (ns after clk_g falls; stages) | 7.036 (6) | 7.309 (4) | 5.923 (6) | 7.066 (6), 7.429 (4), 5.952 (6) |
-| the same at 0.3 mV | 7.593 (6) | 7.652 (4) | 6.728 (6) | 7.615 (6), 7.786 (4), 6.868 (6) |
-| the same at 100 mV | 6.142 (6) | 7.639 (5) | 5.006 (6) | 6.137 (6), 7.675 (5), 5.013 (6) |
+| last fired flag at 3.5 mV (ns after clk_g falls; stages) | 7.036 (6) | 7.299 (4) | 5.923 (6) | 7.066 (6), 7.429 (4), 5.952 (6) |
+| the same at 0.3 mV | 7.593 (6) | 7.643 (4) | 6.728 (6) | 7.615 (6), 7.786 (4), 6.868 (6) |
+| the same at 100 mV | 6.138 (6) | 7.630 (5) | 5.006 (6) | 6.137 (6), 7.675 (5), 5.013 (6) |
 | alpha | 0.8157 | 0.8395 | 0.7850 | |
 | comparator noise (mV rms at the comparator, estimate) | 0.609 | 0.419 | 0.769 | |
 | kick, q = 1 / q = 0 (mV at the comparator) | -0.248 / 0.257 | -0.387 / 0.397 | -0.393 / 0.380 | |
 | mean trim step (mV) | 1.99 | 2.66 | 1.54 | |
-| neighbour kick in calibration (mV a decision) | 0.274 | 0.131 | 0.370 | |
-| residual after the power-on calibration, 20 draws: largest / mean (mV) | 1.759 / 0.636 | 1.722 / 0.607 | 1.836 / 0.477 | trim bench, one comparator (CI on 4a3954a): 1.05, 1.24, 0.91 |
-| wall time of the bench (s, beside other runs, from its files' times) | 62 | 61 | 62 | |
+| neighbour kick in calibration (mV a decision) | 0.209 | 0.173 | 0.373 | |
+| residual after the power-on calibration, 20 draws: largest / mean (mV) | 1.759 / 0.596 | 1.947 / 0.620 | 1.836 / 0.477 | trim bench, one comparator (CI on 4a3954a): 1.05, 1.24, 0.91 |
+| wall time of the bench (s, beside other runs, from its files' times) | 61 | 54 | 56 | |
 
 At ss_cold the model loses its last bits as the transistors do: its chain fires four or five of the six stages
 within the conversion phase, and its staircase misses 46 codes with 3 LSB of error, against the convert bench's
@@ -131,15 +131,18 @@ stages, at every corner and input; note that in both every comparator sees the s
 than the lane's worst path.
 
 The model's SNDR without noise at tt is compared with the transistors' sine bench in CI (the model_agreement
-goal, within 1.5 dB). The noise estimate costs 0.3 dB. With the engine's codes the residual thresholds are under
-a trim step, and the quiet and nominal records differ by 0.09 dB at tt.
+goal, within 1.5 dB). The noise estimate costs 0.2 dB. With the engine's codes the residual thresholds are under
+a trim step, and the quiet and nominal records differ by 0.02 dB at tt.
 
 In a calibration conversion all six thresholds sit within a few tenths of a millivolt of zero, so every
 decision is slow. The six start side by side, 0.54 to 0.66 ns after clk falls at tt (chain deck), and each
-decision moves the thresholds of those still deciding by 0.27 / 0.13 / 0.37 mV at tt / ss_cold / ff_hot
-(neighbours deck). The model bench's power-on calibration
-of 20 offset draws leaves at most 1.76 / 1.72 / 1.84 mV (cal_residual_mv), and the logic bench on the tt
-parameters (tests/cases/model_params_tt.txt) passes every case.
+decision moves the thresholds of those still deciding by 0.21 / 0.17 / 0.37 mV at tt / ss_cold / ff_hot
+(neighbours deck; at tt the figure moves between 0.21 and 0.27 mV with the order of the netlist's
+devices, signoff/pending, model-kick-spread). The model bench's power-on calibration
+of 20 offset draws leaves at most 1.76 / 1.95 / 1.84 mV (cal_residual_mv), and the logic bench on the tt
+parameters (tests/cases/model_params_tt.txt, the model bench's run on commit 0d75300, whose circuit runs as
+this one does) passes every case; with this commit's tt parameters it misses the four dr5 cases with a
+power-down during the search (signoff/pending, model-kick-spread).
 
 ## Records
 
@@ -150,28 +153,28 @@ the last bit. Every residual stays under the 3 mV of the trim row at every corne
 calibration's six decisions run side by side.
 
 <!-- linearity: begin -->
-Written by `make linearity` (benches/model/records.tcl) on 2026-12-22, commit 0d75300.
+Written by `make linearity` (benches/model/records.tcl) on 2026-12-22, commit 22626a9.
 Each corner's parameters come from its model bench run. The model is calibrated at power-on from the offset
 draw of seed 4711, then converts a ramp of 16384 samples from 2 LSB below the full scale to
 2 LSB above it, with the estimated noise.
 
 | corner | largest DNL (LSB) | largest INL (LSB) | inner codes missing | calibration (conversions) |
 |---|---|---|---|---|
-| tt | 0.17 | 0.18 | 0 | 590 |
-| ss_cold | 2.97 | 2.63 | 45 | 590 |
+| tt | 0.17 | 0.16 | 0 | 590 |
+| ss_cold | 2.96 | 2.62 | 45 | 590 |
 | ff_hot | 0.16 | 0.17 | 0 | 590 |
 <!-- linearity: end -->
 
 <!-- calibration: begin -->
-Written by `make calibration` (benches/model/records.tcl) on 2026-12-22, commit 0d75300.
+Written by `make calibration` (benches/model/records.tcl) on 2026-12-22, commit 22626a9.
 Each corner's parameters come from its model bench run. dibulk_cal calibrates the model at power-on, with the
 estimated noise, for 20 offset draws a corner (seeds 5101 to 5120, six comparators each).
 The residual is the threshold at the final code.
 
 | corner | offset sigma (mV) | mean residual (mV) | largest residual (mV) | above 3.0 mV | at code +-15 |
 |---|---|---|---|---|---|
-| tt | 6.7 | 0.636 | 1.759 | 0 | 0 |
-| ss_cold | 7.7 | 0.607 | 1.722 | 0 | 0 |
+| tt | 6.7 | 0.596 | 1.759 | 0 | 0 |
+| ss_cold | 7.7 | 0.620 | 1.947 | 0 | 0 |
 | ff_hot | 8.2 | 0.477 | 1.836 | 0 | 0 |
 <!-- calibration: end -->
 
