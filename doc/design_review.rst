@@ -353,7 +353,7 @@ its output, not judged by CI. `make crossed` runs each block's shortest bench at
        flag to the next start after each group) and adds each comparator's decision time at its own input; a
        comparator still undecided at clk rising leaves its bit and the later ones at 0.
      - The model bench at every corner prints its staircase's missing codes beside the convert row's (CI:
-       0 / 46 / 0 missing codes at tt / ss_cold / ff_hot, against the convert rows' 0 / 44 / 0; SNDR 36.12 / 24.10 / 36.21 dB); model_sndr at ss_cold stays open beside the convert rows.
+       0 / 46 / 0 missing codes at tt / ss_cold / ff_hot, against the convert rows' 0 / 44 / 0; SNDR 36.26 / 24.10 / 36.21 dB); model_sndr at ss_cold stays open beside the convert rows.
    * - R4.5
      - 0.972 mW at tt against the 1.0 mW limit, while the plan's budget was 0.60 mW; a faster chain and a
        tail bias both add power.

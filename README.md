@@ -29,7 +29,7 @@ standard-cell engine, dibulk_cal, finds the six trim codes at power-on.
 
 ## Results
 
-Every figure comes from one run, CI: `.ci/run` on a clean clone of commit 676fe94, unless its row names another
+Every figure comes from one run, CI: `.ci/run` on a clean clone of commit 57eb1b1, unless its row names another
 run. "Extracted bank" is ngspice on the schematics with the comparator bank's drawn and
 extracted layout in its place; "model" is the real-number model with parameters from that run's block
 simulations. Limits are the specification's; failing rows are shown as failing and stand in signoff/pending.
@@ -40,15 +40,15 @@ simulations. Limits are the specification's; failing rows are shown as failing a
 | the same, the model's own staircase | 0 / 0 LSB | 46 / 3 LSB | 0 / 0 LSB | 0 codes at tt and ff_hot (the project's own) | model, CI | met where held |
 | trim range, least of 20 mismatch samples | 28.7 mV | 38.9 mV | 21.6 mV | 30 mV | extracted bank, CI | fails at tt and ff_hot |
 | residual offset after the trim bench's search, worst of 20 | 1.05 mV | 1.24 mV | 0.91 mV | 3 mV | extracted bank, CI | met |
-| residual offset after the lane's own calibration, worst of 20 draws of six | 1.76 mV | 1.72 mV | 1.84 mV | 3 mV | model, CI | met |
+| residual offset after the lane's own calibration, worst of 20 draws of six | 1.76 mV | 1.95 mV | 1.84 mV | 3 mV | model, CI | met |
 | well forward bias | 0.287 V | 0.277 V | 0.280 V | 0.3 V | extracted bank, CI | met |
 | sampler SFDR, 49.22 MHz at -1 dBFS | 89.7 dBc | 88.0 dBc | 68.8 dBc | 46 dBc | schematic sampler, extracted bank as load, CI | met |
 | wake-up to the first good code | 146.7 ns | 176.7 ns | 120.5 ns | 200 ns | extracted bank, CI | met |
-| sleep current, clk running | 0.024 uA | 0.013 uA | 1.48 uA | 2 uA | extracted bank, CI | met; with cal high 1.56 uA at ff_hot (sleep_cal row, sleep bench, commit 22626a9) |
+| sleep current, clk running | 0.024 uA | 0.013 uA | 1.48 uA | 2 uA | extracted bank, CI | met; with cal high 0.024 / 0.013 / 1.56 uA (sleep_cal row, CI) |
 | power at 100 MS/s | 0.978 mW | | | 1.0 mW | extracted bank, CI | met |
 | SNDR, transistors, 49.22 MHz at -1 dBFS | 35.64 dB | | | | extracted bank, CI | printed |
-| SNDR, model with estimated noise | 36.12 dB | 24.10 dB | 36.21 dB | 34 dB | model, CI | fails at ss_cold |
-| model against transistors, no noise | 0.77 dB (36.41 against 35.64 dB) | | | 1.5 dB | model and extracted bank, CI | met |
+| SNDR, model with estimated noise | 36.26 dB | 24.10 dB | 36.21 dB | 34 dB | model, CI | fails at ss_cold |
+| model against transistors, no noise | 0.84 dB (36.48 against 35.64 dB) | | | 1.5 dB | model and extracted bank, CI | met |
 | calibration bench, seeds within 3 mV | 100 % of 212 | | | 99 % | model and RTL in Icarus, CI | met |
 | dibulk_cal: unknown outputs after reset, slack, routing violations | 0, +0.103 / +0.105 ns, 0 | | | 0, 0 ns, 0 | RTL in Icarus, OpenROAD, CI | met |
 

@@ -100,7 +100,7 @@ rst_n has been low.
 
 | figure | result | run |
 |---|---|---|
-| pass_pct | 100 % (212 of 212 cases) | the logic bench in CI on commit 676fe94 |
+| pass_pct | 100 % (212 of 212 cases) | the logic bench in CI on commit 57eb1b1 |
 | reset_unknown_outputs | 0 | the same run |
 | largest residual of a comparator within the range | 2.06 mV (random_187) | the same run, from its log (logic_runs.log) |
 | conversions from reset release to done | 587 | the same run, case dr5_undisturbed |

@@ -105,7 +105,7 @@ resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, resistors and capac
 Every figure comes from ngspice with the kit's models, or from the lane's real-number model where the source
 says so. "Extracted bank" is the lane's schematic with the comparator bank replaced by the capacitance-only
 extraction of its drawn layout, "schematic" the schematics alone. The run named CI is `.ci/run` (`signoff run`
-on signoff/dibulk.toml and signoff/dibulk_bank.toml) on a clean clone of commit 676fe94. Limits are the
+on signoff/dibulk.toml and signoff/dibulk_bank.toml) on a clean clone of commit 57eb1b1. Limits are the
 specification's, except the rows marked as the project's own. A row that fails is shown as failing; it stands
 in signoff/pending with its reason.
 
@@ -117,15 +117,15 @@ in signoff/pending with its reason.
 | largest code error at 125 MS/s | the staircase at 125 MS/s | 1 LSB (30 codes missing) | | | 1 LSB (stretch) | extracted bank, CI | printed, gates nothing |
 | trim range | smaller correction of codes +15 and -15, least of 20 mismatch samples | 28.7 mV | 38.9 mV | 21.6 mV | 30 mV | extracted bank, CI | fails at tt and ff_hot |
 | residual offset | after the trim bench's search of comparator 0, worst of 20 samples | 1.05 mV | 1.24 mV | 0.91 mV | 3 mV | extracted bank, CI | met |
-| residual offset (lane) | after dibulk_cal's power-on calibration of the lane, worst of 20 offset draws of six comparators | 1.76 mV | 1.72 mV | 1.84 mV | 3 mV | model, CI | met |
+| residual offset (lane) | after dibulk_cal's power-on calibration of the lane, worst of 20 offset draws of six comparators | 1.76 mV | 1.95 mV | 1.84 mV | 3 mV | model, CI | met |
 | well forward bias | largest rise of a source above its well: supply ramp, decisions, power-down | 0.287 V | 0.277 V | 0.280 V | 0.3 V | extracted bank, CI | met |
 | sampler SFDR | switch with its DAC load, 49.22 MHz at -1 dBFS | 89.7 dBc | 88.0 dBc | 68.8 dBc | 46 dBc | extracted bank as load, CI | met |
 | wake-up | first code within 1 LSB and every well within half a step after pd falls | 146.7 ns | 176.7 ns | 120.5 ns | 200 ns | extracted bank, CI | met |
-| sleep current | avdd in power-down, clk running | 0.024 uA | 0.013 uA | 1.48 uA | 2 uA | extracted bank, CI | met; with cal high 0.024 / 0.013 / 1.56 uA (sleep_cal row, sleep bench, commit 22626a9) |
+| sleep current | avdd in power-down, clk running | 0.024 uA | 0.013 uA | 1.48 uA | 2 uA | extracted bank, CI | met; with cal high 0.024 / 0.013 / 1.56 uA (sleep_cal row, CI) |
 | power | avdd and the references at 100 MS/s, sine input | 0.978 mW | | | 1.0 mW | extracted bank, CI | met |
 | SNDR (transistors) | 128 coherent samples, 49.22 MHz at -1 dBFS | 35.64 dB | | | (compared with the model) | extracted bank, CI | printed |
-| SNDR (model) | the same record, comparator noise estimated from .noise | 36.12 dB | 24.10 dB | 36.21 dB | 34 dB | model, CI | fails at ss_cold |
-| SNDR (model, no noise) | the same record | 36.41 dB (0.77 dB above the transistors) | | | within 1.5 dB of the transistors | model, CI | met |
+| SNDR (model) | the same record, comparator noise estimated from .noise | 36.26 dB | 24.10 dB | 36.21 dB | 34 dB | model, CI | fails at ss_cold |
+| SNDR (model, no noise) | the same record | 36.48 dB (0.84 dB above the transistors) | | | within 1.5 dB of the transistors | model, CI | met |
 | calibration | seeds whose six residual offsets end within 3 mV, of 200 and more | 100 % of 212 | | | 99 % | model and dibulk_cal in Icarus, CI | met |
 | logic after reset | outputs of dibulk_cal unknown after reset | 0 | | | 0 | Icarus, CI | met |
 | logic timing | worst setup / hold slack, slow and fast libraries, 5 % derate | +0.103 / +0.105 ns | | | 0 ns (at least) | OpenROAD, CI | met |
@@ -149,7 +149,7 @@ each mV of well. Both are the next design steps (doc/failures.md gives the recor
 
 The residual offset is given twice. The trim bench searches comparator 0 alone on transistors; the lane's own
 figure is the model's power-on calibration of 20 offset draws, with each corner's chain timing and the kick that
-a decision leaves on the comparators still deciding beside it (0.27 / 0.13 / 0.37 mV a decision at tt / ss_cold
+a decision leaves on the comparators still deciding beside it (0.21 / 0.17 / 0.37 mV a decision at tt / ss_cold
 / ff_hot, measured on transistors by the model bench). In a calibration conversion at 1 mV all six comparators
 fire 1.39 / 2.04 / 1.15 ns after clk_g falls (sequencer bench, extracted bank, commit 0d75300) and by 1.98 ns at
 every crossed corner (`signoff sim tests/crossed.toml sequencer`), well before clk rises.
@@ -199,7 +199,7 @@ architecture's aim of 0.95 mW would be made there; it is not made yet.
 | CDACs (two) | about 2,000 | estimate: 64 units at a 4 um pitch, switches |
 | trim DAC with the well capacitors | about 4,000 | estimate: twelve 0.5 pF MIMs, string, selectors |
 | samplers (two) | about 800 | estimate: two 0.4 pF bootstrap MIMs, switches |
-| sequencer | about 1,500 | estimate: 356 MOSFETs and five replica MIMs |
+| sequencer | about 1,500 | estimate: 357 MOSFETs and five replica MIMs |
 | reference and vcm decoupling | about 3,300 | estimate: three 32 x 32 um MIMs with spacing |
 | total of the lane | about 0.0146 mm2 | the bank drawn, the rest estimated |
 | dibulk_cal | 11,726 of cells in a 40,393 um2 core (25 % utilization) | OpenROAD, CI |
@@ -261,8 +261,8 @@ The drawn comparator bank (layout/dibulk_comparator_bank.tcl, drawn by `make plo
 | dibulk_trim_select (x6) | xschem/dibulk_trim_select.sch (+ .sym) | 44 | 16:1 PMOS tree, sign steering to wl or wr, 0.5 pF well capacitors returned to avdd |
 | dibulk_trim_dac | spice/dibulk_trim_dac.spice | 265 | the string and six selectors |
 | dibulk_bias | xschem/dibulk_bias.sch (+ .sym) | 8 | power-down: clock-stopping NAND, string enable |
-| dibulk_sequencer | spice/dibulk_sequencer.spice over xschem/dibulk_seq_*.sch | 356 | phases, the asynchronous chain (six stages), DAC drivers with their replicas (a MIM a group), output flip-flops, high-Vt headers |
-| dibulk_lane | spice/dibulk_lane.spice | 899 | the lane |
+| dibulk_sequencer | spice/dibulk_sequencer.spice over xschem/dibulk_seq_*.sch | 357 | phases, the asynchronous chain (six stages), DAC drivers with their replicas (a MIM a group), output flip-flops, high-Vt headers |
+| dibulk_lane | spice/dibulk_lane.spice | 900 | the lane |
 | dibulk_cal | rtl/dibulk_cal.sv | standard cells | the power-on offset search |
 
 ## Interface notes

@@ -111,7 +111,7 @@ of the same commit; in the sequencer bench every comparator sees one input).
 | SNDR with noise (dB) | 36.26 | 24.10 | 36.21 | |
 | SNDR quiet (dB) | 36.48 | 24.04 | 36.47 | |
 | SNDR nominal (dB) | 36.50 | 24.04 | 36.51 | |
-| staircase: missing codes / largest error (LSB) | 0 / 0 | 46 / 3 | 0 / 0 | convert bench: 0 / 0, 44 / 3, 0 / 0 (CI on 676fe94) |
+| staircase: missing codes / largest error (LSB) | 0 / 0 | 46 / 3 | 0 / 0 | convert bench: 0 / 0, 44 / 3, 0 / 0 (CI on 57eb1b1) |
 | the same, nominal | 0 / 0 | 46 / 3 | 0 / 0 | |
 | last fired flag at 3.5 mV (ns after clk_g falls; stages) | 7.036 (6) | 7.299 (4) | 5.923 (6) | 7.066 (6), 7.429 (4), 5.952 (6) |
 | the same at 0.3 mV | 7.593 (6) | 7.643 (4) | 6.728 (6) | 7.615 (6), 7.786 (4), 6.868 (6) |

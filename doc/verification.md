@@ -64,9 +64,9 @@ time and ends with a line `N passed, N failed`. The aim is 30 minutes on 8 cores
 so that a machine with 2 cores stays within CI's limit of 120 minutes.
 
 The last run, `d=$(mktemp -d); git clone . "$d/dibulk" && cd "$d/dibulk" && bash .ci/run` with an empty HOME
-and the locked files beside the clone (so the lock check compared them), was made on commit 676fe94 with the
+and the locked files beside the clone (so the lock check compared them), was made on commit 57eb1b1 with the
 machine to itself. It ended with signoff/dibulk_bank.toml SIGNOFF PASS, signoff/dibulk.toml SIGNOFF OPEN with
-every failing item in signoff/pending, and `236 passed, 0 failed`; make check printed `wall 1038 s, CPU 99.2
+every failing item in signoff/pending, and `236 passed, 0 failed`; make check printed `wall 1192 s, CPU 113.7
 min`, within the aims. The runs on 34e8953 and 4a3954a took 3075 and 2812 s (266.3 and 249.8 CPU-minutes) on a
 machine that ran every bench 1.5 to 1.8 times slower (a nominal trim sample at tt alone: 54.8 s of CPU against
 24 to 36 s, on the same circuits).
