@@ -202,11 +202,13 @@ C {devices/lab_pin.sym} 1870 900 2 0 {name=l41 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 1870 870 0 0 {name=l42 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 1830 900 0 0 {name=l43 sig_type=std_logic lab=calb}
 T {MRC1 3/0.15: calibration: with MRC2 and MRP, charges rep at once
-when MCAL pulls fdb low at the conversion start} 1895 875 0 0 0.2 0.2 {}
+when MCAL pulls fdb low at the conversion start; 3 um: the six
+comparators start within 0.13 ns of one another at tt (chain deck)} 1895 875 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1850 1000 0 0 {name=MRC2 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1870 1000 2 0 {name=l44 sig_type=std_logic lab=vg}
 T {MRC2 3/0.15: as MRC1, on fdb; in a conversion the node between the two
-keeps vg from the last one and gives rep a head start when fdb falls} 1895 975 0 0 0.2 0.2 {}
+keeps vg from the last one and gives rep a head start when fdb falls;
+the replica MIMs were sized with both devices on rep} 1895 975 0 0 0.2 0.2 {}
 N 1870 930 1870 970 {lab=nrc}
 N 1280 940 1280 1000 {}
 N 1280 940 1810 940 {}

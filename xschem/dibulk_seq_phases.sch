@@ -280,7 +280,8 @@ C {sky130_fd_pr/nfet_01v8.sym} -400 1040 0 0 {name=MKHN W=1 L=0.15 nf=1 mult=1 m
 C {devices/lab_pin.sym} -380 1040 2 0 {name=l129 sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} -380 1070 0 0 {name=l130 sig_type=std_logic lab=calb}
 T {MKHN 1/0.15: en: passes calb, low with cal, to calh;
-calb's own NMOS (MKBN) is the NAND's second series device} -355 1015 0 0 0.2 0.2 {}
+calb's own NMOS (MKBN) is the NAND's second series device;
+small: calh moves only when cal or pd does, in track or power-down} -355 1015 0 0 0.2 0.2 {}
 N -380 910 -380 960 {}
 N -380 960 -380 1010 {}
 N -420 880 -420 960 {}
@@ -292,7 +293,8 @@ C {devices/lab_pin.sym} -230 880 2 0 {name=l133 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} -230 850 0 0 {name=l134 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} -270 880 0 0 {name=l135 sig_type=std_logic lab=en}
 T {MKHE 1/0.15: en: calh high in power-down
-whatever cal is, so MTPC is off there} -205 805 0 0 0.2 0.2 {}
+whatever cal is, so MTPC is off there;
+small: it only holds calh, static in power-down} -205 805 0 0 0.2 0.2 {}
 N -230 910 -230 960 {}
 N -380 960 -230 960 {}
 N -230 960 -60 960 {}
