@@ -36,7 +36,7 @@ simulations. Limits are the specification's; failing rows are shown as failing a
 
 | row | tt | ss_cold | ff_hot | limit | source, run | state |
 |---|---|---|---|---|---|---|
-| missing codes / largest error, 128-cycle staircase, 100 MS/s | 0 / 0 LSB | 44 / 3 LSB | 0 / 0 LSB | 0 / 1 LSB | extracted bank, CI | fails at the slow process on 1.71 V (ss_cold, and at 85 C: 32 / 1 LSB, the convert bench at that corner from a scratch configuration, commit 0d75300); met at tt on 1.71 V, 0 / 0 LSB at -40 C and 85 C, and at the slow process on 1.8 V, 27 C with resistors and capacitors high, 0 / 0 LSB (make crossed, commit 0d75300) |
+| missing codes / largest error, 128-cycle staircase, 100 MS/s | 0 / 0 LSB | 44 / 3 LSB | 0 / 0 LSB | 0 / 1 LSB | extracted bank, CI | fails at the slow process on 1.71 V (ss_cold, and at 85 C: 32 / 1 LSB, the convert bench at that corner from a scratch configuration, commit 0d75300), and on 1.8 V at -40 C (resistors and capacitors high: odd codes missing); met at tt on 1.71 V, 0 / 0 LSB at -40 C and 85 C, and at the slow process on 1.8 V, 27 C with resistors and capacitors high, 0 / 0 LSB (make crossed, commit 0d75300) |
 | the same, the model's own staircase | 0 / 0 LSB | 46 / 3 LSB | 0 / 0 LSB | 0 codes at tt and ff_hot (the project's own) | model, CI | met where held |
 | trim range, least of 20 mismatch samples | 28.7 mV | 38.9 mV | 21.6 mV | 30 mV | extracted bank, CI | fails at tt and ff_hot |
 | residual offset after the trim bench's search, worst of 20 | 1.05 mV | 1.24 mV | 0.91 mV | 3 mV | extracted bank, CI | met |

@@ -111,7 +111,7 @@ in signoff/pending with its reason.
 
 | parameter | condition | tt | ss_cold | ff_hot | limit | source, run | state |
 |---|---|---|---|---|---|---|---|
-| missing codes | 128-cycle staircase, 100 MS/s, two samples a code | 0 | 44 | 0 | 0 | extracted bank, CI | fails at the slow process on 1.71 V (ss_cold, and at 85 C: 32); 0 at tt on 1.71 V, -40 C and 85 C, and at the slow process on 1.8 V, 27 C with resistors and capacitors high (make crossed) |
+| missing codes | 128-cycle staircase, 100 MS/s, two samples a code | 0 | 44 | 0 | 0 | extracted bank, CI | fails at the slow process on 1.71 V (ss_cold, and at 85 C: 32), and on 1.8 V at -40 C (resistors and capacitors high: odd codes missing); 0 at tt on 1.71 V, -40 C and 85 C, and at the slow process on 1.8 V, 27 C with resistors and capacitors high (make crossed) |
 | largest code error | the same | 0 LSB | 3 LSB | 0 LSB | 1 LSB | extracted bank, CI | fails at ss_cold (1 LSB at the slow process on 1.71 V and 85 C; 0 LSB at tt on 1.71 V, -40 C and 85 C, and at the slow process on 1.8 V, 27 C, make crossed) |
 | missing codes (model) | the model's own staircase, the lane's chain timing at the corner | 0 | 46 | 0 | 0 at tt and ff_hot (the project's own) | model, CI | met where held |
 | largest code error at 125 MS/s | the staircase at 125 MS/s | 1 LSB (30 codes missing) | | | 1 LSB (stretch) | extracted bank, CI | printed, gates nothing |
@@ -134,9 +134,11 @@ in signoff/pending with its reason.
 | top-plate residue (the project's own) | charge one decision leaves after reset, larger of q = 1 and q = 0 | 0.018 LSB | 0.023 LSB | 0.028 LSB | 0.05 LSB | extracted bank, CI | met |
 | systematic offset (the project's own) | largest of the six comparators, no mismatch | 0.175 mV | 0.475 mV | 0.375 mV | 1 mV | extracted bank, CI (signoff/dibulk_bank.toml) | met |
 
-The conversion fails at the slow process on 1.71 V because the asynchronous chain reaches only five of the six
-stages within the 8 ns conversion phase at ss_cold: there each decision takes 0.65 ns at 0.1 V and its sensing
-0.30 ns (sequencer bench). At the slow process on 1.71 V and 85 C, with resistors and capacitors high, comparator
+The conversion fails at the slow process on 1.71 V, and on 1.8 V at -40 C, because the asynchronous chain
+reaches only five of the six stages within the 8 ns conversion phase at ss_cold: there each decision takes
+0.65 ns at 0.1 V and its sensing 0.30 ns (sequencer bench). On 1.8 V at -40 C, with resistors and capacitors
+high, odd codes are missing; that crossing is not one of `make crossed`, so no figure of the project's stands
+for it. At the slow process on 1.71 V and 85 C, with resistors and capacitors high, comparator
 0 never fires before clk rises in the staircase, so every odd code is missing (32 codes, 1 LSB; the convert bench at
 that corner from a scratch configuration beside tests/crossed.toml, extracted bank, commit 0d75300).
 At the typical and fast processes the staircase converts without a missing code at the ends of the supply and
