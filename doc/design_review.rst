@@ -310,7 +310,8 @@ its output, not judged by CI. `make crossed` runs each block's shortest bench at
      - ss, 1.8 V, -40 C, RC high: odd codes missing; the documents had said the slow process converts on 1.8 V.
      - low
      - Documents only: the same slow chain as at ss_cold, open with the convert rows.
-     - signoff/pending, convert_codes.
+     - No project run at this crossing; the convert bench at ss_cold (CI) fails for the same chain
+       (signoff/pending, convert_codes).
    * - R4.1
      - ss_cold, sequencer bench on the extracted bank, 0.1 V input: comparator 5 starts 1.18 ns after clk_g
        falls and each stage then takes 1.59 ns (1.91 ns after the 16-unit step): 0.62 ns in the comparator,
